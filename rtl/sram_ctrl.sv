@@ -1,0 +1,68 @@
+// SRAM control logic
+
+module sram_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cs,
+    input  logic        we,
+    input  logic [4:0]  addr,
+    input  logic [31:0] din,
+    input  logic        mode,
+    input  logic        d0,
+    input  logic        dse,
+    input  logic        dlat,
+    input  logic [31:0] sa_out,
+    output logic [4:0]  addr_q,
+    output logic [31:0] din_q,
+    output logic        row_en,
+    output logic        pre_n,
+    output logic        wr_en,
+    output logic        tail_fast,
+    output logic        tail_lp,
+    output logic [31:0] dout
+);
+
+    logic cs_q;
+    logic we_q;
+    logic read;
+    logic latch_en;
+
+    // Register the access at the rising edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cs_q   <= 1'b0;
+            we_q   <= 1'b0;
+            addr_q <= '0;
+            din_q  <= '0;
+        end else begin
+            cs_q   <= cs;
+            we_q   <= we;
+            addr_q <= addr;
+            din_q  <= din;
+        end
+    end
+
+    assign read = cs_q & ~we_q;
+
+    // Gate the phases
+    // Precharge stays off from the rising edge until d0 falls, so the
+    // bitlines are released only after the wordline has turned off.
+    assign pre_n  = cs_q & (clk | d0);
+    assign row_en = cs_q & clk & d0;
+    assign wr_en  = cs_q & we_q & clk & d0;
+
+    // Steer the tail by mode
+    assign tail_fast = read & dse & mode;
+    assign tail_lp   = read & dse & ~mode;
+
+    // Open the output latches after the amplifier has resolved
+    assign latch_en = read & clk & dlat;
+
+    always_latch begin
+        if (!rst_n)
+            dout = '0;
+        else if (latch_en)
+            dout = sa_out;
+    end
+
+endmodule

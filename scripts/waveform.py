@@ -1,0 +1,119 @@
+# Waveform reading and access-time measurement
+"""Read ngspice wrdata tables and measure the read access time and read errors."""
+import math
+
+
+class WaveformError(ValueError):
+    """A table or trace that can't be measured."""
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveformError(f"can't read {path}: {error}") from error
+    if len(lines) < 3:
+        raise WaveformError(f"{path} holds no waveform")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise WaveformError(f"{path} has no proper header: {' '.join(lines[0][:4])}")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise WaveformError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise WaveformError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path} line {number} holds a value that is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError(f"{path}: time does not rise")
+    return columns
+
+
+def crossings(time, values, level, rising=None):
+    """Times at which a trace crosses level, interpolated; rising None takes both ways."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before < 0 <= after and rising in (None, True) or before >= 0 > after and rising in (None, False):
+            fraction = before / (before - after)
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, when):
+    """Trace value at time when, interpolated."""
+    if not time[0] <= when <= time[-1]:
+        raise WaveformError(f"time {when:.4g} s is outside the trace")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            span = time[index] - time[index - 1]
+            fraction = (when - time[index - 1]) / span if span else 1.0
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def clock_edges(time, clock, vdd):
+    """Rising and falling 50% crossings of the clock."""
+    return crossings(time, clock, vdd / 2, True), crossings(time, clock, vdd / 2, False)
+
+
+def access_time(time, clock, dout, vdd, cycle_start, expected):
+    """Clock rise to the last 50% crossing of dout before the clock falls.
+
+    cycle_start is a time inside the low phase before the read's rising edge.
+    expected is the bit the read must give, so a read that ends on the wrong
+    level, or never crosses, is an error and not a short access time.
+    """
+    rises, falls = clock_edges(time, clock, vdd)
+    rise = next((edge for edge in rises if edge > cycle_start), None)
+    if rise is None:
+        raise WaveformError(f"no rising clock edge after {cycle_start:.4g} s")
+    fall = next((edge for edge in falls if edge > rise), None)
+    if fall is None:
+        raise WaveformError(f"the clock does not fall after {rise:.4g} s")
+    if expected not in (0, 1):
+        raise WaveformError(f"expected bit must be 0 or 1, not {expected!r}")
+    final = value_at(time, dout, fall)
+    if (final > vdd / 2) != bool(expected):
+        raise WaveformError(f"dout is {final:.3f} V when the clock falls at {fall:.4g} s, not {expected}")
+    inside = [edge for edge in crossings(time, dout, vdd / 2) if rise < edge < fall]
+    if not inside:
+        raise WaveformError(f"dout does not cross vdd/2 between {rise:.4g} s and {fall:.4g} s")
+    return inside[-1] - rise
+
+
+def worse_access(times):
+    """The longer of the access times, by name, as (name, seconds)."""
+    if not times:
+        raise WaveformError("no access time to compare")
+    return max(times.items(), key=lambda item: item[1])
+
+
+def read_errors(time, clock, douts, vdd, reads):
+    """Bits wrong at the falling clock edge of each read.
+
+    reads is a list of (cycle_start, {bit: expected}) pairs, and douts maps
+    each bit to its trace.
+    """
+    rises, falls = clock_edges(time, clock, vdd)
+    errors = []
+    for cycle_start, expected in reads:
+        rise = next((edge for edge in rises if edge > cycle_start), None)
+        fall = next((edge for edge in falls if rise is not None and edge > rise), None)
+        if fall is None:
+            raise WaveformError(f"no whole clock pulse after {cycle_start:.4g} s")
+        for bit, value in expected.items():
+            if bit not in douts:
+                raise WaveformError(f"no trace for dout{bit}")
+            level = value_at(time, douts[bit], fall - 20e-12)
+            if (level > vdd / 2) != bool(value):
+                errors.append((cycle_start, bit, value, level))
+    return errors

@@ -1,0 +1,5 @@
+[fast]
+tt = 5
+
+[low_power]
+tt = 0

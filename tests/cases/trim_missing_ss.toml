@@ -1,0 +1,5 @@
+[fast]
+tt = 1
+
+[low_power]
+tt = 0

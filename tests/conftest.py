@@ -1,0 +1,5 @@
+# Test set-up
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
