@@ -43,6 +43,8 @@ array: synth
 # Run the project's tests and the whole sign-off
 test: synth check-netlists
 	$(PYTHON) -m pytest -q tests
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
 	signoff run signoff/sram.toml
 
 clean:
