@@ -1,0 +1,88 @@
+* Sense amplifier offset through the column ports
+.include $ROOT/cells/sram_column.spice
+
+vsupply vdd 0 {vdd}
+
+* hold rows, write driver and precharge off
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd 0 0 tail_fast tail_lp out bl blb vdd 0 sram_column
+
+* load out with a latch input
+xloadp out_n out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xloadn out_n out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* schedule
+* Each mode sweeps blb up and back down over +-150 mV around bl, then holds a
+* check a 100 mV split each way for 100 ns. The sweeps take microseconds to keep the
+* lag between the two directions near 1 mV in the low-power mode.
+*   fast: up 10-3010 ns, down 3010-6010 ns, splits 6010-6210 ns
+*   low power: up 6230-12230 ns, down 12230-18230 ns, splits 18230-18430 ns
+
+* enable one tail at a time
+vfast fast_src 0 pwl(0 0 1n 0 1.1n {vdd} 6210n {vdd} 6210.1n 0)
+vlp lp_src 0 pwl(0 0 6210n 0 6210.1n {vdd})
+rfast fast_src tail_fast 1k
+rlp lp_src tail_lp 1k
+
+* force the bitlines through 2 kohm
+vbl bl_src 0 pwl(0 {vdd} 6110n {vdd} 6111n {vdd-0.1} 6210n {vdd-0.1} 6211n {vdd}
++ 18330n {vdd} 18331n {vdd-0.1})
+vblb blb_src 0 pwl(0 {vdd-0.15} 10n {vdd-0.15} 3010n {vdd+0.15} 6010n {vdd-0.15}
++ 6011n {vdd-0.1} 6110n {vdd-0.1} 6111n {vdd} 6210n {vdd} 6211n {vdd-0.15}
++ 6230n {vdd-0.15} 12230n {vdd+0.15} 18230n {vdd-0.15} 18231n {vdd-0.1}
++ 18330n {vdd-0.1} 18331n {vdd})
+rbl bl_src bl 2k
+rblb blb_src blb 2k
+
+* copy the input pair's terminal voltages onto replicas for vdsat
+* The replicas draw their own mismatch, which moves vdsat by a few mV at most.
+erbl_d rbl_d 0 xcol.xsa.out1 0 1
+erblb_d rblb_d 0 xcol.xsa.mirror 0 1
+ers rs 0 xcol.xsa.tail 0 1
+xrepbl rbl_d bl rs 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepblb rblb_d blb rs 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* take half supply for the crossings
+bhalf half 0 v=v(vdd)/2
+
+.save v(vdd) v(half) v(bl) v(blb) v(out) v(xcol.xsa.out1) v(xcol.xsa.mirror) v(xcol.xsa.tail)
++ @m.xrepbl.msky130_fd_pr__nfet_01v8[vdsat] @m.xrepblb.msky130_fd_pr__nfet_01v8[vdsat]
+
+.tran 0.5n 18430n 0 2n
+
+.control
+run
+
+* measure the offset, fast tail
+let split = 1000*(v(bl)-v(blb))
+meas tran offset_up_mv find split when v(out)=v(half) fall=1 from=10n to=3010n
+meas tran offset_down_mv find split when v(out)=v(half) rise=1 from=3010n to=6010n
+let offset_mv = (offset_up_mv+offset_down_mv)/2
+print offset_mv
+
+* measure the input pair's margin at balance, fast tail
+let mbl = 1000*(v(xcol.xsa.out1)-v(xcol.xsa.tail)-@m.xrepbl.msky130_fd_pr__nfet_01v8[vdsat])
+let mblb = 1000*(v(xcol.xsa.mirror)-v(xcol.xsa.tail)-@m.xrepblb.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran margin_bl_mv find mbl when v(out)=v(half) fall=1 from=10n to=3010n
+meas tran margin_blb_mv find mblb when v(out)=v(half) fall=1 from=10n to=3010n
+let pair_margin_mv = (margin_bl_mv+margin_blb_mv-abs(margin_bl_mv-margin_blb_mv))/2
+print pair_margin_mv
+
+* measure the offset, low-power tail
+meas tran offset_lp_up_mv find split when v(out)=v(half) fall=1 from=6230n to=12230n
+meas tran offset_lp_down_mv find split when v(out)=v(half) rise=1 from=12230n to=18230n
+let offset_lp_mv = (offset_lp_up_mv+offset_lp_down_mv)/2
+print offset_lp_mv
+
+* check a 100 mV split each way
+meas tran supply find v(vdd) at=5n
+meas tran out_fast_one find v(out) at=6105n
+meas tran out_fast_zero find v(out) at=6205n
+meas tran out_lp_one find v(out) at=18325n
+meas tran out_lp_zero find v(out) at=18425n
+let split100_fast_ok = (out_fast_one gt 0.9*supply) and (out_fast_zero lt 0.1*supply)
+let split100_lp_ok = (out_lp_one gt 0.9*supply) and (out_lp_zero lt 0.1*supply)
+print split100_fast_ok split100_lp_ok
+.endc
+
+.end

@@ -1,0 +1,5 @@
+# Offset bench: hysteresis from a fast sweep
+
+The first offset bench swept blb at 1 mV/ns. The amplifier lagged the ramp, and the up and down crossings differed by 14 mV in the fast mode and 25 mV in the low-power mode at tt.
+
+The sweeps now take 3 us (fast) and 6 us (low power) for 300 mV. The two directions now agree within about 1.5 mV, and offset_mv is their average.
