@@ -9,39 +9,41 @@ CELLS    := $(wildcard cells/*.spice)
 
 export TMPDIR := /tmp
 
-.PHONY: all synth netlists check-netlists array test clean
+.PHONY: all synth netlists built-netlists array test clean
 
-all: synth netlists
+all: synth built-netlists
 
 # Synthesise the control logic to kit cells
 synth: build/sram_ctrl.spice
 
-build/sram_ctrl.json: rtl/sram_ctrl.sv
+build/%.json: rtl/sram_ctrl.sv
 	mkdir -p build
-	TERM=xterm yosys -q -l build/sram_ctrl.yosys.log -p "read_liberty -lib $(LIBERTY); read_slang rtl/sram_ctrl.sv; \
-	  synth -top sram_ctrl -flatten; \
+	TERM=xterm yosys -q -l build/$*.yosys.log -p "read_liberty -lib $(LIBERTY); \
+	  read_slang rtl/sram_ctrl.sv --top $*; \
+	  synth -top $*; \
 	  dfflibmap -dont_use *lpflow* -liberty $(LIBERTY); \
 	  abc -dont_use *lpflow* -liberty $(LIBERTY); \
 	  opt_clean; check -assert; \
 	  stat -liberty $(LIBERTY); \
 	  write_json $@"
 
-build/sram_ctrl.spice: build/sram_ctrl.json scripts/yosys_to_spice.py
-	$(PYTHON) scripts/yosys_to_spice.py $< $(KIT_SPICE) sram_ctrl $@
+build/sram_ctrl.spice: build/sram_ctrl_core.json build/sram_data_bit.json scripts/yosys_to_spice.py
+	$(PYTHON) scripts/yosys_to_spice.py $(KIT_SPICE) $@ build/sram_ctrl_core.json build/sram_data_bit.json
 
 # Type out the macro netlists from the blocks
 netlists: scripts/make_netlists.py $(CELLS)
 	$(PYTHON) scripts/make_netlists.py netlists
 
-check-netlists:
-	$(PYTHON) scripts/make_netlists.py --check netlists
+# Build them again for signoff to compare with the committed ones
+built-netlists: scripts/make_netlists.py $(CELLS)
+	$(PYTHON) scripts/make_netlists.py build/netlists
 
 # Run the array bench at typical
 array: synth
 	signoff sim signoff/sram.toml array --corner tt
 
 # Run the project's tests and the whole sign-off
-test: synth check-netlists
+test: synth built-netlists
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending

@@ -1,5 +1,88 @@
 // SRAM control logic
 
+// Access registers, phase gating and tail steering
+module sram_ctrl_core (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cs,
+    input  logic       we,
+    input  logic [4:0] addr,
+    input  logic       mode,
+    input  logic       d0,
+    input  logic       dse,
+    input  logic       dlat,
+    output logic [4:0] addr_q,
+    output logic       row_en,
+    output logic       pre_n,
+    output logic       wr_en,
+    output logic       tail_fast,
+    output logic       tail_lp,
+    output logic       latch_en
+);
+
+    logic cs_q;
+    logic we_q;
+    logic read;
+
+    // Register the access at the rising edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cs_q   <= 1'b0;
+            we_q   <= 1'b0;
+            addr_q <= '0;
+        end else begin
+            cs_q   <= cs;
+            we_q   <= we;
+            addr_q <= addr;
+        end
+    end
+
+    assign read = cs_q & ~we_q;
+
+    // Gate the phases
+    // Precharge stays off from the rising edge until d0 falls, so the
+    // bitlines are released only after the wordline has turned off.
+    assign pre_n  = cs_q & (clk | d0);
+    assign row_en = cs_q & clk & d0;
+    assign wr_en  = cs_q & we_q & clk & d0;
+
+    // Steer the tail by mode
+    assign tail_fast = read & dse & mode;
+    assign tail_lp   = read & dse & ~mode;
+
+    // Open the output latches once the amplifier has resolved
+    assign latch_en = read & clk & dlat;
+
+endmodule
+
+// Write data register and output latch of one bit
+module sram_data_bit (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic latch_en,
+    input  logic din,
+    input  logic sa_out,
+    output logic din_q,
+    output logic dout
+);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            din_q <= 1'b0;
+        else
+            din_q <= din;
+    end
+
+    always_latch begin
+        if (!rst_n)
+            dout = 1'b0;
+        else if (latch_en)
+            dout = sa_out;
+    end
+
+endmodule
+
+// Control logic of the macro
 module sram_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -22,47 +105,19 @@ module sram_ctrl (
     output logic [31:0] dout
 );
 
-    logic cs_q;
-    logic we_q;
-    logic read;
     logic latch_en;
 
-    // Register the access at the rising edge
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            cs_q   <= 1'b0;
-            we_q   <= 1'b0;
-            addr_q <= '0;
-            din_q  <= '0;
-        end else begin
-            cs_q   <= cs;
-            we_q   <= we;
-            addr_q <= addr;
-            din_q  <= din;
-        end
-    end
+    sram_ctrl_core core (
+        .clk, .rst_n, .cs, .we, .addr, .mode, .d0, .dse, .dlat,
+        .addr_q, .row_en, .pre_n, .wr_en, .tail_fast, .tail_lp, .latch_en
+    );
 
-    assign read = cs_q & ~we_q;
-
-    // Gate the phases
-    // Precharge stays off from the rising edge until d0 falls, so the
-    // bitlines are released only after the wordline has turned off.
-    assign pre_n  = cs_q & (clk | d0);
-    assign row_en = cs_q & clk & d0;
-    assign wr_en  = cs_q & we_q & clk & d0;
-
-    // Steer the tail by mode
-    assign tail_fast = read & dse & mode;
-    assign tail_lp   = read & dse & ~mode;
-
-    // Open the output latches after the amplifier has resolved
-    assign latch_en = read & clk & dlat;
-
-    always_latch begin
-        if (!rst_n)
-            dout = '0;
-        else if (latch_en)
-            dout = sa_out;
+    for (genvar bit_index = 0; bit_index < 32; bit_index++) begin : data
+        sram_data_bit bits (
+            .clk, .rst_n, .latch_en,
+            .din(din[bit_index]), .sa_out(sa_out[bit_index]),
+            .din_q(din_q[bit_index]), .dout(dout[bit_index])
+        );
     end
 
 endmodule

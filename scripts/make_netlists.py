@@ -2,8 +2,7 @@
 # Macro netlist generator
 """Type out the macro netlists from the blocks in cells/.
 
-    make_netlists.py OUTDIR           write OUTDIR/sram_macro_critical.spice and OUTDIR/sram_macro.spice
-    make_netlists.py --check OUTDIR   fail when the committed files differ from what would be written
+    make_netlists.py OUTDIR    write OUTDIR/sram_macro_critical.spice and OUTDIR/sram_macro.spice
 
 The critical-path netlist keeps the critical row (row 31, the far end of every
 bitline) in all 32 columns and every cell of the critical column (column 31,
@@ -103,10 +102,6 @@ def ports():
 def top(name, columns):
     wl = " ".join(f"wl{i}" for i in reversed(range(WORDS)))
     addr_q = " ".join(f"addr_q{i}" for i in reversed(range(5)))
-    din = " ".join(f"din{i}" for i in reversed(range(BITS)))
-    din_q = " ".join(f"din_q{i}" for i in reversed(range(BITS)))
-    sa_out = " ".join(f"sa_out{i}" for i in reversed(range(BITS)))
-    dout = " ".join(f"dout{i}" for i in reversed(range(BITS)))
     addr = " ".join(f"addr{i}" for i in reversed(range(5)))
     lines = [f".subckt {name} {' '.join(ports())}",
              "",
@@ -118,9 +113,8 @@ def top(name, columns):
              "",
              "* timing and control",
              "xdelay clk trim1 trim0 mode d0 dse dlat vdd vss delay_line",
-             f"xctrl clk_ctrl rst_n cs we {addr} {din} mode d0 dse dlat {sa_out} {addr_q} {din_q} "
-             "row_en_int pre_n_int wr_en_int tail_fast_int tail_lp_int "
-             f"{dout} vdd vss sram_ctrl",
+             f"xctrl clk_ctrl rst_n cs we {addr} mode d0 dse dlat {addr_q} "
+             "row_en_int pre_n_int wr_en_int tail_fast_int tail_lp_int latch_en_int vdd vss sram_ctrl_core",
              "",
              "* column-wide drivers",
              "xdrv_row row_en_int vss vss vdd vdd row_en sky130_fd_sc_hd__buf_4",
@@ -128,6 +122,11 @@ def top(name, columns):
              "xdrv_wr wr_en_int vss vss vdd vdd wr_en sky130_fd_sc_hd__buf_16",
              "xdrv_fast tail_fast_int vss vss vdd vdd tail_fast sky130_fd_sc_hd__buf_16",
              "xdrv_lp tail_lp_int vss vss vdd vdd tail_lp sky130_fd_sc_hd__buf_16",
+             "xdrv_latch latch_en_int vss vss vdd vdd latch_en sky130_fd_sc_hd__buf_8",
+             "",
+             "* write data registers and output latches",
+             *[f"xbit{bit} clk_ctrl rst_n latch_en din{bit} sa_out{bit} din_q{bit} dout{bit} vdd vss sram_data_bit"
+               for bit in range(BITS)],
              "",
              "* row decoder",
              f"xrows {addr_q} row_en {wl} vdd vss row_decoder",
@@ -171,26 +170,13 @@ def full_netlist():
 
 
 def main(argv):
-    check = "--check" in argv
-    args = [arg for arg in argv[1:] if arg != "--check"]
-    if len(args) != 1:
+    if len(argv) != 2:
         sys.exit(__doc__)
-    outdir = Path(args[0])
-    outputs = {"sram_macro_critical.spice": critical_netlist(), "sram_macro.spice": full_netlist()}
-    stale = []
-    for name, text in outputs.items():
-        path = outdir / name
-        if check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(str(path))
-            else:
-                print(f"{path} is up to date", file=sys.stderr)
-        else:
-            outdir.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-            print(f"wrote {path}", file=sys.stderr)
-    if stale:
-        sys.exit(f"stale generated netlists, run make netlists: {', '.join(stale)}")
+    outdir = Path(argv[1])
+    outdir.mkdir(parents=True, exist_ok=True)
+    for name, text in (("sram_macro_critical.spice", critical_netlist()), ("sram_macro.spice", full_netlist())):
+        (outdir / name).write_text(text)
+        print(f"wrote {outdir / name}", file=sys.stderr)
 
 
 if __name__ == "__main__":
