@@ -9,6 +9,7 @@ runs ngspice, and prints its figures as name = number. The read, energy and
 array benches take the trim code of their mode from trim.toml by
 $SIGNOFF_PROCESS.
 """
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -31,7 +32,7 @@ LOW_POWER = {"period": 30e-9, "high": 26e-9}
 MODES = {"fast": 1, "low_power": 0}
 DEBUG_SAVES = ["xmac.d0", "xmac.dse", "xmac.dlat", "xmac.row_en", "xmac.pre_n", "xmac.wr_en", "xmac.tail_fast",
                "xmac.tail_lp", "xmac.wl31", "xmac.wl30", "xmac.bl31", "xmac.blb31", "xmac.sa_out31",
-               "xmac.xrows.d31", "xmac.xrows.d30", "xmac.clk_ctrl"]
+               "xmac.xrows.d31", "xmac.xrows.d30", "xmac.clk_ctrl", "xmac.latch_en"]
 
 
 class BenchError(RuntimeError):
@@ -163,7 +164,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd):
               "set wr_vecnames",
               f"save {' '.join(saves)}",
               f"tran 0.1n {stop * 1e9:.3f}n",
-              f"wrdata {path.parent / 'waves.txt'} {' '.join(saves)}",
+              f"wrdata {path.with_suffix('.waves.txt')} {' '.join(saves)}",
               ".endc",
               ".end",
               ""]
@@ -187,7 +188,7 @@ def simulate(sequence, trim, saves, name):
     output = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|simulation\(s\) aborted", output):
         raise BenchError(f"ngspice failed (exit {result.returncode}); see {folder / (name + '.log')}")
-    table = waveform.read_table(folder / "waves.txt")
+    table = waveform.read_table(deck.with_suffix(".waves.txt"))
     return table, vdd, clock_time.monotonic() - started
 
 
@@ -330,26 +331,50 @@ def energy_bench():
     print(f"read_pj = {energy * 1e12:.3f}")
 
 
+def late_enable(table, vdd):
+    """Highest tail or latch enable between each rising clock edge and the d0 that follows it."""
+    time = table["time"]
+    rises = waveform.crossings(time, table["clk"], vdd / 2, True)
+    d0_rises = waveform.crossings(time, table["xmac.d0"], vdd / 2, True)
+    worst = 0.0
+    for rise in rises:
+        d0 = next((t for t in d0_rises if t > rise), None)
+        if d0 is None:
+            continue
+        for name in ("xmac.tail_fast", "xmac.tail_lp", "xmac.latch_en"):
+            inside = [value for when, value in zip(time, table[name]) if rise <= when <= d0]
+            worst = max([worst] + inside)
+    return worst
+
+
+def trim_point(mode, code):
+    timing = FAST if mode == "fast" else LOW_POWER
+    sequence, marks = read_sequence(timing, MODES[mode])
+    saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.latch_en"]
+    table, vdd, _ = simulate(sequence, code, saves, f"trim_{mode}_{code}")
+    times = measure_reads(table, vdd, sequence, marks)
+    _, worst = waveform.worse_access(times)
+    rises, _ = sequence.starts()
+    cycle = marks["read0_ns"][0]
+    dse = [t for t in waveform.crossings(table["time"], table["xmac.dse"], vdd / 2, True) if t > rises[cycle]]
+    if not dse:
+        raise BenchError(f"dse never rises in the read cycle ({mode}, code {code})")
+    split = (waveform.value_at(table["time"], table[f"xmac.blb{CRITICAL_BIT}"], dse[0])
+             - waveform.value_at(table["time"], table[f"xmac.bl{CRITICAL_BIT}"], dse[0]))
+    return split, worst, late_enable(table, vdd)
+
+
 def trim_bench():
-    """All four codes in both modes at a 10 ns cycle with a 4 ns low phase."""
-    for mode in ("fast", "low_power"):
-        timing = FAST if mode == "fast" else LOW_POWER
-        for code in range(4):
-            sequence, marks = read_sequence(timing, MODES[mode])
-            saves = ["clk", f"dout{CRITICAL_BIT}", f"xmac.bl{CRITICAL_BIT}", f"xmac.blb{CRITICAL_BIT}", "xmac.dse"]
-            table, vdd, _ = simulate(sequence, code, saves, f"trim_{mode}_{code}")
-            times = measure_reads(table, vdd, sequence, marks)
-            _, worst = waveform.worse_access(times)
-            rises, _ = sequence.starts()
-            cycle = marks["read0_ns"][0]
-            dse = [t for t in waveform.crossings(table["time"], table["xmac.dse"], vdd / 2, True)
-                   if t > rises[cycle]]
-            if not dse:
-                raise BenchError(f"dse never rises in the read cycle ({mode}, code {code})")
-            split = (waveform.value_at(table["time"], table[f"xmac.blb{CRITICAL_BIT}"], dse[0])
-                     - waveform.value_at(table["time"], table[f"xmac.bl{CRITICAL_BIT}"], dse[0]))
-            print(f"{mode}_split_mv_{code} = {split * 1e3:.2f}")
-            print(f"{mode}_access_ns_{code} = {worst * 1e9:.4f}")
+    """All four codes in both modes, four simulations at a time."""
+    points = [(mode, code) for mode in ("fast", "low_power") for code in range(4)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        results = dict(zip(points, pool.map(lambda point: trim_point(*point), points)))
+    late = 0.0
+    for (mode, code), (split, access, enable) in results.items():
+        print(f"{mode}_split_mv_{code} = {split * 1e3:.2f}")
+        print(f"{mode}_access_ns_{code} = {access * 1e9:.4f}")
+        late = max(late, enable)
+    print(f"late_enable_v = {late:.4f}")
 
 
 def main(argv):
