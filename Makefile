@@ -1,17 +1,26 @@
 # SRAM 32x32 macro
 
 PDK_ROOT ?= /opt/pdk
-PYTHON   ?= .venv/bin/python
+PYTHON   := .venv/bin/python
+VENV     := .venv/installed
 KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(KIT_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(KIT_LIB)/spice/sky130_fd_sc_hd.spice
 CELLS    := $(wildcard cells/*.spice)
 
 export TMPDIR := /tmp
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 .PHONY: all synth netlists built-netlists array test clean
 
 all: synth built-netlists
+
+# Create the Python environment
+$(VENV): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q --upgrade pip
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
 
 # Synthesise the control logic to kit cells
 synth: build/sram_ctrl.spice
@@ -27,20 +36,21 @@ build/%.json: rtl/sram_ctrl.sv
 	  stat -liberty $(LIBERTY); \
 	  write_json $@"
 
-build/sram_ctrl.spice: build/sram_ctrl_core.json build/sram_data_bit.json scripts/yosys_to_spice.py
+build/sram_ctrl.spice: build/sram_ctrl_core.json build/sram_data_bit.json scripts/yosys_to_spice.py $(VENV)
 	$(PYTHON) scripts/yosys_to_spice.py $(KIT_SPICE) $@ build/sram_ctrl_core.json build/sram_data_bit.json
 
 # Type out the macro netlists from the blocks
-netlists: scripts/make_netlists.py $(CELLS)
+netlists: scripts/make_netlists.py $(CELLS) $(VENV)
 	$(PYTHON) scripts/make_netlists.py netlists
 
 # Build them again for signoff to compare with the committed ones
-built-netlists: scripts/make_netlists.py $(CELLS)
+built-netlists: scripts/make_netlists.py $(CELLS) $(VENV)
 	$(PYTHON) scripts/make_netlists.py build/netlists
 
 # Run the array bench at typical
-array: synth
+array: synth built-netlists
 	signoff sim signoff/sram.toml array --corner tt
+	grep -v "^sram_bench" build/signoff/sram.sim.array/spec/array/tt/command.log
 
 # Run the project's tests and the whole sign-off
 test: synth built-netlists

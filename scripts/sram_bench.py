@@ -237,6 +237,18 @@ def array_bench():
             log(f"segment {index}: read at {start * 1e9:.1f} ns, dout{bit} is {level:.3f} V, expected {value}")
         log(f"segment {index}: {len(errors)} errors in {sum(len(c[1]) for c in checks)} bits checked")
         total += len(errors)
+
+        # Time every read whose critical bit differs from the read before
+        times, previous = {}, None
+        for cycle, address, word in reads:
+            value = word >> CRITICAL_BIT & 1
+            if previous is not None and value != previous and not errors:
+                times[f"cycle{cycle}"] = waveform.access_time(table["time"], table["clk"],
+                                                              table[f"dout{CRITICAL_BIT}"], vdd,
+                                                              rises[cycle] - 1e-9, value)
+            previous = value
+        if times:
+            print(f"{('fast', 'lp')[index]}_access_ns = {waveform.worse_access(times)[1] * 1e9:.4f}")
     print(f"errors = {total}")
     print(f"run_minutes = {seconds / 60:.2f}")
 
