@@ -377,9 +377,10 @@ def trim_point(mode, code):
 
 
 def trim_bench():
-    """All four codes in both modes, four simulations at a time."""
+    """All four codes in both modes."""
     points = [(mode, code) for mode in ("fast", "low_power") for code in range(4)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    # Two at a time, since each run of the macro takes about 3.4 GB
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(points, pool.map(lambda point: trim_point(*point), points)))
     late = 0.0
     for (mode, code), (split, access, enable) in results.items():

@@ -32,7 +32,25 @@ Each names the bench that made it, run with
 `signoff sim signoff/sram.toml BENCH --corner CORNER` or as part of
 `signoff run signoff/sram.toml`.
 
-RESULTS_TABLE
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| function, read errors on the critical row and column, both modes | 0 | 0 | tt | array bench, schematic |
+| fast-mode access time, address to data | at most 6 ns | 3.28 ns | tt, code 1 | read_fast bench, schematic |
+| low-power-mode access time | at most 20 ns | 7.39 ns | tt, code 1 | read_lp bench, schematic |
+| read static noise margin | at least 150 mV | 306 mV worst (384 mV best) | sf worst of five corners | rsnm bench, schematic |
+| read static noise margin, mean minus 3 sigma | at least 50 mV | 284.7 mV | sf, 30 samples | rsnm bench, schematic |
+| sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.52 mV worst (6.58 mV best) | ss worst of five corners, 30 samples each | sa_offset bench, schematic |
+| fast-mode read energy, one 32-bit word at a 10 ns cycle | at most 30 pJ | 16.8 pJ | tt | energy bench, schematic |
+| standby leakage, whole macro (stretch) | at most 2 uA | 63.5 uA, missed | ff, 85 C | leakage bench, schematic |
+| fast-mode read-failure probability | below 1e-6 | not built | | model |
+| model access time against the column | within 10% | not built | | model |
+
+The access, energy and function figures above were measured at tt only,
+because `trim.toml` holds codes for tt only. The d0 margin over the decode of
+a change from row 31 to row 0 is 0.246 ns at tt (read_fast), and a write to
+row 0 right after an access to row 31 leaves row 31 intact. The array bench
+takes about 31 minutes at tt (1,300 ns fast and 215 ns low power), which
+`run_minutes` prints.
 
 The whole list of what is not met or not built yet is `signoff/pending`,
 which CI prints.
@@ -65,7 +83,8 @@ a code, run the trim bench at that corner:
 signoff sim signoff/sram.toml trim --corner tt
 ```
 
-It reads 0 and 1 at all four codes in both modes and prints the bitline
+It reads 0 and 1 at all four codes in both modes, two simulations at a time
+of about 3.4 GB each, and prints the bitline
 split at dse (`fast_split_mv_N`, `low_power_split_mv_N`), the access time of
 each code and `late_enable_v`, the highest tail or latch enable seen before
 the next d0. Enter the earliest code whose split is at least 100 mV. Every
