@@ -364,9 +364,13 @@ def trim_point(mode, code):
     sequence, marks = read_sequence(timing, MODES[mode])
     saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.latch_en"]
     table, vdd, _ = simulate(sequence, code, saves, f"trim_{mode}_{code}")
-    times = measure_reads(table, vdd, sequence, marks)
-    _, worst = waveform.worse_access(times)
     rises, _ = sequence.starts()
+    try:
+        _, worst = waveform.worse_access(measure_reads(table, vdd, sequence, marks))
+    except waveform.WaveformError as error:
+        # A code that reads wrong is a result of the search, not a failed run
+        log(f"{mode} code {code} reads wrong: {error}")
+        worst = None
     cycle = marks["read0_ns"][0]
     dse = [t for t in waveform.crossings(table["time"], table["xmac.dse"], vdd / 2, True) if t > rises[cycle]]
     if not dse:
@@ -385,7 +389,9 @@ def trim_bench():
     late = 0.0
     for (mode, code), (split, access, enable) in results.items():
         print(f"{mode}_split_mv_{code} = {split * 1e3:.2f}")
-        print(f"{mode}_access_ns_{code} = {access * 1e9:.4f}")
+        print(f"{mode}_read_ok_{code} = {int(access is not None)}")
+        if access is not None:
+            print(f"{mode}_access_ns_{code} = {access * 1e9:.4f}")
         late = max(late, enable)
     print(f"late_enable_v = {late:.4f}")
 

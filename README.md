@@ -52,6 +52,14 @@ row 0 right after an access to row 31 leaves row 31 intact. The array bench
 takes about 31 minutes at tt (1,300 ns fast and 215 ns low power), which
 `run_minutes` prints.
 
+![Fast read of 0 after 1 at tt](doc/read_fast_tt.png)
+
+The plot is one read of the critical cell from the read_fast run at tt,
+drawn by `scripts/plot_read.py` from that run's waveform table
+(`build/signoff/sram/spec/read_fast/tt/read_fast.waves.txt`, cycle from 44 to
+52 ns). The wordline rises about 1.1 ns after the clock, the cell pulls bl31
+down within 0.5 ns, and dout31 follows dlat about 0.8 ns later.
+
 The whole list of what is not met or not built yet is `signoff/pending`,
 which CI prints.
 
@@ -90,6 +98,12 @@ each code and `late_enable_v`, the highest tail or latch enable seen before
 the next d0. Enter the earliest code whose split is at least 100 mV. Every
 read bench stops with an error at a corner that has no code in the table.
 
+A code must hold over the whole supply and temperature range of its process,
+so it is accepted only if its split, failure probability and access time
+pass at the four supply and temperature extremes of that process. The trim
+bench runs at the locked corners only and the model is not built yet, so that
+check is not made yet. It is listed in `signoff/pending`.
+
 ## Using the project
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
@@ -111,6 +125,9 @@ does:
 ```
 make test
 ```
+
+A whole `make test` took 37 minutes on 8 cores in a clean clone, most of it
+the array bench at tt.
 
 Both commands create the Python environment in `.venv` and synthesise the
 control logic into `build/` first. `make netlists` types out the macro
