@@ -57,7 +57,8 @@ test: synth built-netlists
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/sram.toml
+	# Five jobs at most, since each whole-macro simulation takes about 3.4 GB
+	signoff run -j 5 signoff/sram.toml
 
 clean:
 	rm -rf build

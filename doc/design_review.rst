@@ -53,7 +53,7 @@ Findings of the plan review
      - Every delay-line stage is gated by clk, so every tap falls within
        0.12 to 0.22 ns of clk falling (delay_line bench, fall_ns).
      - trim bench, all four codes at a 10 ns cycle with a 4 ns low phase,
-       prints late_enable_v. Run at tt.
+       prints late_enable_v (0.1 mV at tt, ss and ff). Run at tt, ss, ff.
    * - DR5
      - The input pair's headroom closes at a corner the plan did not check.
      - degrades margin

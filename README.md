@@ -45,8 +45,20 @@ Each names the bench that made it, run with
 | fast-mode read-failure probability | below 1e-6 | not built | | model |
 | model access time against the column | within 10% | not built | | model |
 
-The access, energy and function figures above were measured at tt only,
-because `trim.toml` holds codes for tt only. The d0 margin over the decode of
+The access, energy and function figures above were measured at tt. The trim
+bench at ss and ff gave the access times below with code 1, and
+`trim.toml` holds codes for tt, ss and ff. sf and fs have no code yet, so
+every read bench stops there.
+
+| corner | code | fast split at dse | fast access | low-power access | late enable | run |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1200 mV | 3.28 ns | 7.39 ns | 0.1 mV | trim bench, schematic |
+| ss | 1 | 1477 mV | 5.12 ns | 10.9 ns | 0.1 mV | trim bench, schematic |
+| ff | 1 | 1036 mV | 2.41 ns | 6.00 ns | 0.1 mV | trim bench, schematic |
+
+Code 0 gives only 22 to 43 mV of split at these corners, because dse0 comes
+before the wordline has fully risen. Code 3 misses the 6 ns high phase in fast
+mode at ss: dout is not valid when the clock falls. The d0 margin over the decode of
 a change from row 31 to row 0 is 0.246 ns at tt (read_fast), and a write to
 row 0 right after an access to row 31 leaves row 31 intact. The array bench
 takes about 31 minutes at tt (1,300 ns fast and 215 ns low power), which
