@@ -2,13 +2,12 @@
 # Lumped bitline load check
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 import make_netlists
+import ngspice_batch
 
 CELL = "sram_cell"
 COUNT = make_netlists.WORDS - 1
@@ -119,52 +118,14 @@ wrdata {data} bitline lumped cells {storage}
 
 
 def run_ngspice(deck, data, directory):
-    log_path = deck[:-3] + ".log"
-    if os.path.exists(data):
-        os.remove(data)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        errors = [line.strip() for line in log
-                  if re.match(r"\s*error\b", line, re.IGNORECASE) or "aborted" in line.lower()]
-    if result.returncode != 0:
-        raise LumpedCheckError(f"ngspice exited with {result.returncode}, see {log_path}")
-    if errors:
-        raise LumpedCheckError(f"ngspice reported '{errors[0]}', see {log_path}")
+    ngspice_batch.run(deck, directory, deck[:-3] + ".log", data, LumpedCheckError)
 
 
 def parse_traces(path):
-    if not os.path.exists(path):
-        raise LumpedCheckError(f"no simulator output at {path}")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if not rows:
-        raise LumpedCheckError(f"{path} is empty")
-
-    # Map columns by vector name
-    names = [name.lower() for name in rows[0]]
+    names, data = ngspice_batch.read_table(path, LumpedCheckError, "a step")
     for name in ("time", "bitline", "lumped", "cells"):
         if name not in names:
             raise LumpedCheckError(f"{path} has no column named {name} in its header")
-    if len(set(names)) != len(names):
-        raise LumpedCheckError(f"{path} repeats a column name")
-
-    # Read the rows
-    values = []
-    for number, tokens in enumerate(rows[1:], start=2):
-        if len(tokens) != len(names):
-            raise LumpedCheckError(f"{path} line {number} has {len(tokens)} columns, not {len(names)}")
-        try:
-            values.append([float(token) for token in tokens])
-        except ValueError:
-            raise LumpedCheckError(f"{path} line {number} is not numeric") from None
-    data = np.array(values)
-    if len(data) < 10:
-        raise LumpedCheckError(f"{path} holds {len(data)} points, too few for a step")
-    if not np.all(np.isfinite(data)):
-        raise LumpedCheckError(f"{path} holds a value that is not finite")
     if np.any(np.diff(data[:, names.index("time")]) <= 0):
         raise LumpedCheckError(f"{path} has a time column that does not rise")
     return {name: data[:, column] for column, name in enumerate(names)}
@@ -236,10 +197,7 @@ def measure(traces):
 
 def main():
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        directory, header, netlist, vdd = ngspice_batch.bench_environment()
     except (KeyError, ValueError) as error:
         print(f"lumped: missing or bad signoff environment: {error}", file=sys.stderr)
         return 2

@@ -3,11 +3,11 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
+
+import ngspice_batch
 
 CELL = "sram_cell"
 OPEN_CELL = "sram_cell_open"
@@ -106,53 +106,20 @@ wrdata {DATA_FILE} v(q) v(qb)
 
 
 def run_ngspice(deck, directory):
-    log_path = os.path.join(directory, "rsnm.log")
     data_path = os.path.join(directory, DATA_FILE)
-    if os.path.exists(data_path):
-        os.remove(data_path)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        errors = [line.strip() for line in log if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if result.returncode != 0:
-        raise ButterflyError(f"ngspice exited with {result.returncode}, see {log_path}")
-    if errors:
-        raise ButterflyError(f"ngspice reported '{errors[0]}', see {log_path}")
+    ngspice_batch.run(deck, directory, os.path.join(directory, "rsnm.log"), data_path, ButterflyError)
     return data_path
 
 
 def parse_butterfly(path, vdd=None):
-    if not os.path.exists(path):
-        raise ButterflyError(f"no simulator output at {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise ButterflyError(f"{path} is empty")
+    names, data = ngspice_batch.read_table(path, ButterflyError, "a butterfly")
 
     # Map columns by vector name
-    names = [name.lower() for name in lines[0]]
     if len(names) != 3 or "v(q)" not in names or "v(qb)" not in names:
         raise ButterflyError(f"{path} does not start with a header naming the sweep, v(q) and v(qb)")
     column_q = names.index("v(q)")
     column_qb = names.index("v(qb)")
     column_sweep = ({0, 1, 2} - {column_q, column_qb}).pop()
-
-    # Read the rows
-    rows = []
-    for number, tokens in enumerate(lines[1:], start=2):
-        if len(tokens) != 3:
-            raise ButterflyError(f"{path} line {number} has {len(tokens)} columns, not 3")
-        try:
-            rows.append([float(token) for token in tokens])
-        except ValueError:
-            raise ButterflyError(f"{path} line {number} is not numeric") from None
-    data = np.array(rows)
-    if len(data) < 10:
-        raise ButterflyError(f"{path} holds {len(data)} points, too few for a butterfly")
-    if not np.all(np.isfinite(data)):
-        raise ButterflyError(f"{path} holds a value that is not finite")
     sweep, q, qb = data[:, column_sweep], data[:, column_q], data[:, column_qb]
 
     # Check the sweep covers the supply
@@ -204,10 +171,7 @@ def margin(sweep, q, qb):
 
 def main():
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        directory, header, netlist, vdd = ngspice_batch.bench_environment()
     except (KeyError, ValueError) as error:
         print(f"rsnm: missing or bad signoff environment: {error}", file=sys.stderr)
         return 2
