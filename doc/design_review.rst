@@ -5,7 +5,9 @@ The plan of the macro was reviewed before any design work by reading and hand
 calculation. Each finding below names the case that breaks the plan, how bad
 it is, what was changed, and the run that covers it. The status column says
 whether that run exists in this project yet. Figures quoted here come from
-``signoff sim signoff/sram.toml BENCH --corner CORNER`` on the schematic.
+``signoff sim signoff/sram.toml BENCH --corner CORNER`` on the schematic, or
+from ``signoff run signoff/sram.toml`` in the clean-clone CI run of
+2026-12-25 where that run is named.
 
 Findings of the plan review
 ---------------------------
@@ -27,7 +29,8 @@ Findings of the plan review
      - The address is registered at the rising edge and row_en gates the
        wordline drivers, the last stage.
      - array bench, address changing at the falling edge (function_typical,
-       function_corners). Runs at tt.
+       function_corners). Run at tt, ss and ff with 0 errors; sf and fs have
+       no trim code yet.
    * - DR2
      - The mirror amplifier balances near vdd minus the mirror's Vsg while a
        plain inverter trips near vdd/2, so one data value needs a 200 to
@@ -45,7 +48,7 @@ Findings of the plan review
      - The latch opens at dlat. The access time is the last 50% crossing of
        dout before the clock falls, read 0 after 1 and 1 after 0.
      - read_fast, read_lp (scripts/waveform.py, tests/test_waveform.py).
-       Runs at tt.
+       Run at tt, ss and ff.
    * - DR4
      - Taps that fall a tap delay after clk turn the tail and latch on again
        at the next cycle with no split.
@@ -68,7 +71,7 @@ Findings of the plan review
      - Every enable is gated by d0, which follows the clock tree, the
        registers and the decoder. sram_ctrl is simulated as kit cells.
      - array bench (a read follows a write of opposite data to another row)
-       and read benches. Runs at tt.
+       and read benches. Run at tt, ss and ff.
    * - DR7
      - read_failure ran on plain models and gave zero.
      - a binding row that can't fail
@@ -78,9 +81,11 @@ Findings of the plan review
      - The array bench held about 6,500 devices.
      - breaks CI
      - Load cells are lumped per bitline, dout drives one kit inverter.
-     - The lumped loads are typed out by scripts/make_netlists.py. The check
-       of lumped against unlumped loads is not run yet (listed in
-       signoff/pending). The array bench prints run_minutes.
+     - The lumped loads are typed out by scripts/make_netlists.py. The
+       lumped bench checked them once against 31 real cells at tt and ff
+       (doc/lumped_load_check.md). The array bench prints run_minutes: 35.3
+       minutes at tt, 38.4 at ss and 35.4 at ff in the clean-clone CI run of
+       2026-12-25, five benches sharing 8 cores.
    * - DR9
      - The failure arithmetic took a zero-mean offset.
      - degrades margin
@@ -96,7 +101,7 @@ Findings of the plan review
      - The access budget missed d0, a slow amplifier and the trim step.
      - degrades margin
      - The budget is 2.25 ns typical and 5.0 ns worst.
-     - read_fast. Runs at tt.
+     - read_fast. Run at tt, ss and ff (3.28, 5.12 and 2.41 ns).
    * - DR12
      - The tail energy counted 3 ns of on-time.
      - degrades margin
@@ -147,8 +152,9 @@ Findings of the second plan review
        from the pin. d0 sits about 1.0 ns after clk at tt.
      - read benches write row 0 right after an access to row 31, read row 31
        back (disturb_errors) and print d0_margin_ns, the time from the decode
-       settling to d0 (0.246 ns at tt). A routed netlist with wire loads is
-       not simulated yet, because the flow is not built.
+       settling to d0 (0.246 ns at tt, 0.346 ns at ss, 0.131 ns at ff, with
+       no error in row 31). A routed netlist with wire loads is not simulated
+       yet, because the flow is not built.
 
 Findings of the design work
 ---------------------------
@@ -169,8 +175,9 @@ Findings of the design work
      - degrades margin
      - None yet. A read is not disturbed by it, and after a write the cell
        sees a read-like condition with 382 mV of noise margin.
-     - array bench at tt. Listed in signoff/pending until d0's fall is
-       delayed or the overlap is shown harmless at every corner.
+     - array bench at tt, ss and ff (0 errors). Listed in signoff/pending
+       until d0's fall is delayed or the overlap is shown harmless at every
+       corner.
    * - D2
      - The kit's sf parameter file makes nfet_01v8 faster and pfet_01v8
        slower (nfet vth0 lower by 27 mV), the reverse of slow NMOS and fast

@@ -45,10 +45,10 @@ Each names the bench that made it, run with
 | fast-mode read-failure probability | below 1e-6 | not built | | model |
 | model access time against the column | within 10% | not built | | model |
 
-The access, energy and function figures above were measured at tt. The trim
-bench at ss and ff gave the access times below with code 1, and
-`trim.toml` holds codes for tt, ss and ff. sf and fs have no code yet, so
-every read bench stops there.
+The access, energy and function figures above were measured at tt.
+`trim.toml` holds codes for tt, ss and ff; sf and fs have no code yet, so
+every read bench stops there. The trim bench at each corner gave the splits
+and access times below.
 
 | corner | code | fast split at dse | fast access | low-power access | late enable | run |
 |---|---|---|---|---|---|---|
@@ -56,13 +56,24 @@ every read bench stops there.
 | ss | 1 | 1477 mV | 5.12 ns | 10.9 ns | 0.1 mV | trim bench, schematic |
 | ff | 1 | 1036 mV | 2.41 ns | 6.00 ns | 0.1 mV | trim bench, schematic |
 
+The clean-clone CI run of 2026-12-25 (`signoff run signoff/sram.toml` on the
+schematic, code 1 from `trim.toml`) ran the array and read benches at tt, ss
+and ff:
+
+| corner | array errors, both modes | fast access (read_fast) | low-power access (read_lp) | d0 margin over the decode (read_fast) | row 31 errors after a write to row 0 (read_fast) |
+|---|---|---|---|---|---|
+| tt | 0 | 3.28 ns | 7.39 ns | 0.246 ns | 0 |
+| ss | 0 | 5.12 ns | 10.92 ns | 0.346 ns | 0 |
+| ff | 0 | 2.41 ns | 6.00 ns | 0.131 ns | 0 |
+
 Code 0 gives only 22 to 43 mV of split at these corners, because dse0 comes
 before the wordline has fully risen. Code 3 misses the 6 ns high phase in fast
 mode at ss: dout is not valid when the clock falls. The d0 margin over the decode of
-a change from row 31 to row 0 is 0.246 ns at tt (read_fast), and a write to
-row 0 right after an access to row 31 leaves row 31 intact. The array bench
-takes about 31 minutes at tt (1,300 ns fast and 215 ns low power), which
-`run_minutes` prints.
+a change from row 31 to row 0 is least at ff (0.131 ns, read_fast), and a write to
+row 0 right after an access to row 31 leaves row 31 intact at tt, ss and ff.
+The array bench (1,300 ns fast and 215 ns low power) prints `run_minutes`: in
+the same CI run, with five benches sharing 8 cores, it took 35.3 minutes at
+tt, 38.4 at ss and 35.4 at ff.
 
 ![Fast read of 0 after 1 at tt](doc/read_fast_tt.png)
 
@@ -138,8 +149,9 @@ does:
 make test
 ```
 
-A whole `make test` took 37 minutes on 8 cores in a clean clone, most of it
-the array bench at tt.
+A whole `.ci/run` took 47 minutes on 8 cores in a clean clone with an empty
+HOME (the run of 2026-12-25), most of it the array bench at tt, ss and ff in
+parallel.
 
 Both commands create the Python environment in `.venv` and synthesise the
 control logic into `build/` first. `make netlists` types out the macro
