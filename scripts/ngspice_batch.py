@@ -11,8 +11,9 @@ import numpy as np
 def run(deck, directory, log_path, data_path, error):
     """Run ngspice -b on deck in directory; raise error on a failed run.
 
-    A non-zero exit, a line starting with 'error' or a line naming an abort
-    fails the run. data_path is removed first, so a stale table is never read.
+    A non-zero exit, a line starting with 'error', or a line naming an abort or
+    a time step too small fails the run. data_path is removed first, so a stale
+    table is never read.
     """
     if os.path.exists(data_path):
         os.remove(data_path)
@@ -22,7 +23,8 @@ def run(deck, directory, log_path, data_path, error):
                                 stdout=log, stderr=subprocess.STDOUT)
     with open(log_path) as log:
         errors = [line.strip() for line in log
-                  if re.match(r"\s*error\b", line, re.IGNORECASE) or "aborted" in line.lower()]
+                  if re.match(r"\s*error", line, re.IGNORECASE)
+                  or "aborted" in line.lower() or "timestep too small" in line.lower()]
     if result.returncode != 0:
         raise error(f"ngspice exited with {result.returncode}, see {log_path}")
     if errors:
@@ -35,10 +37,13 @@ def read_table(path, error, what, fewest=10):
     Raises error for a missing or empty file, a repeated name, a row of another
     width, a value that is not a finite number, or fewer than fewest rows.
     """
-    if not os.path.exists(path):
-        raise error(f"no simulator output at {path}")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise error(f"no simulator output at {path}") from None
+    except OSError as reason:
+        raise error(f"can't read {path}: {reason}") from None
     if not rows:
         raise error(f"{path} is empty")
     names = [name.lower() for name in rows[0]]

@@ -11,14 +11,13 @@ $SIGNOFF_PROCESS.
 """
 import concurrent.futures
 import os
-import re
-import subprocess
 import sys
 import time as clock_time
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice_batch  # noqa: E402
 import waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -182,13 +181,10 @@ def simulate(sequence, trim, saves, name):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {trim}, in {deck}")
     started = clock_time.monotonic()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    waves = deck.with_suffix(".waves.txt")
+    ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
     log(f"ngspice took {clock_time.monotonic() - started:.0f} s")
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|simulation\(s\) aborted", output):
-        raise BenchError(f"ngspice failed (exit {result.returncode}); see {folder / (name + '.log')}")
-    table = waveform.read_table(deck.with_suffix(".waves.txt"))
+    table = waveform.read_table(waves)
     return table, vdd, clock_time.monotonic() - started
 
 
