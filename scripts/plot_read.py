@@ -11,7 +11,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import waveform  # noqa: E402
 
 TRACES = [("clk", "clk"), ("xmac.wl31", "wl31"), ("xmac.bl31", "bl31"), ("xmac.blb31", "blb31"),

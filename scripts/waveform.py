@@ -1,6 +1,8 @@
 # Waveform reading and access-time measurement
 """Read ngspice wrdata tables and measure the read access time and read errors."""
-import math
+import numpy as np
+
+import ngspice_batch
 
 
 class WaveformError(ValueError):
@@ -8,33 +10,13 @@ class WaveformError(ValueError):
 
 
 def read_table(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveformError(f"can't read {path}: {error}") from error
-    if len(lines) < 3:
-        raise WaveformError(f"{path} holds no waveform")
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise WaveformError(f"{path} has no proper header: {' '.join(lines[0][:4])}")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise WaveformError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise WaveformError(f"{path} line {number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path} line {number} holds a value that is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames: a list per name, time first and rising."""
+    names, data = ngspice_batch.read_table(path, WaveformError, "a waveform", fewest=2)
+    if names[0] != "time":
+        raise WaveformError(f"{path} has no proper header: {' '.join(names[:4])}")
+    if np.any(np.diff(data[:, 0]) <= 0):
         raise WaveformError(f"{path}: time does not rise")
-    return columns
+    return {name: data[:, column].tolist() for column, name in enumerate(names)}
 
 
 def crossings(time, values, level, rising=None):
