@@ -2,11 +2,11 @@
 .subckt sram_cell wl bl blb vdd vss
 
 * access
-xpa q wl bl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.25 um2 keeps the kit's Vt sigma near 12 mV, still about 140 uA read at sf
-xpb qb wl blb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xpa
+xpa q wl bl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long for a slow bitline (about 2 mV/ps at tt) that the trim steps can follow, 0.25 um2 for the Vt sigma
+xpb qb wl blb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xpa
 
 * pull-down
-xna q qb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.30 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the access width, so a read lifts the low node only about 0.2 V
+xna q qb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.30 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four times the access strength, so a read lifts the low node under 0.1 V
 xnb qb q vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.30 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ matches xna
 
 * pull-up
