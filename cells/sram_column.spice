@@ -40,9 +40,4 @@ xpre pre_n bl blb vdd precharge
 xwd wr_en din bl blb vdd vss write_driver
 xsa bl blb tail_fast tail_lp out vdd vss sense_amp
 
-* bitline wire estimate
-* 32 cells at about 2.7 um pitch plus the run to the periphery make about 100 um of
-* metal1 a bitline, at about 0.2 fF/um with fringe and a neighbour on each side
-cwbl bl vss 20f
-cwblb blb vss 20f
 .ends sram_column

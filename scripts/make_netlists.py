@@ -41,19 +41,7 @@ def access_device(cell_text):
     raise ValueError("no access device with gate wl on bl found in cells/sram_cell.spice")
 
 
-def wire_caps(column_text):
-    """Bitline wire capacitors of the column, as written in its block."""
-    caps = {}
-    for line in column_text.splitlines():
-        fields = line.split("$")[0].split()
-        if len(fields) == 4 and fields[0].lower().startswith("c") and fields[1] in ("bl", "blb"):
-            caps[fields[1]] = fields[3]
-    if set(caps) != {"bl", "blb"}:
-        raise ValueError("cells/sram_column.spice has no wire capacitor on both bl and blb")
-    return caps
-
-
-def lumped_column(model, size, caps):
+def lumped_column(model, size):
     count = WORDS - 1
     w, l = count * size["w"], size["l"]
     ad, pd = count * size["ad"], count * size["pd"]
@@ -72,10 +60,6 @@ def lumped_column(model, size, caps):
              "xpre pre_n bl blb vdd precharge",
              "xwd wr_en din bl blb vdd vss write_driver",
              "xsa bl blb tail_fast tail_lp out vdd vss sense_amp",
-             "",
-             "* bitline wire, as in sram_column",
-             f"cwbl bl vss {caps['bl']}",
-             f"cwblb blb vss {caps['blb']}",
              ".ends sram_column_lumped",
              ""]
     return lines
@@ -90,6 +74,16 @@ def gate_load(model, size):
              ".ends wordline_load",
              ""]
     return lines
+
+
+def bitline_wires():
+    # 32 cells at about 2.7 um pitch plus the run to the periphery make about
+    # 100 um of metal1 a bitline, at about 0.2 fF/um with a neighbour each side.
+    # This estimate stands until the drawn column's extraction replaces it.
+    lines = ["* bitline wire estimates"]
+    for bit in range(BITS):
+        lines += [f"cwbl{bit} bl{bit} vss 20f", f"cwblb{bit} blb{bit} vss 20f"]
+    return lines + [""]
 
 
 def ports():
@@ -132,18 +126,17 @@ def top(name, columns):
              f"xrows {addr_q} row_en {wl} vdd vss row_decoder",
              ""]
     lines += columns
+    lines += bitline_wires()
     lines += [f".ends {name}", ""]
     return lines
 
 
 def critical_netlist():
     cell_text = (ROOT / "cells/sram_cell.spice").read_text()
-    column_text = (ROOT / "cells/sram_column.spice").read_text()
     model, size = access_device(cell_text)
-    caps = wire_caps(column_text)
     wl = " ".join(f"wl{i}" for i in reversed(range(WORDS)))
     lines = header("SRAM 32x32 critical-path netlist")
-    lines += lumped_column(model, size, caps)
+    lines += lumped_column(model, size)
     lines += gate_load(model, size)
     columns = ["* columns, column 31 at the far end of the wordlines"]
     for bit in range(BITS):
