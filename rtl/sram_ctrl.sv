@@ -9,14 +9,14 @@ module sram_ctrl_core (
     input  logic [4:0] addr,
     input  logic       mode,
     input  logic       d0,
-    input  logic       dse,
+    input  logic       wl_replica,
     input  logic       dlat,
     output logic [4:0] addr_q,
     output logic       row_en,
     output logic       pre_n,
     output logic       wr_en,
-    output logic       tail_fast,
-    output logic       tail_lp,
+    output logic       fast_en,
+    output logic       lp_en,
     output logic       latch_en
 );
 
@@ -40,15 +40,16 @@ module sram_ctrl_core (
     assign read = cs_q & ~we_q;
 
     // Gate the phases
-    // Precharge stays off from the rising edge until d0 falls, so the
-    // bitlines are released only after the wordline has turned off.
-    assign pre_n  = cs_q & (clk | d0);
+    // Precharge stays off until d0 has fallen and the replica wordline, which
+    // falls as the slowest real wordline does, is off too.
+    assign pre_n  = cs_q & (clk | d0 | wl_replica);
     assign row_en = cs_q & clk & d0;
     assign wr_en  = cs_q & we_q & clk & d0;
 
-    // Steer the tail by mode
-    assign tail_fast = read & dse & mode;
-    assign tail_lp   = read & dse & ~mode;
+    // Select the tail by mode
+    // These are static through the access; sense_enable gates them with dse.
+    assign fast_en = read & mode;
+    assign lp_en   = read & ~mode;
 
     // Open the output latches once the amplifier has resolved
     assign latch_en = read & clk & dlat;
@@ -92,7 +93,7 @@ module sram_ctrl (
     input  logic [31:0] din,
     input  logic        mode,
     input  logic        d0,
-    input  logic        dse,
+    input  logic        wl_replica,
     input  logic        dlat,
     input  logic [31:0] sa_out,
     output logic [4:0]  addr_q,
@@ -100,16 +101,16 @@ module sram_ctrl (
     output logic        row_en,
     output logic        pre_n,
     output logic        wr_en,
-    output logic        tail_fast,
-    output logic        tail_lp,
+    output logic        fast_en,
+    output logic        lp_en,
     output logic [31:0] dout
 );
 
     logic latch_en;
 
     sram_ctrl_core core (
-        .clk, .rst_n, .cs, .we, .addr, .mode, .d0, .dse, .dlat,
-        .addr_q, .row_en, .pre_n, .wr_en, .tail_fast, .tail_lp, .latch_en
+        .clk, .rst_n, .cs, .we, .addr, .mode, .d0, .wl_replica, .dlat,
+        .addr_q, .row_en, .pre_n, .wr_en, .fast_en, .lp_en, .latch_en
     );
 
     for (genvar bit_index = 0; bit_index < 32; bit_index++) begin : data

@@ -32,7 +32,7 @@ def progress(message):
 def lumped_loads(cell_text):
     """The generator's lumped device of each bitline, as {bitline: (far side, device line)}."""
     model, size = make_netlists.access_device(cell_text)
-    lines = make_netlists.lumped_column(model, size, {"bl": "0", "blb": "0"})
+    lines = make_netlists.lumped_column(model, size)
     loads = {}
     for line in lines:
         tokens = line.split()

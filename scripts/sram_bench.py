@@ -27,11 +27,21 @@ CRITICAL_ROW = 31
 CRITICAL_BIT = 31
 EDGE = 100e-12
 FAST = {"period": 10e-9, "high": 6e-9}
-LOW_POWER = {"period": 30e-9, "high": 26e-9}
+LOW_POWER = {"period": 24e-9, "high": 20e-9}
 MODES = {"fast": 1, "low_power": 0}
+TAILS = {"fast": "xmac.tail_fast", "low_power": "xmac.tail_lp"}
 DEBUG_SAVES = ["xmac.d0", "xmac.dse", "xmac.dlat", "xmac.row_en", "xmac.pre_n", "xmac.wr_en", "xmac.tail_fast",
                "xmac.tail_lp", "xmac.wl31", "xmac.wl30", "xmac.bl31", "xmac.blb31", "xmac.sa_out31",
-               "xmac.xrows.d31", "xmac.xrows.d30", "xmac.clk_ctrl", "xmac.latch_en"]
+               "xmac.xrows.d31", "xmac.xrows.d30", "xmac.clk_ctrl", "xmac.latch_en", "xmac.wl_replica"]
+
+# Integration method and maximum step of every macro transient
+# Chosen by halving on read_fast at tt until access time and d0 margin moved
+# by under 20 ps (doc/convergence.md); the default step was 10% off.
+METHOD = os.environ.get("SRAM_BENCH_METHOD", "gear")
+MAX_STEP = float(os.environ.get("SRAM_BENCH_MAX_STEP", "20e-12"))
+
+# Macro netlists: the critical column alone, or the critical row in all 32 columns
+NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS)))}
 
 
 class BenchError(RuntimeError):
@@ -86,19 +96,19 @@ class Sequence:
             now += cycle["period"]
         return times, now
 
-    def pins(self):
+    def pins(self, bits):
         """Piecewise-linear drive of every input pin, as {pin: [(time, level)]}."""
         rises, end = self.starts()
         waves = {name: [] for name in ["clk", "rst_n", "cs", "we", "mode"]}
         waves.update({f"addr{i}": [] for i in range(5)})
-        waves.update({f"din{i}": [] for i in range(BITS)})
+        waves.update({f"din{i}": [] for i in bits})
 
         # Change the inputs at the falling edge before each cycle
         for index, (cycle, rise) in enumerate(zip(self.cycles, rises)):
             change = rise - self.cycles[index - 1]["period"] + self.cycles[index - 1]["high"] if index else 0.0
             levels = {"cs": cycle["cs"], "we": cycle["we"], "mode": cycle["mode"]}
             levels.update({f"addr{i}": cycle["address"] >> i & 1 for i in range(5)})
-            levels.update({f"din{i}": cycle["data"] >> i & 1 for i in range(BITS)})
+            levels.update({f"din{i}": cycle["data"] >> i & 1 for i in bits})
             for name, level in levels.items():
                 self._step(waves[name], change, level)
 
@@ -122,20 +132,21 @@ def pwl(points, high):
     return " ".join(f"{when * 1e9:.4f}n {level * high:.4g}" for when, level in points)
 
 
-def write_deck(path, sequence, trim, saves, stop, vdd):
-    waves, _ = sequence.pins()
-    din = " ".join(f"din{i}" for i in reversed(range(BITS)))
-    dout = " ".join(f"dout{i}" for i in reversed(range(BITS)))
+def write_deck(path, sequence, trim, saves, stop, vdd, netlist):
+    subckt, bits = NETLISTS[netlist]
+    waves, _ = sequence.pins(bits)
+    din = " ".join(f"din{i}" for i in reversed(bits))
+    dout = " ".join(f"dout{i}" for i in reversed(bits))
     addr = " ".join(f"addr{i}" for i in reversed(range(5)))
     lines = ["* macro bench",
              f".include {os.environ['SIGNOFF_HEADER']}",
              "* Loosen reltol back to the simulator's default for the whole macro, which",
              "* takes about four times as long at 1e-4. Access times move by under 10 ps.",
-             ".options reltol=1e-3 klu",
+             f".options reltol=1e-3 klu method={METHOD}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/sram_column.spice",
              f".include {ROOT}/cells/row_decoder.spice",
-             f".include {ROOT}/netlists/sram_macro_critical.spice",
+             f".include {ROOT}/netlists/{subckt}.spice",
              "",
              "* supplies, the bench's own buffers apart from the macro",
              f"vmacro vdd 0 {vdd}",
@@ -152,17 +163,17 @@ def write_deck(path, sequence, trim, saves, stop, vdd):
               f"vtrim0 trim0 0 {vdd if trim & 1 else 0}",
               "",
               "* macro",
-              f"xmac clk rst_n cs we {addr} {din} mode trim1 trim0 {dout} vdd vss sram_macro_critical",
+              f"xmac clk rst_n cs we {addr} {din} mode trim1 trim0 {dout} vdd vss {subckt}",
               "",
               "* dout loads"]
-    lines += [f"xload{i} dout{i} vss vss vdd_bench vdd_bench dout_load{i} sky130_fd_sc_hd__inv_1" for i in range(BITS)]
+    lines += [f"xload{i} dout{i} vss vss vdd_bench vdd_bench dout_load{i} sky130_fd_sc_hd__inv_1" for i in bits]
     lines += ["",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
               f"save {' '.join(saves)}",
-              f"tran 0.1n {stop * 1e9:.3f}n",
+              f"tran 10p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.4g}p",
               f"wrdata {path.with_suffix('.waves.txt')} {' '.join(saves)}",
               ".endc",
               ".end",
@@ -170,83 +181,94 @@ def write_deck(path, sequence, trim, saves, stop, vdd):
     path.write_text("\n".join(lines))
 
 
-def simulate(sequence, trim, saves, name):
+def simulate(sequence, trim, saves, name, netlist="column"):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     _, stop = sequence.starts()
     deck = folder / f"{name}.sp"
-    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd)
+    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist)
 
     # Expand the kit's per-instance models in HSPICE mode, which is ten times faster for 4,000 devices
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {trim}, in {deck}")
+    log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {trim}, {netlist} netlist, "
+        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, in {deck}")
     started = clock_time.monotonic()
     waves = deck.with_suffix(".waves.txt")
     ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
-    log(f"ngspice took {clock_time.monotonic() - started:.0f} s")
-    table = waveform.read_table(waves)
-    return table, vdd, clock_time.monotonic() - started
+    spent = clock_time.monotonic() - started
+    log(f"ngspice took {spent:.0f} s")
+    return waveform.read_table(waves), vdd, spent
 
 
 def bit_traces(table, bits):
     return {bit: table[f"dout{bit}"] for bit in bits}
 
 
-def array_bench():
-    """Checkerboard and inverse on every address in fast mode, then the critical row in low power."""
-    process = os.environ["SIGNOFF_PROCESS"]
-    fast, low = trim_code("fast", process), trim_code("low_power", process)
+def column_sequence():
+    """Checkerboard and inverse on every row of the critical column, fast mode.
 
-    # Fast mode over every address
+    Each read follows a write of opposite data to the next row, which in a
+    checkerboard is that row's own word.
+    """
     sequence, reads = Sequence(), []
     sequence.idle(FAST, 1)
     for inverse in (False, True):
+        sequence.add(FAST, cs=1, we=1, address=0, data=checkerboard(0, inverse))
         for address in range(WORDS):
-            sequence.add(FAST, cs=1, we=1, address=address, data=checkerboard(address, inverse))
-        for address in range(WORDS):
+            following = (address + 1) % WORDS
+            sequence.add(FAST, cs=1, we=1, address=following, data=checkerboard(following, inverse))
             sequence.add(FAST, cs=1, we=0, address=address)
             reads.append((len(sequence.cycles) - 1, address, checkerboard(address, inverse)))
-    segments = [(sequence, reads, fast)]
+    return sequence, reads
 
-    # Low-power mode on the critical row, after a full idle cycle
+
+def row_sequence(timing, mode):
+    """Checkerboard and inverse on the critical row in all 32 columns, after writing its neighbour."""
     sequence, reads = Sequence(), []
-    sequence.idle(LOW_POWER, 0)
+    sequence.idle(timing, mode)
     for inverse in (False, True):
-        sequence.add(LOW_POWER, cs=1, we=1, address=CRITICAL_ROW, data=checkerboard(CRITICAL_ROW, inverse), mode=0)
-        sequence.add(LOW_POWER, cs=1, we=1, address=CRITICAL_ROW - 1, data=checkerboard(CRITICAL_ROW - 1, inverse), mode=0)
-        sequence.add(LOW_POWER, cs=1, we=0, address=CRITICAL_ROW, mode=0)
+        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=checkerboard(CRITICAL_ROW, inverse), mode=mode)
+        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1,
+                     data=checkerboard(CRITICAL_ROW - 1, inverse), mode=mode)
+        sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
         reads.append((len(sequence.cycles) - 1, CRITICAL_ROW, checkerboard(CRITICAL_ROW, inverse)))
-    segments.append((sequence, reads, low))
+    return sequence, reads
 
-    total, seconds = 0, 0.0
-    for index, (sequence, reads, code) in enumerate(segments):
-        saves = ["clk"] + [f"dout{i}" for i in range(BITS)]
-        table, vdd, spent = simulate(sequence, code, saves, f"array{index}")
-        seconds += spent
-        rises, _ = sequence.starts()
-        checks = []
-        for cycle, address, word in reads:
-            bits = range(BITS) if address == CRITICAL_ROW else [CRITICAL_BIT]
-            checks.append((rises[cycle] - 1e-9, {bit: word >> bit & 1 for bit in bits}))
-        errors = waveform.read_errors(table["time"], table["clk"], bit_traces(table, range(BITS)), vdd, checks)
-        for start, bit, value, level in errors:
-            log(f"segment {index}: read at {start * 1e9:.1f} ns, dout{bit} is {level:.3f} V, expected {value}")
-        log(f"segment {index}: {len(errors)} errors in {sum(len(c[1]) for c in checks)} bits checked")
-        total += len(errors)
 
-        # Time every read whose critical bit differs from the read before
-        times, previous = {}, None
-        for cycle, address, word in reads:
-            value = word >> CRITICAL_BIT & 1
-            if previous is not None and value != previous and not errors:
-                times[f"cycle{cycle}"] = waveform.access_time(table["time"], table["clk"],
-                                                              table[f"dout{CRITICAL_BIT}"], vdd,
-                                                              rises[cycle] - 1e-9, value)
-            previous = value
-        if times:
-            print(f"{('fast', 'lp')[index]}_access_ns = {waveform.worse_access(times)[1] * 1e9:.4f}")
-    print(f"errors = {total}")
-    print(f"run_minutes = {seconds / 60:.2f}")
+def count_errors(table, vdd, sequence, reads, bits, label):
+    rises, _ = sequence.starts()
+    checks = [(rises[cycle] - 1e-9, {bit: word >> bit & 1 for bit in bits}) for cycle, _, word in reads]
+    errors = waveform.read_errors(table["time"], table["clk"], bit_traces(table, bits), vdd, checks)
+    for start, bit, value, level in errors:
+        log(f"{label}: read at {start * 1e9:.1f} ns, dout{bit} is {level:.3f} V, expected {value}")
+    log(f"{label}: {len(errors)} errors in {sum(len(check[1]) for check in checks)} bits checked")
+    return len(errors)
+
+
+def array_bench():
+    """Critical column in fast mode, then the critical row in both modes."""
+    process = os.environ["SIGNOFF_PROCESS"]
+    codes = {"fast": trim_code("fast", process), "low_power": trim_code("low_power", process)}
+    saves = ["clk"] + [f"dout{i}" for i in range(BITS)]
+    runs = [("column", column_sequence(), codes["fast"], [CRITICAL_BIT]),
+            ("row_fast", row_sequence(FAST, 1), codes["fast"], list(range(BITS))),
+            ("row_lp", row_sequence(LOW_POWER, 0), codes["low_power"], list(range(BITS)))]
+
+    # Two at a time, since a run of the row netlist takes about 3.4 GB
+    def one(run):
+        label, (sequence, reads), code, bits = run
+        netlist = "column" if label == "column" else "row"
+        table, vdd, spent = simulate(sequence, code, [name for name in saves if name == "clk" or
+                                                      int(name[4:]) in bits], f"array_{label}", netlist)
+        return count_errors(table, vdd, sequence, reads, bits, label), spent
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one, runs))
+    for (label, *_), (errors, spent) in zip(runs, results):
+        print(f"{label}_errors = {errors}")
+        print(f"{label}_minutes = {spent / 60:.2f}")
+    print(f"errors = {sum(errors for errors, _ in results)}")
+    print(f"run_minutes = {sum(spent for _, spent in results) / 60:.2f}")
 
 
 def read_sequence(timing, mode):
@@ -271,20 +293,56 @@ def read_sequence(timing, mode):
     return sequence, marks
 
 
+def first_crossing(table, trace, level, rising, after, before=None):
+    """First crossing of level by trace after a time, and before another if given."""
+    found = [t for t in waveform.crossings(table["time"], table[trace], level, rising)
+             if t > after and (before is None or t < before)]
+    if not found:
+        raise waveform.WaveformError(f"{trace} does not cross {level:.3f} V "
+                                     f"{'up' if rising else 'down'} after {after:.4g} s")
+    return found[0]
+
+
 def decode_margin(table, vdd, sequence, marks):
     """Time from the row 31 to row 0 decode settling until d0 rises."""
     rises, _ = sequence.starts()
-    cycle = marks["write_after_row31"][0]
-    time = table["time"]
+    after = rises[marks["write_after_row31"][0]] - 1e-9
+    settled = max(first_crossing(table, "xmac.xrows.d0", vdd / 2, True, after),
+                  first_crossing(table, "xmac.xrows.d31", vdd / 2, False, after))
+    return first_crossing(table, "xmac.d0", vdd / 2, True, after) - settled
 
-    def first(trace, rising):
-        found = [t for t in waveform.crossings(time, table[trace], vdd / 2, rising) if t > rises[cycle] - 1e-9]
-        if not found:
-            raise waveform.WaveformError(f"{trace} does not switch after {rises[cycle]:.4g} s")
-        return found[0]
 
-    settled = max(first("xmac.xrows.d0", True), first("xmac.xrows.d31", False))
-    return first("xmac.d0", True) - settled
+def read_timing(table, vdd, sequence, marks, mode):
+    """Split at the amplifier's tail, latch margin and precharge margin of each timed read.
+
+    The split is the bitline difference at column 31 when its tail enable crosses half
+    supply. The latch margin is latch_en's rise at the far end minus the last
+    half-supply crossing of sa_out31 after the tail turned on (the tail time
+    itself when sa_out31 stays on its idle side). The precharge margin is
+    pre_n's fall through 90% minus the fall of wordline 31 through 10%.
+    """
+    rises, _ = sequence.starts()
+    time, tail = table["time"], TAILS[mode]
+    figures = {}
+    for name, (cycle, value) in marks.items():
+        if not name.endswith("_ns"):
+            continue
+        start = rises[cycle]
+        enable = first_crossing(table, tail, vdd / 2, True, start)
+        split = (waveform.value_at(time, table[f"xmac.blb{CRITICAL_BIT}"], enable)
+                 - waveform.value_at(time, table[f"xmac.bl{CRITICAL_BIT}"], enable))
+        if (split > 0) != (value == 0):
+            raise waveform.WaveformError(f"{name}: the split at the tail is {split * 1e3:.1f} mV, "
+                                         f"the wrong sign for reading {value}")
+        latch = first_crossing(table, "xmac.latch_en", vdd / 2, True, start)
+        clock_fall = first_crossing(table, "clk", vdd / 2, False, start)
+        resolved = [t for t in waveform.crossings(time, table[f"xmac.sa_out{CRITICAL_BIT}"], vdd / 2)
+                    if enable < t < clock_fall]
+        wordline_off = first_crossing(table, f"xmac.wl{CRITICAL_ROW}", 0.1 * vdd, False, start)
+        precharge = first_crossing(table, "xmac.pre_n", 0.9 * vdd, False, clock_fall - 0.5e-9)
+        figures[name] = {"split": abs(split), "latch": latch - (resolved[-1] if resolved else enable),
+                         "precharge": precharge - wordline_off, "enable": enable - start}
+    return figures
 
 
 def measure_reads(table, vdd, sequence, marks):
@@ -302,28 +360,37 @@ def read_bench(mode):
     code = trim_code(mode, os.environ["SIGNOFF_PROCESS"])
     timing = FAST if mode == "fast" else LOW_POWER
     sequence, marks = read_sequence(timing, MODES[mode])
-    saves = ["clk"] + [f"dout{bit}" for bit in range(BITS)] + ["xmac.xrows.d0"]
-    table, vdd, _ = simulate(sequence, code, saves, f"read_{mode}")
+    saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.xrows.d0"]
+    table, vdd, spent = simulate(sequence, code, saves, f"read_{mode}")
     times = measure_reads(table, vdd, sequence, marks)
     for name, seconds in times.items():
         print(f"{name} = {seconds * 1e9:.4f}")
     rises, _ = sequence.starts()
     cycle, value = marks["row31_kept"]
-    kept = waveform.read_errors(table["time"], table["clk"], bit_traces(table, range(BITS)), vdd,
-                                [(rises[cycle] - 1e-9, {bit: value for bit in range(BITS)})])
+    kept = waveform.read_errors(table["time"], table["clk"], bit_traces(table, [CRITICAL_BIT]), vdd,
+                                [(rises[cycle] - 1e-9, {CRITICAL_BIT: value})])
     print(f"disturb_errors = {len(kept)}")
     print(f"d0_margin_ns = {decode_margin(table, vdd, sequence, marks) * 1e9:.4f}")
+    timing_figures = read_timing(table, vdd, sequence, marks, mode)
+    splits = [figures["split"] for figures in timing_figures.values()]
+    for name, figures in timing_figures.items():
+        print(f"{name[:-3]}_split_mv = {figures['split'] * 1e3:.2f}")
+    print(f"split_mv = {min(splits) * 1e3:.2f}")
+    print(f"split_max_mv = {max(splits) * 1e3:.2f}")
+    print(f"latch_margin_ns = {min(f['latch'] for f in timing_figures.values()) * 1e9:.4f}")
+    print(f"precharge_margin_ns = {min(f['precharge'] for f in timing_figures.values()) * 1e9:.4f}")
     name, worst = waveform.worse_access(times)
     log(f"worse read is {name}")
     print(f"access_ns = {worst * 1e9:.4f}")
     print(f"trim_code = {code}")
+    print(f"cpu_seconds = {spent:.1f}")
 
 
 def energy_bench():
     """Supply charge of one fast read cycle of the critical row, after a read of opposite data."""
     code = trim_code("fast", os.environ["SIGNOFF_PROCESS"])
     sequence, marks = read_sequence(FAST, 1)
-    table, vdd, _ = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}", "i(vmacro)"], "energy")
+    table, vdd, _ = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}", "i(vmacro)"], "energy", "row")
     rises, _ = sequence.starts()
     cycle = marks["read0_ns"][0]
     start, stop = rises[cycle], rises[cycle] + FAST["period"]
@@ -358,34 +425,30 @@ def late_enable(table, vdd):
 def trim_point(mode, code):
     timing = FAST if mode == "fast" else LOW_POWER
     sequence, marks = read_sequence(timing, MODES[mode])
-    saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.latch_en"]
-    table, vdd, _ = simulate(sequence, code, saves, f"trim_{mode}_{code}")
-    rises, _ = sequence.starts()
+    table, vdd, _ = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}"], f"trim_{mode}_{code}")
     try:
         _, worst = waveform.worse_access(measure_reads(table, vdd, sequence, marks))
     except waveform.WaveformError as error:
         # A code that reads wrong is a result of the search, not a failed run
         log(f"{mode} code {code} reads wrong: {error}")
         worst = None
-    cycle = marks["read0_ns"][0]
-    dse = [t for t in waveform.crossings(table["time"], table["xmac.dse"], vdd / 2, True) if t > rises[cycle]]
-    if not dse:
-        raise BenchError(f"dse never rises in the read cycle ({mode}, code {code})")
-    split = (waveform.value_at(table["time"], table[f"xmac.blb{CRITICAL_BIT}"], dse[0])
-             - waveform.value_at(table["time"], table[f"xmac.bl{CRITICAL_BIT}"], dse[0]))
-    return split, worst, late_enable(table, vdd)
+    figures = read_timing(table, vdd, sequence, marks, mode)
+    split = min(f["split"] for f in figures.values())
+    latch = min(f["latch"] for f in figures.values())
+    return split, worst, latch, late_enable(table, vdd)
 
 
 def trim_bench():
     """All four codes in both modes."""
     points = [(mode, code) for mode in ("fast", "low_power") for code in range(4)]
-    # Two at a time, since each run of the macro takes about 3.4 GB
+    # Two at a time, to leave cores and memory to the other benches of a run
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(points, pool.map(lambda point: trim_point(*point), points)))
     late = 0.0
-    for (mode, code), (split, access, enable) in results.items():
+    for (mode, code), (split, access, latch, enable) in results.items():
         print(f"{mode}_split_mv_{code} = {split * 1e3:.2f}")
         print(f"{mode}_read_ok_{code} = {int(access is not None)}")
+        print(f"{mode}_latch_margin_ns_{code} = {latch * 1e9:.4f}")
         if access is not None:
             print(f"{mode}_access_ns_{code} = {access * 1e9:.4f}")
         late = max(late, enable)
