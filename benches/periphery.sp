@@ -69,6 +69,7 @@ xbwl31 wlwrite_src wl31 vdd bench_buffer
 xbforce force_src force_n vdd bench_buffer
 
 .save v(vdd) v(pre_n) v(wr_en) v(tail_fast) v(tail_lp) v(wl31) v(bl) v(blb) v(out)
++ v(xcol.xcell31.q) v(xcol.xcell31.qb) v(xcol.xcell30.q)
 
 .tran 10p 94n 0 20p
 
@@ -91,6 +92,21 @@ meas tran write_blb trig v(wr_en) val=$&half rise=1 from=12.9n targ v(blb) val=0
 meas tran write_bl trig v(wr_en) val=$&half rise=1 from=53.9n targ v(bl) val=0.1 fall=1 from=54n
 let write_ns = 1e9*(write_blb+write_bl+abs(write_blb-write_bl))/2
 print write_ns
+
+* time the cell flip in row 31, worse of the two writes
+let flip31 = v(xcol.xcell31.q)-v(xcol.xcell31.qb)
+meas tran flip_one trig v(wr_en) val=$&half rise=1 from=12.9n targ flip31 val=0 rise=1 from=13n
+meas tran flip_zero trig v(wr_en) val=$&half rise=1 from=53.9n targ flip31 val=0 fall=1 from=54n
+let cell_write_ns = 1e9*(flip_one+flip_zero+abs(flip_one-flip_zero))/2
+print cell_write_ns
+
+* check row 31 holds each written value and row 30 keeps its 0
+meas tran q31_after_zero find v(xcol.xcell31.q) at=6.9n
+meas tran q31_after_one find v(xcol.xcell31.q) at=20n
+meas tran q30_after_one find v(xcol.xcell30.q) at=20n
+meas tran q31_after_last find v(xcol.xcell31.q) at=61n
+let write_ok = (q31_after_zero lt 0.1*supply) and (q31_after_one gt 0.9*supply) and (q30_after_one lt 0.1*supply) and (q31_after_last lt 0.1*supply)
+print write_ok
 
 * report the split when each tail starts
 let split_one = 1000*(v(bl)-v(blb))
