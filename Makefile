@@ -11,9 +11,9 @@ CELLS    := $(wildcard cells/*.spice)
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all synth netlists built-netlists array test clean
+.PHONY: all synth netlists built-netlists layout array test crossings convergence trim-extremes clean
 
-all: synth built-netlists
+all: synth built-netlists layout
 
 # Create the Python environment
 $(VENV): requirements.txt
@@ -47,18 +47,35 @@ netlists: scripts/make_netlists.py $(CELLS) $(VENV)
 built-netlists: scripts/make_netlists.py $(CELLS) $(VENV)
 	$(PYTHON) scripts/make_netlists.py build/netlists
 
+# Draw the column
+layout: build/layout/sram_column.gds
+
+build/layout/sram_column.gds: layout/sram_column.py $(VENV)
+	$(PYTHON) layout/sram_column.py $@
+
 # Run the array bench at typical
 array: synth built-netlists
 	signoff sim signoff/sram.toml array --corner tt
 	grep -v "^sram_bench" build/signoff/sram.sim.array/spec/array/tt/command.log
 
 # Run the project's tests and the whole sign-off
-test: synth built-netlists
+test: synth built-netlists layout
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/sram_column.toml
 	# Five jobs at most, since each whole-macro simulation takes about 3.4 GB
 	signoff run -j 5 signoff/sram.toml
+
+# Longer runs outside CI, whose results are recorded in doc/
+crossings: synth built-netlists layout
+	scripts/crossings.sh
+
+convergence: synth built-netlists layout
+	scripts/convergence.sh
+
+trim-extremes: synth built-netlists layout
+	scripts/trim_extremes.sh
 
 clean:
 	rm -rf build

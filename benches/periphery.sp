@@ -17,10 +17,6 @@ xcol wl31 wl_rest wl_rest wl_rest wl_rest wl_rest wl_rest wl_rest wl_rest wl_res
 + wl_rest wl_rest wl_rest wl_rest wl_rest wl_rest wl_rest wl_rest wl_rest wl_rest
 + pre_n wr_en din tail_fast tail_lp out bl blb vdd 0 sram_column
 
-* bitline wire estimate, as in the macro netlists
-cwbl bl 0 20f
-cwblb blb 0 20f
-
 * load out with a latch input
 xloadp out_n out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xloadn out_n out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -34,10 +34,11 @@ DATA_BIT_INPUTS = ["clk", "rst_n", "latch_en"]
 
 # Wire estimates until the array is drawn, as pi sections
 # A wordline or a column-wide control net runs about 120 um of metal across
-# the 32 columns; a bitline runs about 100 um along the 32 cells.
+# the 32 columns. A lumped column's bitline gets the drawn column's extracted
+# bitline wiring (22.9 fF on bl, 21.6 fF on blb), rounded up.
 WORDLINE_WIRE = ("10f", "90", "10f")
 CONTROL_WIRE = ("12.5f", "100", "12.5f")
-BITLINE_WIRE = "20f"
+BITLINE_WIRE = "23f"
 
 
 def header(name):
@@ -157,7 +158,8 @@ def gate_load(model, size):
 
 
 def bitline_wires(bits):
-    lines = ["* bitline wire estimates"]
+    # Only the lumped columns need this: the drawn column's extraction holds its own wiring.
+    lines = ["* bitline wire estimates of the lumped columns"]
     for bit in bits:
         lines += [f"cwbl{bit} bl{bit} vss {BITLINE_WIRE}", f"cwblb{bit} blb{bit} vss {BITLINE_WIRE}"]
     return lines + [""]
@@ -229,7 +231,7 @@ def critical_netlist(model, size):
             columns.append(column_instance(bit, "sram_column_lumped", f"wl{CRITICAL_ROW}"))
     columns += ["", "* wordline loads of the lumped columns"]
     columns += [f"xwload{row} wl{row} vss wordline_load" for row in range(WORDS) if row != CRITICAL_ROW]
-    columns += [""] + bitline_wires(range(BITS))
+    columns += [""] + bitline_wires([bit for bit in range(BITS) if bit != CRITICAL_COLUMN])
     lines += top("sram_macro_critical", range(BITS), columns)
     return "\n".join(lines)
 
@@ -253,7 +255,6 @@ def column_netlist(model, size, ctrl_text, kit_text):
     for net, widths in data_bit_gates(ctrl_text, kit_text).items():
         node = "clk_ctrl" if net == "clk" else net
         columns += load_devices(f"load_{net}_", node, widths, others)
-    columns += [""] + bitline_wires([CRITICAL_COLUMN])
     lines += top("sram_macro_column", [CRITICAL_COLUMN], columns)
     return "\n".join(lines)
 
@@ -262,7 +263,6 @@ def full_netlist():
     lines = header("SRAM 32x32 macro netlist, every cell")
     columns = ["* columns, column 31 at the far end of the wordlines"]
     columns += [column_instance(bit) for bit in range(BITS)]
-    columns += [""] + bitline_wires(range(BITS))
     lines += top("sram_macro", range(BITS), columns)
     return "\n".join(lines)
 

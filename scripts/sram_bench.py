@@ -34,11 +34,14 @@ DEBUG_SAVES = ["xmac.d0", "xmac.dse", "xmac.dlat", "xmac.row_en", "xmac.pre_n", 
                "xmac.tail_lp", "xmac.wl31", "xmac.wl30", "xmac.bl31", "xmac.blb31", "xmac.sa_out31",
                "xmac.xrows.d31", "xmac.xrows.d30", "xmac.clk_ctrl", "xmac.latch_en", "xmac.wl_replica"]
 
-# Integration method and maximum step of every macro transient
+# Integration method, reltol and maximum step of every macro transient
 # Chosen by halving on read_fast at tt until access time and d0 margin moved
-# by under 20 ps (doc/convergence.md); the default step was 10% off.
+# by under 20 ps (doc/convergence.md). At reltol 1e-3 the figures still moved
+# 18 ps from a 12.5 ps step to 6.25 ps, which cost more than reltol 1e-4 does.
+# The variables are there for scripts/convergence.sh only.
 METHOD = os.environ.get("SRAM_BENCH_METHOD", "gear")
-MAX_STEP = float(os.environ.get("SRAM_BENCH_MAX_STEP", "20e-12"))
+MAX_STEP = float(os.environ.get("SRAM_BENCH_MAX_STEP", "100e-12"))
+RELTOL = float(os.environ.get("SRAM_BENCH_RELTOL", "1e-4"))
 
 # Macro netlists: the critical column alone, or the critical row in all 32 columns
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS)))}
@@ -140,11 +143,8 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist):
     addr = " ".join(f"addr{i}" for i in reversed(range(5)))
     lines = ["* macro bench",
              f".include {os.environ['SIGNOFF_HEADER']}",
-             "* Loosen reltol back to the simulator's default for the whole macro, which",
-             "* takes about four times as long at 1e-4. Access times move by under 10 ps.",
-             f".options reltol=1e-3 klu method={METHOD}",
+             f".options reltol={RELTOL:g} klu method={METHOD}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {ROOT}/cells/sram_column.spice",
              f".include {ROOT}/cells/row_decoder.spice",
              f".include {ROOT}/netlists/{subckt}.spice",
              "",
@@ -191,7 +191,7 @@ def simulate(sequence, trim, saves, name, netlist="column"):
     # Expand the kit's per-instance models in HSPICE mode, which is ten times faster for 4,000 devices
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {trim}, {netlist} netlist, "
-        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, in {deck}")
+        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, reltol {RELTOL:g}, in {deck}")
     started = clock_time.monotonic()
     waves = deck.with_suffix(".waves.txt")
     ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
