@@ -1,0 +1,88 @@
+* Sense enable and latch timing replica
+.subckt sense_enable dse fast_en lp_en tail_fast tail_lp dlat vdd vss
+
+* fast tail driver
+* dse sits on the nfet next to the output, so the static enable keeps the
+* stack's middle node discharged and only the output moves when dse rises.
+xfnd1 fast_n dse fast_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, as strong as the inverter nfet so the tail turns on one stage after dse
+xfnd2 fast_stack fast_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xfnd1
+xfnu1 fast_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the tail off within two gate delays of dse falling
+xfnu2 fast_n fast_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xfnu1
+xfp tail_fast_drive fast_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 amplifiers, the replica and the wire, 0.2 ns from dse to the far end at ss
+xfn tail_fast_drive fast_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ releases the tail as fast as it was set
+
+* low-power tail driver, sized as the fast one
+xlnd1 lp_n dse lp_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnd1
+xlnd2 lp_stack lp_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnd2
+xlnu1 lp_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfnu1
+xlnu2 lp_n lp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfnu2
+xlp tail_lp_drive lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xfp
+xln tail_lp_drive lp_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfn
+
+* tail wires along the 32 columns, estimate
+* The ports are the far end of the wire, where the replica sits beside the
+* last amplifier. Take these out once the array is drawn and extracted.
+cfastnear tail_fast_drive vss 12.5f
+rfastwire tail_fast_drive tail_fast 100
+cfastfar tail_fast vss 12.5f
+clpnear tail_lp_drive vss 12.5f
+rlpwire tail_lp_drive tail_lp 100
+clpfar tail_lp vss 12.5f
+
+* replica amplifier
+* Every device of sense_amp appears twice, which halves the offset variance
+* at the same speed, and both inputs sit at vdd like precharged bitlines.
+* The blb side has half the input width, so the replica reads as a 1 with
+* an imbalance of 37 to 78 mV over corners and modes, at least 7.8 sigma of
+* its own offset (sigma 4.4 to 5.1 mV).
+xrinbl1 rep_out1 vdd rep_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as sense_amp
+xrinbl2 rep_out1 vdd rep_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as sense_amp
+xrinblb1 rep_mirror vdd rep_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half width sets the imbalance
+xrinblb2 rep_mirror vdd rep_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half width sets the imbalance
+xrmrd1 rep_mirror rep_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as sense_amp
+xrmrd2 rep_mirror rep_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as sense_amp
+xrmro1 rep_out1 rep_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as sense_amp
+xrmro2 rep_out1 rep_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as sense_amp
+
+* replica tails, two copies of each amplifier branch
+xrtf1 rep_tail tail_fast rep_fast_limit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrtfl1 rep_fast_limit1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrtf2 rep_tail tail_fast rep_fast_limit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrtfl2 rep_fast_limit2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrtl1 rep_tail tail_lp rep_lp_limit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrtll1 rep_lp_limit1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrtl2 rep_tail tail_lp rep_lp_limit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrtll2 rep_lp_limit2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+
+* replica idle reset
+xrrof1 rep_reset_out1 tail_fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrrol1 rep_out1 tail_lp rep_reset_out1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrrof2 rep_reset_out1 tail_fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrrol2 rep_out1 tail_lp rep_reset_out1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrrmf1 rep_reset_mirror tail_fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrrml1 rep_mirror tail_lp rep_reset_mirror vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrrmf2 rep_reset_mirror tail_fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xrrml2 rep_mirror tail_lp rep_reset_mirror vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+
+* slow the replica's first stage
+* The narrow blb side also takes less of the charge that the tail draws when
+* it turns on, which gives the replica a head start over a real amplifier
+* after a long idle (fast and hot, low-power mode). This gate load on rep_out1 takes it back.
+xrcap vss rep_out1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 fF, +90 ps at ff and +0.1 ns fast, +0.7 ns low power at ss
+
+* replica output inverter
+xrop1 rep_out rep_out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as sense_amp
+xrop2 rep_out rep_out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as sense_amp
+xron1 rep_out rep_out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+xron2 rep_out rep_out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as sense_amp
+
+* gate the replica with dse
+* rep_out sits next to the output as the late input. dse releases dlat at
+* once, without waiting for the replica's slow idle reset.
+xdnd1 dlat_n rep_out dlat_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ with xdnu1, twice the load of a latch D pin, as on two amplifiers
+xdnd2 dlat_stack dse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xdnd1
+xdnu1 dlat_n rep_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ with xdnd1, twice the load of a latch D pin
+xdnu2 dlat_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ fast release of dlat
+xdp dlat dlat_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ one logic input and a short wire
+xdn dlat dlat_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one logic input and a short wire
+.ends sense_enable
