@@ -70,6 +70,15 @@ xrrml2 rep_mirror tail_lp rep_reset_mirror vdd sky130_fd_pr__pfet_01v8 w=0.42 l=
 * after a long idle (fast and hot, low-power mode). This gate load on rep_out1 takes it back.
 xrcap vss rep_out1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 fF, +90 ps at ff and +0.1 ns fast, +0.7 ns low power at ss
 
+* wiring of a drawn amplifier
+* The column's extraction puts 12.1 fF on out1, 11.5 fF on mirror and 8.5 fF
+* on out of each amplifier. Without it the replica led the drawn amplifiers
+* by up to 0.2 ns. Twice these, for the doubled replica, cost 0.6 ns of access
+* at tt for no need. Take them out once this block is drawn and extracted.
+crwout1 rep_out1 vss 12f
+crwmirror rep_mirror vss 11.5f
+crwout rep_out vss 8.5f
+
 * replica output inverter
 xrop1 rep_out rep_out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as sense_amp
 xrop2 rep_out rep_out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as sense_amp

@@ -1,32 +1,53 @@
 #!/usr/bin/env bash
 # Integration step halving on read_fast
-# Runs read_fast at tt once for each setting, one after the other, and keeps
-# each run's figures in build/convergence/. A setting is method, reltol and
-# maximum step.
-set -euo pipefail
+# Runs read_fast at tt once for each setting (method, reltol, maximum step),
+# four at a time, and keeps each run's folder and figures in build/convergence/.
+
+set -u -o pipefail
 cd "$(dirname "$0")/.."
-out=build/convergence
-mkdir -p "$out"
 
-run() {
-    local method=$1 reltol=$2 step=$3
-    local name="read_fast_${method}_${reltol}_${step}"
-    echo "convergence: read_fast at tt, $method, reltol $reltol, maximum step $step s"
-    SRAM_BENCH_METHOD=$method SRAM_BENCH_RELTOL=$reltol SRAM_BENCH_MAX_STEP=$step \
-        signoff sim signoff/sram.toml read_fast --corner tt > "$out/$name.log" 2>&1
-    grep -E "^(access_ns|d0_margin_ns|split_mv|latch_margin_ns|precharge_margin_ns|cpu_seconds) =" \
-        build/signoff/sram.sim.read_fast/spec/read_fast/tt/command.log | tee "$out/$name.figures"
-}
+output=build/convergence
+jobs=${CONVERGENCE_JOBS:-4}
+rm -rf "$output"
+mkdir -p "$output"
 
-# Halve the maximum step at the chosen reltol
+# list the settings: the chosen tolerances with the step halved, tighter
+# tolerances, and the simulator's default tolerances with the step halved
+settings=()
 for step in 200e-12 100e-12 50e-12 25e-12; do
-    run gear 1e-4 "$step"
+    settings+=("gear 1e-4 1e-13 $step")
 done
-
-# Tighten reltol at the chosen step
-run gear 1e-5 100e-12
-
-# Halve the step at the simulator's default reltol, as the benches once ran
+settings+=("gear 1e-4 1e-14 100e-12" "gear 1e-5 1e-14 100e-12")
 for step in 100e-12 50e-12 25e-12 12.5e-12; do
-    run gear 1e-3 "$step"
+    settings+=("gear 1e-3 1e-14 $step")
 done
+
+# run read_fast at one setting
+one() {
+    read -r method reltol chgtol step <<< "$1"
+    local name="${method}_${reltol}_${chgtol}_${step}"
+    echo "convergence: read_fast at tt, $method, reltol $reltol, chgtol $chgtol, maximum step $step s"
+    SRAM_BENCH_METHOD=$method SRAM_BENCH_RELTOL=$reltol SRAM_BENCH_CHGTOL=$chgtol SRAM_BENCH_MAX_STEP=$step \
+        signoff sim signoff/sram.toml read_fast --corner tt --out "$output/$name" > "$output/$name.log" 2>&1
+}
+export -f one
+export output
+printf '%s\n' "${settings[@]}" | xargs -P "$jobs" -I{} bash -c 'one "$@"' _ {}
+
+# tabulate the figures of every setting
+failed=0
+printf '%-6s %-7s %-7s %-9s %10s %12s %10s %12s\n' method reltol chgtol step access_ns d0_margin_ns split_mv cpu_seconds \
+    | tee "$output/summary.txt"
+for setting in "${settings[@]}"; do
+    read -r method reltol chgtol step <<< "$setting"
+    log=$(find "$output/${method}_${reltol}_${chgtol}_${step}" -name command.log 2>/dev/null | head -n 1)
+    figures=()
+    for name in access_ns d0_margin_ns split_mv cpu_seconds; do
+        value=$(grep -m1 "^$name = " "$log" 2>/dev/null | awk '{print $3}')
+        [ -n "$value" ] || { value=none; failed=1; }
+        figures+=("$value")
+    done
+    printf '%-6s %-7s %-7s %-9s %10s %12s %10s %12s\n' "$method" "$reltol" "$chgtol" "$step" "${figures[@]}" \
+        | tee -a "$output/summary.txt"
+done
+exit "$failed"

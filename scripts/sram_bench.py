@@ -42,6 +42,7 @@ DEBUG_SAVES = ["xmac.d0", "xmac.dse", "xmac.dlat", "xmac.row_en", "xmac.pre_n", 
 METHOD = os.environ.get("SRAM_BENCH_METHOD", "gear")
 MAX_STEP = float(os.environ.get("SRAM_BENCH_MAX_STEP", "100e-12"))
 RELTOL = float(os.environ.get("SRAM_BENCH_RELTOL", "1e-4"))
+CHGTOL = float(os.environ.get("SRAM_BENCH_CHGTOL", "1e-13"))
 
 # Macro netlists: the critical column alone, or the critical row in all 32 columns
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS)))}
@@ -143,7 +144,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist):
     addr = " ".join(f"addr{i}" for i in reversed(range(5)))
     lines = ["* macro bench",
              f".include {os.environ['SIGNOFF_HEADER']}",
-             f".options reltol={RELTOL:g} klu method={METHOD}",
+             f".options reltol={RELTOL:g} chgtol={CHGTOL:g} klu method={METHOD}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/row_decoder.spice",
              f".include {ROOT}/netlists/{subckt}.spice",
@@ -191,7 +192,7 @@ def simulate(sequence, trim, saves, name, netlist="column"):
     # Expand the kit's per-instance models in HSPICE mode, which is ten times faster for 4,000 devices
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {trim}, {netlist} netlist, "
-        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, reltol {RELTOL:g}, in {deck}")
+        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, reltol {RELTOL:g}, chgtol {CHGTOL:g}, in {deck}")
     started = clock_time.monotonic()
     waves = deck.with_suffix(".waves.txt")
     ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)

@@ -85,7 +85,8 @@ def test_loads_match_the_generated_netlist():
         line = loads[bitline][1]
         print(line)
         assert line in committed
-        assert "w=26.04" in line and "ad=7.44" in line and "pd=70.06" in line
+        # 31 access devices of 0.42/0.60 with 0.122 um2 and 1.42 um junctions each
+        assert "w=13.02" in line and "l=0.60" in line and "ad=3.782" in line and "pd=44.02" in line
 
 
 @pytest.mark.parametrize("bitline,far,near,level", [("bl", "vdd", "q", VDD), ("blb", "vss", "qb", 0.0)])
