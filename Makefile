@@ -11,7 +11,7 @@ CELLS    := $(wildcard cells/*.spice)
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all synth netlists built-netlists layout array test crossings convergence trim-extremes clean
+.PHONY: all synth netlists built-netlists layout array array-full trim test crossings convergence trim-extremes clean
 
 all: synth built-netlists layout
 
@@ -54,7 +54,7 @@ build/layout/sram_column.gds: layout/sram_column.py $(VENV)
 	$(PYTHON) layout/sram_column.py $@
 
 # Run the array bench at typical
-array: synth built-netlists
+array: synth built-netlists layout
 	signoff sim signoff/sram.toml array --corner tt
 	grep -v "^sram_bench" build/signoff/sram.sim.array/spec/array/tt/command.log
 
@@ -76,6 +76,12 @@ convergence: synth built-netlists layout
 
 trim-extremes: synth built-netlists layout
 	scripts/trim_extremes.sh
+
+array-full: synth built-netlists layout
+	signoff sim signoff/sram.toml array_full --corner tt,ss,ff,sf,fs -j 5
+
+trim: synth built-netlists layout
+	signoff sim signoff/sram.toml trim --corner tt,ss,ff,sf,fs -j 3
 
 clean:
 	rm -rf build

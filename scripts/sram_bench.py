@@ -2,7 +2,7 @@
 # Macro benches
 """Transistor benches of the whole macro, run by signoff as command benches.
 
-    sram_bench.py array | read_fast | read_lp | energy | trim
+    sram_bench.py array | array_full | read_fast | read_lp | energy | trim
 
 Each one writes a deck in $SIGNOFF_DIR around the critical-path netlist,
 runs ngspice, and prints its figures as name = number. The read, energy and
@@ -205,15 +205,15 @@ def bit_traces(table, bits):
     return {bit: table[f"dout{bit}"] for bit in bits}
 
 
-def column_sequence():
-    """Checkerboard and inverse on every row of the critical column, fast mode.
+def column_sequence(inverses):
+    """Checkerboard, and its inverse where asked, on every row of the critical column, fast mode.
 
     Each read follows a write of opposite data to the next row, which in a
     checkerboard is that row's own word.
     """
     sequence, reads = Sequence(), []
     sequence.idle(FAST, 1)
-    for inverse in (False, True):
+    for inverse in inverses:
         sequence.add(FAST, cs=1, we=1, address=0, data=checkerboard(0, inverse))
         for address in range(WORDS):
             following = (address + 1) % WORDS
@@ -246,30 +246,36 @@ def count_errors(table, vdd, sequence, reads, bits, label):
     return len(errors)
 
 
-def array_bench():
-    """Critical column in fast mode, then the critical row in both modes."""
+def array_bench(inverses):
+    """The critical column in fast mode, then the critical row in both modes.
+
+    The two runs go one after the other, so a corner holds at most one
+    whole-row simulation (about 3.4 GB) at a time.
+    """
     process = os.environ["SIGNOFF_PROCESS"]
     codes = {"fast": trim_code("fast", process), "low_power": trim_code("low_power", process)}
-    saves = ["clk"] + [f"dout{i}" for i in range(BITS)]
-    runs = [("column", column_sequence(), codes["fast"], [CRITICAL_BIT]),
-            ("row_fast", row_sequence(FAST, 1), codes["fast"], list(range(BITS))),
-            ("row_lp", row_sequence(LOW_POWER, 0), codes["low_power"], list(range(BITS)))]
+    total, seconds = 0, 0.0
 
-    # Two at a time, since a run of the row netlist takes about 3.4 GB
-    def one(run):
-        label, (sequence, reads), code, bits = run
-        netlist = "column" if label == "column" else "row"
-        table, vdd, spent = simulate(sequence, code, [name for name in saves if name == "clk" or
-                                                      int(name[4:]) in bits], f"array_{label}", netlist)
-        return count_errors(table, vdd, sequence, reads, bits, label), spent
+    # Critical column, every row
+    sequence, reads = column_sequence(inverses)
+    table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column")
+    errors = count_errors(table, vdd, sequence, reads, [CRITICAL_BIT], "column")
+    print(f"column_errors = {errors}")
+    print(f"column_minutes = {spent / 60:.2f}")
+    total, seconds = total + errors, seconds + spent
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(one, runs))
-    for (label, *_), (errors, spent) in zip(runs, results):
+    # Critical row, all 32 columns, each mode with its own trim code
+    for label, timing, mode in (("row_fast", FAST, "fast"), ("row_lp", LOW_POWER, "low_power")):
+        sequence, reads = row_sequence(timing, MODES[mode])
+        table, vdd, spent = simulate(sequence, codes[mode], ["clk"] + [f"dout{i}" for i in range(BITS)],
+                                     f"array_{label}", "row")
+        errors = count_errors(table, vdd, sequence, reads, list(range(BITS)), label)
         print(f"{label}_errors = {errors}")
         print(f"{label}_minutes = {spent / 60:.2f}")
-    print(f"errors = {sum(errors for errors, _ in results)}")
-    print(f"run_minutes = {sum(spent for _, spent in results) / 60:.2f}")
+        total, seconds = total + errors, seconds + spent
+
+    print(f"errors = {total}")
+    print(f"run_minutes = {seconds / 60:.2f}")
 
 
 def read_sequence(timing, mode):
@@ -457,7 +463,8 @@ def trim_bench():
 
 
 def main(argv):
-    benches = {"array": array_bench, "read_fast": lambda: read_bench("fast"),
+    benches = {"array": lambda: array_bench((False,)), "array_full": lambda: array_bench((False, True)),
+               "read_fast": lambda: read_bench("fast"),
                "read_lp": lambda: read_bench("low_power"), "energy": energy_bench, "trim": trim_bench}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(__doc__)
