@@ -15,11 +15,14 @@ mkdir -p "$output"
 # tolerances, and the simulator's default tolerances with the step halved
 settings=()
 for step in 200e-12 100e-12 50e-12 25e-12; do
-    settings+=("gear 1e-4 1e-13 $step")
+    settings+=("gear 1e-4 1e-14 $step")
 done
-settings+=("gear 1e-4 1e-14 100e-12" "gear 1e-5 1e-14 100e-12")
+settings+=("gear 1e-5 1e-14 100e-12")
 for step in 100e-12 50e-12 25e-12 12.5e-12; do
     settings+=("gear 1e-3 1e-14 $step")
+done
+for step in 200e-12 100e-12 50e-12 25e-12; do
+    settings+=("gear 1e-4 1e-13 $step")
 done
 
 # run read_fast at one setting

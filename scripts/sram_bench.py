@@ -34,15 +34,19 @@ DEBUG_SAVES = ["xmac.d0", "xmac.dse", "xmac.dlat", "xmac.row_en", "xmac.pre_n", 
                "xmac.tail_lp", "xmac.wl31", "xmac.wl30", "xmac.bl31", "xmac.blb31", "xmac.sa_out31",
                "xmac.xrows.d31", "xmac.xrows.d30", "xmac.clk_ctrl", "xmac.latch_en", "xmac.wl_replica"]
 
-# Integration method, reltol and maximum step of every macro transient
-# Chosen by halving on read_fast at tt until access time and d0 margin moved
-# by under 20 ps (doc/convergence.md). At reltol 1e-3 the figures still moved
-# 18 ps from a 12.5 ps step to 6.25 ps, which cost more than reltol 1e-4 does.
-# The variables are there for scripts/convergence.sh only.
+# Integration settings of every macro transient
+# Chosen by halving the maximum step on read_fast at tt until access time and
+# d0 margin moved by under 20 ps, and checked against reltol 1e-5
+# (doc/convergence.md). At reltol 1e-3 the figures still moved by 15 to 36 ps a
+# halving down to a 6.25 ps step, and chgtol 1e-13 moved access by 57 ps.
+# The array bench's figure is an error count, which is the same at reltol 1e-3
+# as at 1e-4, so it runs at 1e-3 to stay within CI. The variables are there for
+# scripts/convergence.sh only.
 METHOD = os.environ.get("SRAM_BENCH_METHOD", "gear")
 MAX_STEP = float(os.environ.get("SRAM_BENCH_MAX_STEP", "100e-12"))
 RELTOL = float(os.environ.get("SRAM_BENCH_RELTOL", "1e-4"))
-CHGTOL = float(os.environ.get("SRAM_BENCH_CHGTOL", "1e-13"))
+CHGTOL = float(os.environ.get("SRAM_BENCH_CHGTOL", "1e-14"))
+ARRAY_RELTOL = float(os.environ.get("SRAM_BENCH_ARRAY_RELTOL", "1e-3"))
 
 # Macro netlists: the critical column alone, or the critical row in all 32 columns
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS)))}
@@ -136,7 +140,7 @@ def pwl(points, high):
     return " ".join(f"{when * 1e9:.4f}n {level * high:.4g}" for when, level in points)
 
 
-def write_deck(path, sequence, trim, saves, stop, vdd, netlist):
+def write_deck(path, sequence, trim, saves, stop, vdd, netlist, reltol):
     subckt, bits = NETLISTS[netlist]
     waves, _ = sequence.pins(bits)
     din = " ".join(f"din{i}" for i in reversed(bits))
@@ -144,7 +148,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist):
     addr = " ".join(f"addr{i}" for i in reversed(range(5)))
     lines = ["* macro bench",
              f".include {os.environ['SIGNOFF_HEADER']}",
-             f".options reltol={RELTOL:g} chgtol={CHGTOL:g} klu method={METHOD}",
+             f".options reltol={reltol:g} chgtol={CHGTOL:g} klu method={METHOD}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/row_decoder.spice",
              f".include {ROOT}/netlists/{subckt}.spice",
@@ -182,17 +186,17 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist):
     path.write_text("\n".join(lines))
 
 
-def simulate(sequence, trim, saves, name, netlist="column"):
+def simulate(sequence, trim, saves, name, netlist="column", reltol=RELTOL):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     _, stop = sequence.starts()
     deck = folder / f"{name}.sp"
-    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist)
+    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist, reltol)
 
     # Expand the kit's per-instance models in HSPICE mode, which is ten times faster for 4,000 devices
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {trim}, {netlist} netlist, "
-        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, reltol {RELTOL:g}, chgtol {CHGTOL:g}, in {deck}")
+        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, reltol {reltol:g}, chgtol {CHGTOL:g}, in {deck}")
     started = clock_time.monotonic()
     waves = deck.with_suffix(".waves.txt")
     ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
@@ -258,7 +262,8 @@ def array_bench(inverses):
 
     # Critical column, every row
     sequence, reads = column_sequence(inverses)
-    table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column")
+    table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column",
+                                 reltol=ARRAY_RELTOL)
     errors = count_errors(table, vdd, sequence, reads, [CRITICAL_BIT], "column")
     print(f"column_errors = {errors}")
     print(f"column_minutes = {spent / 60:.2f}")
@@ -268,7 +273,7 @@ def array_bench(inverses):
     for label, timing, mode in (("row_fast", FAST, "fast"), ("row_lp", LOW_POWER, "low_power")):
         sequence, reads = row_sequence(timing, MODES[mode])
         table, vdd, spent = simulate(sequence, codes[mode], ["clk"] + [f"dout{i}" for i in range(BITS)],
-                                     f"array_{label}", "row")
+                                     f"array_{label}", "row", ARRAY_RELTOL)
         errors = count_errors(table, vdd, sequence, reads, list(range(BITS)), label)
         print(f"{label}_errors = {errors}")
         print(f"{label}_minutes = {spent / 60:.2f}")
