@@ -13,24 +13,24 @@ xloadn out_n out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 
 * schedule
 * Each mode sweeps blb up and back down over +-150 mV around bl, then holds a
-* check a 100 mV split each way for 100 ns. The sweeps take microseconds to keep the
-* lag between the two directions near 1 mV in the low-power mode.
-*   fast: up 10-3010 ns, down 3010-6010 ns, splits 6010-6210 ns
-*   low power: up 6230-12230 ns, down 12230-18230 ns, splits 18230-18430 ns
+* check a 100 mV split each way for 100 ns. The sweeps take microseconds, so the
+* lag of each direction stays a few mV in the low-power mode and cancels in their mean.
+*   fast: up 10-1510 ns, down 1510-3010 ns, splits 3010-3210 ns
+*   low power: up 3230-6230 ns, down 6230-9230 ns, splits 9230-9430 ns
 
 * enable one tail at a time
-vfast fast_src 0 pwl(0 0 1n 0 1.1n {vdd} 6210n {vdd} 6210.1n 0)
-vlp lp_src 0 pwl(0 0 6210n 0 6210.1n {vdd})
+vfast fast_src 0 pwl(0 0 1n 0 1.1n {vdd} 3210n {vdd} 3210.1n 0)
+vlp lp_src 0 pwl(0 0 3210n 0 3210.1n {vdd})
 rfast fast_src tail_fast 1k
 rlp lp_src tail_lp 1k
 
 * force the bitlines through 2 kohm
-vbl bl_src 0 pwl(0 {vdd} 6110n {vdd} 6111n {vdd-0.1} 6210n {vdd-0.1} 6211n {vdd}
-+ 18330n {vdd} 18331n {vdd-0.1})
-vblb blb_src 0 pwl(0 {vdd-0.15} 10n {vdd-0.15} 3010n {vdd+0.15} 6010n {vdd-0.15}
-+ 6011n {vdd-0.1} 6110n {vdd-0.1} 6111n {vdd} 6210n {vdd} 6211n {vdd-0.15}
-+ 6230n {vdd-0.15} 12230n {vdd+0.15} 18230n {vdd-0.15} 18231n {vdd-0.1}
-+ 18330n {vdd-0.1} 18331n {vdd})
+vbl bl_src 0 pwl(0 {vdd} 3110n {vdd} 3111n {vdd-0.1} 3210n {vdd-0.1} 3211n {vdd}
++ 9330n {vdd} 9331n {vdd-0.1})
+vblb blb_src 0 pwl(0 {vdd-0.15} 10n {vdd-0.15} 1510n {vdd+0.15} 3010n {vdd-0.15}
++ 3011n {vdd-0.1} 3110n {vdd-0.1} 3111n {vdd} 3210n {vdd} 3211n {vdd-0.15}
++ 3230n {vdd-0.15} 6230n {vdd+0.15} 9230n {vdd-0.15} 9231n {vdd-0.1}
++ 9330n {vdd-0.1} 9331n {vdd})
 rbl bl_src bl 2k
 rblb blb_src blb 2k
 
@@ -48,38 +48,38 @@ bhalf half 0 v=v(vdd)/2
 .save v(vdd) v(half) v(bl) v(blb) v(out) v(xcol.xsa.out1) v(xcol.xsa.mirror) v(xcol.xsa.tail)
 + @m.xrepbl.msky130_fd_pr__nfet_01v8[vdsat] @m.xrepblb.msky130_fd_pr__nfet_01v8[vdsat]
 
-.tran 0.5n 18430n 0 2n
+.tran 0.5n 9430n 0 2n
 
 .control
 run
 
 * measure the offset, fast tail
 let split = 1000*(v(bl)-v(blb))
-meas tran offset_up_mv find split when v(out)=v(half) fall=1 from=10n to=3010n
-meas tran offset_down_mv find split when v(out)=v(half) rise=1 from=3010n to=6010n
+meas tran offset_up_mv find split when v(out)=v(half) fall=1 from=10n to=1510n
+meas tran offset_down_mv find split when v(out)=v(half) rise=1 from=1510n to=3010n
 let offset_mv = (offset_up_mv+offset_down_mv)/2
 print offset_mv
 
 * measure the input pair's margin at balance, fast tail
 let mbl = 1000*(v(xcol.xsa.out1)-v(xcol.xsa.tail)-@m.xrepbl.msky130_fd_pr__nfet_01v8[vdsat])
 let mblb = 1000*(v(xcol.xsa.mirror)-v(xcol.xsa.tail)-@m.xrepblb.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran margin_bl_mv find mbl when v(out)=v(half) fall=1 from=10n to=3010n
-meas tran margin_blb_mv find mblb when v(out)=v(half) fall=1 from=10n to=3010n
+meas tran margin_bl_mv find mbl when v(out)=v(half) fall=1 from=10n to=1510n
+meas tran margin_blb_mv find mblb when v(out)=v(half) fall=1 from=10n to=1510n
 let pair_margin_mv = (margin_bl_mv+margin_blb_mv-abs(margin_bl_mv-margin_blb_mv))/2
 print pair_margin_mv
 
 * measure the offset, low-power tail
-meas tran offset_lp_up_mv find split when v(out)=v(half) fall=1 from=6230n to=12230n
-meas tran offset_lp_down_mv find split when v(out)=v(half) rise=1 from=12230n to=18230n
+meas tran offset_lp_up_mv find split when v(out)=v(half) fall=1 from=3230n to=6230n
+meas tran offset_lp_down_mv find split when v(out)=v(half) rise=1 from=6230n to=9230n
 let offset_lp_mv = (offset_lp_up_mv+offset_lp_down_mv)/2
 print offset_lp_mv
 
 * check a 100 mV split each way
 meas tran supply find v(vdd) at=5n
-meas tran out_fast_one find v(out) at=6105n
-meas tran out_fast_zero find v(out) at=6205n
-meas tran out_lp_one find v(out) at=18325n
-meas tran out_lp_zero find v(out) at=18425n
+meas tran out_fast_one find v(out) at=3105n
+meas tran out_fast_zero find v(out) at=3205n
+meas tran out_lp_one find v(out) at=9325n
+meas tran out_lp_zero find v(out) at=9425n
 let split100_fast_ok = (out_fast_one gt 0.9*supply) and (out_fast_zero lt 0.1*supply)
 let split100_lp_ok = (out_lp_one gt 0.9*supply) and (out_lp_zero lt 0.1*supply)
 print split100_fast_ok split100_lp_ok

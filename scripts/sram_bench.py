@@ -402,9 +402,12 @@ def energy_bench():
     """Supply charge of one fast read cycle of the critical row, after a read of opposite data."""
     code = trim_code("fast", os.environ["SIGNOFF_PROCESS"])
     sequence, marks = read_sequence(FAST, 1)
+
+    # Stop one cycle after the measured read, which is all the whole-row netlist needs
+    cycle = marks["read0_ns"][0]
+    sequence.cycles = sequence.cycles[:cycle + 2]
     table, vdd, _ = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}", "i(vmacro)"], "energy", "row")
     rises, _ = sequence.starts()
-    cycle = marks["read0_ns"][0]
     start, stop = rises[cycle], rises[cycle] + FAST["period"]
     time, current = table["time"], table["i(vmacro)"]
     charge = 0.0
