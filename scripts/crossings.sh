@@ -16,10 +16,9 @@ crossings=(
     "slow_nmos_fast_pmos_cold fs 1.62 -40"
 )
 
-# shortest bench of each block; the delay line goes last because it changes most often
-benches=(cell rsnm sa_offset periphery row_decoder delay_line)
+# shortest bench of each block; the timing blocks go last because they change most often
+benches=(cell rsnm sa_offset periphery row_decoder delay_line sense_enable)
 
-rm -rf "$output"
 mkdir -p "$output"
 failed=()
 
@@ -37,6 +36,9 @@ for bench in "${benches[@]}"; do
         command=(signoff sim "$config" "$bench" --corner "$process"
                  --at "vdd=$supply" --at "temp=$temperature"
                  --samples "$samples" -j 2 --out "$output/$run")
+
+        # Empty only this run's own folder, so the macro reads kept beside it survive.
+        rm -rf "${output:?}/$run" "$output/$run.log"
 
         echo "crossings: $run: ${command[*]}"
         {
