@@ -1,20 +1,24 @@
 # Block benches at the range crossings
 
-The locked corners hold each process at one supply and temperature (ss at 1.62 V and -40 C, ff at 1.98 V and 85 C, sf and fs at 1.62 V and 85 C). The specification allows 1.62 to 1.98 V and -40 to 85 C, so each block's shortest bench is also run once at the crossings that the corners leave out. Every figure here comes from the schematic.
+The locked corners hold each process at one supply and temperature (ss at 1.62 V and -40 C, ff at 1.98 V and 85 C, sf and fs at 1.62 V and 85 C). The specification allows 1.62 to 1.98 V and -40 to 85 C, so each block's shortest bench is also run once at the crossings that the corners leave out. The two macro reads are run once more at slow and hot, where the kit's logic is slowest.
 
 | Crossing | Process | Supply | Temperature | Why |
 |---|---|---|---|---|
 | slow and cold | ss | 1.62 V | -40 C | the same point as the locked ss corner, run again for one complete table |
-| slow and hot | ss | 1.62 V | 85 C | the kit's logic and the amplifier's tail are slowest here |
+| slow and hot | ss | 1.62 V | 85 C | the kit's logic, the cell's read current and the amplifier's tail are weakest here |
 | fast and hot at low supply | ff | 1.62 V | 85 C | fast devices with the least headroom |
 | slow NMOS, fast PMOS, cold | fs | 1.62 V | -40 C | the rsnm_mismatch process at the other end of the temperature range |
 
+Each crossing keeps the resistor and capacitor corner of its process (high at ss, low at ff, nominal at fs).
+
+The sa_offset and periphery benches and the macro reads simulate the drawn column as its capacitance-only extraction (build/layout/sram_column.gds). The cell, rsnm, row_decoder, delay_line and sense_enable benches, and every block of the macro reads other than the column, use the schematic.
+
 ## Running the crossings
 
-The script runs every bench at every crossing, one bench at a time on two cores, and keeps each run's folder and output in build/crossings/:
+The script runs every bench at every crossing, one bench at a time on two cores, and keeps each run's folder and output in build/crossings/. The benches need the drawn column, so build it first or let make do it:
 
 ```
-scripts/crossings.sh
+make crossings
 ```
 
 It exits non-zero if any run fails or misses a row. Each run is
@@ -23,9 +27,9 @@ It exits non-zero if any run fails or misses a row. Each run is
 signoff sim signoff/sram.toml BENCH --corner PROCESS --at vdd=SUPPLY --at temp=TEMPERATURE --samples N -j 2
 ```
 
-with 30 mismatch samples for rsnm and none for the other benches. The whole script takes about 6 minutes. It is not part of CI.
+with 30 mismatch samples for rsnm and none for the other benches. The script empties only the folders of its own runs, so the macro reads stay in build/crossings/ between runs. The whole script took 15 minutes on a machine that was running a full sign-off beside it, and half of that is the sense_enable bench. It is not part of CI.
 
-The tables below come from one run of the script on 2026-12-25 at commit f633531, starting at the UTC times given. The delay line ran last, at 08:22 to 08:23, with cells/delay_line.spice and benches/delay_line.sp as committed in a6a2632 and unchanged in f633531. Every run passed, and no block missed a row or stopped working.
+The tables below come from one run of the script on 2026-12-25 at commit 6847497, with nothing uncommitted under cells, benches or scripts, starting at the UTC times given. Every run passed except periphery at slow and hot and at fast and hot at low supply (see below). No other block missed a row or stopped working.
 
 ## Bit cell (cell)
 
@@ -33,12 +37,12 @@ The write margin is the bitline level at which a stored 1 flips in a static swee
 
 | Crossing | Read current (uA) | Write time (ns) | Write margin (mV) | Standby (nA) | Run |
 |---|---|---|---|---|---|
-| slow and cold | 60.46 | 0.346 | 479.6 | 0.0088 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 08:18 |
-| slow and hot | 40.96 | 0.541 | 370.6 | 0.0160 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 08:18 |
-| fast and hot at low supply | 55.84 | 0.390 | 401.6 | 0.0278 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 08:18 |
-| slow NMOS, fast PMOS, cold | 62.38 | 0.349 | 402.6 | 0.0087 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 08:18 |
+| slow and cold | 60.46 | 0.346 | 479.6 | 0.0088 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 10:52 |
+| slow and hot | 40.96 | 0.541 | 370.6 | 0.0160 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 10:52 |
+| fast and hot at low supply | 55.84 | 0.390 | 401.6 | 0.0278 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 10:52 |
+| slow NMOS, fast PMOS, cold | 62.38 | 0.349 | 402.6 | 0.0087 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 10:52 |
 
-Note that the lowest read current of all corners and crossings (41 uA) is at slow and hot, below the 43.3 uA of the locked fs corner. The trim codes of ss must therefore hold at 85 C as well as at -40 C.
+The lowest read current of all corners and crossings (41 uA) is at slow and hot, below the 43.3 uA of the locked fs corner. The bitline therefore builds its split most slowly there, and the trim codes of ss must hold at 85 C as well as at -40 C (see the macro reads below).
 
 ## Read noise margin (rsnm)
 
@@ -46,49 +50,95 @@ The rsnm row asks for at least 150 mV and the rsnm_mismatch row for at least 50 
 
 | Crossing | RSNM (mV) | Sigma, 30 samples (mV) | Mean minus 3 sigma (mV) | Run |
 |---|---|---|---|---|
-| slow and cold | 499.6 | 5.49 | 478.7 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 30`, 08:18 |
-| slow and hot | 498.6 | 4.71 | 479.5 | `--corner ss --at vdd=1.62 --at temp=85 --samples 30`, 08:18 |
-| fast and hot at low supply | 476.3 | 4.61 | 457.3 | `--corner ff --at vdd=1.62 --at temp=85 --samples 30`, 08:18 |
-| slow NMOS, fast PMOS, cold | 530.2 | 4.61 | 511.5 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 30`, 08:18 |
+| slow and cold | 499.6 | 5.49 | 478.7 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 30`, 10:52 |
+| slow and hot | 498.6 | 4.71 | 479.5 | `--corner ss --at vdd=1.62 --at temp=85 --samples 30`, 10:53 |
+| fast and hot at low supply | 476.3 | 4.61 | 457.3 | `--corner ff --at vdd=1.62 --at temp=85 --samples 30`, 10:53 |
+| slow NMOS, fast PMOS, cold | 530.2 | 4.61 | 511.5 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 30`, 10:53 |
 
-## Sense amplifier (sa_offset)
+## Sense amplifier (sa_offset, extracted column)
 
-These runs have no mismatch, so the offset is the systematic part alone. The periphery bench (about 9 s) is slightly shorter than sa_offset (about 10 s), but only sa_offset gives the offset and the input pair's drain-source margin, so both are run.
+These runs have no mismatch, so the offset is the systematic part alone. Only sa_offset gives the offset and the input pair's drain-source margin, so it runs beside periphery.
 
 | Crossing | Offset, fast (mV) | Offset, low power (mV) | Pair margin (mV) | 100 mV split resolved, both modes | Run |
 |---|---|---|---|---|---|
-| slow and cold | -8.28 | -1.30 | 61.4 | yes | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 08:18 |
-| slow and hot | -4.67 | 3.02 | 199.8 | yes | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 08:19 |
-| fast and hot at low supply | -5.76 | 5.94 | 307.1 | yes | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 08:19 |
-| slow NMOS, fast PMOS, cold | -5.12 | 0.59 | 299.0 | yes | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 08:19 |
+| slow and cold | -6.53 | 0.37 | 93.3 | yes | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 10:53 |
+| slow and hot | -3.59 | 4.98 | 233.3 | yes | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 10:53 |
+| fast and hot at low supply | -5.25 | 10.84 | 344.6 | yes | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 10:54 |
+| slow NMOS, fast PMOS, cold | -4.08 | 2.58 | 340.9 | yes | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 10:54 |
 
-## Column periphery (periphery)
+Note that the low-power amplifier carries a systematic offset of 10.8 mV at fast and hot at low supply, close to the 12 mV that the sa_offset row allows for its sigma alone.
+
+## Column periphery (periphery, extracted column)
 
 The amplifier delays are taken from the tail enable to out at half supply with a 100 mV split. Cell write is from wr_en to the flip of row 31, and write held means that row 31 holds each written value while row 30 keeps its own.
 
 | Crossing | Precharge (ns) | Bitline write (ns) | Cell write (ns) | Write held | Amplifier, fast (ns) | Amplifier, low power (ns) | Reads correct | Run |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold | 0.823 | 0.225 | 0.408 | yes | 1.216 | 1.909 | yes | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 08:19 |
-| slow and hot | 0.747 | 0.260 | 0.583 | yes | 1.645 | 1.262 | yes | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 08:19 |
-| fast and hot at low supply | 0.554 | 0.188 | 0.433 | yes | 0.941 | 0.548 | yes | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 08:20 |
-| slow NMOS, fast PMOS, cold | 0.626 | 0.204 | 0.394 | yes | 0.958 | 0.920 | yes | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 08:20 |
+| slow and cold | 0.842 | 0.498 | 0.787 | yes | 2.310 | 5.757 | yes | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 10:54 |
+| slow and hot | 0.832 | 0.521 | 0.951 (write of 0 only) | no | 3.126 | 4.992 | yes | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 10:54, failed |
+| fast and hot at low supply | 0.636 | 0.371 | 0.716 (write of 0 only) | no | 1.828 | 2.056 | yes | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 10:54, failed |
+| slow NMOS, fast PMOS, cold | 0.637 | 0.428 | 0.720 | yes | 1.860 | 3.449 | yes | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 10:55 |
 
-At slow and hot the fast-mode amplifier takes 1.645 ns, against 1.21 to 1.23 ns at the locked ss, sf and fs corners and the 1.4 ns that the access budget allows at its worst corner. No row reads this delay directly. The read_fast access time at ss, 1.62 V and 85 C must be checked to see whether the 0.25 ns comes out of the 1 ns left under the 6 ns limit.
+The two hot runs failed in the bench's first step, which writes 0 to all 32 rows at once with every wordline on. The write driver pulls only bl down and leaves blb floating, while the cells that came out of the operating point holding 1 (or halfway) pull blb down through their own access devices. At 85 C the driver loses this race on the extracted bitlines, so blb reaches 0 V first and every row is left at 1 (1.58 to 1.61 V at 6.9 ns at slow and hot). The write of 1 to row 31 then finds nothing to flip, its measure (flip_one) is empty and signoff voids the run. The figures in these two rows are read from the runs' logs. The later write of 0 to row 31 alone succeeds in both runs, and in a scratch copy of the same deck with only row 31 written at the start, both writes of row 31 pass (0.897 ns for 1 and 0.951 ns for 0 at slow and hot, 0.682 and 0.716 ns at fast and hot). The schematic column passes the full deck at slow and hot (a scratch run with `--schematic`, cell write 0.719 ns). No real access turns on more than one wordline, so this is a failure of the bench's set-up, not of a write. These two runs will keep failing until the bench sets up its rows another way, for example one wordline at a time.
+
+The extracted column makes the amplifier much slower than the schematic (fast mode at slow and hot: 3.126 ns extracted, 1.735 ns schematic). No row reads this delay directly. The macro reads below show what it leaves of the access time.
 
 ## Row decoder (row_decoder)
 
 | Crossing | Decode (ns) | Wordline rise (ns) | Wordline fall (ns) | Highest unselected wordline (mV) | Access energy (pJ) | Run |
 |---|---|---|---|---|---|---|
-| slow and cold | 0.423 | 0.445 | 0.513 | 0.43 | 1.022 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 08:20 |
-| slow and hot | 0.415 | 0.439 | 0.500 | 0.64 | 1.072 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 08:21 |
-| fast and hot at low supply | 0.295 | 0.331 | 0.383 | 0.86 | 1.190 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 08:21 |
-| slow NMOS, fast PMOS, cold | 0.338 | 0.365 | 0.414 | 0.51 | 1.041 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 08:21 |
+| slow and cold | 0.423 | 0.445 | 0.513 | 0.43 | 1.022 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 10:55 |
+| slow and hot | 0.415 | 0.439 | 0.500 | 0.64 | 1.072 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 10:56 |
+| fast and hot at low supply | 0.295 | 0.331 | 0.383 | 0.86 | 1.190 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 10:56 |
+| slow NMOS, fast PMOS, cold | 0.338 | 0.365 | 0.414 | 0.51 | 1.041 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 10:57 |
 
 ## Delay line (delay_line)
 
+The delay line takes d0 from stage 10 and dse from the trim stage after stage 13, whose switched gate load sets the four codes.
+
 | Crossing | d0 (ns) | dse, code 0 (ns) | dse, code 3 (ns) | Step (ps) | Tap fall (ns) | Energy (pJ) | Late tap (mV) | Run |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold | 1.548 | 2.159 | 2.265 | 35.2 to 35.5 | 0.164 | 0.402 | 0.27 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 08:22 |
-| slow and hot | 1.526 | 2.139 | 2.257 | 36.3 to 40.9 | 0.163 | 0.415 | 0.47 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 08:22 |
-| fast and hot at low supply | 0.964 | 1.331 | 1.396 | 19.2 to 22.8 | 0.118 | 0.418 | 0.36 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 08:23 |
-| slow NMOS, fast PMOS, cold | 1.186 | 1.669 | 1.764 | 30.8 to 32.1 | 0.134 | 0.408 | 0.37 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 08:23 |
+| slow and cold | 1.690 | 2.300 | 2.407 | 35.2 to 35.5 | 0.165 | 0.417 | 0.21 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 10:57 |
+| slow and hot | 1.667 | 2.281 | 2.398 | 36.3 to 40.9 | 0.164 | 0.430 | 0.45 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 10:58 |
+| fast and hot at low supply | 1.050 | 1.418 | 1.482 | 19.2 to 22.8 | 0.119 | 0.434 | 0.35 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 10:59 |
+| slow NMOS, fast PMOS, cold | 1.295 | 1.778 | 1.873 | 30.8 to 32.1 | 0.135 | 0.422 | 0.37 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 10:59 |
+
+The line is almost as fast at slow and hot as at slow and cold, while the cell's read current drops by a third. Each code therefore leaves a smaller split on the bitline when hot.
+
+## Sense enable (sense_enable)
+
+The bench drives 32 amplifiers at the far end of the tail nets, each reading 1 and then 0 at a 100 or 250 mV split, through the output latches. The tail delay is from dse to the tail at half supply, the worse of the two modes. dlat is timed from dse, and the latch margin is from the last amplifier output crossing half supply to dlat rising.
+
+| Crossing | Tail (ns) | Amplifier, fast (ns) | Amplifier, low power (ns) | dlat, fast (ns) | dlat, low power (ns) | Latch margin, fast (ns) | Latch margin, low power (ns) | Bits latched wrong | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | 0.204 | 1.190 | 3.319 | 2.193 | 8.055 | 0.793 | 4.449 | 0 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 11:00 |
+| slow and hot | 0.186 | 1.600 | 4.429 | 2.641 | 9.325 | 0.855 | 4.173 | 0 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 11:01 |
+| fast and hot at low supply | 0.141 | 0.923 | 1.764 | 1.535 | 4.809 | 0.472 | 1.723 | 0 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 11:03 |
+| slow NMOS, fast PMOS, cold | 0.158 | 0.949 | 1.846 | 1.694 | 5.075 | 0.587 | 2.815 | 0 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 11:05 |
+
+In every run the idle tail stays below 55 mV and an amplifier reading 0 below 74 mV. The bench's amplifiers are the schematic, with fixed bitline levels, so its amplifier delays are shorter than those of the periphery bench on the extracted column.
+
+## Macro reads at slow and hot
+
+Both reads ran once at ss, 1.62 V and 85 C on 2026-12-25 at commit 6847497, one after the other, on the critical-column netlist with the extracted column and every other block as schematic. They take the trim code of ss from trim.toml (0 in both modes). Each took 3 to 4 minutes and 1.2 GB:
+
+```
+signoff sim signoff/sram.toml read_fast --corner ss --at vdd=1.62 --at temp=85 --out build/crossings/read_fast_slow_hot
+signoff sim signoff/sram.toml read_lp --corner ss --at vdd=1.62 --at temp=85 --out build/crossings/read_lp_slow_hot
+```
+
+| Figure | Fast | Low power | Row limit |
+|---|---|---|---|
+| Access (ns) | 5.690 | 11.587 | at most 6 fast, at most 20 low power |
+| Split at the tail, smaller (mV) | 89.15 | 88.47 | at least 100, fast only |
+| Split at the tail, larger (mV) | 92.16 | 92.57 | at most 250, fast only |
+| Latch margin (ns) | 0.507 | 2.597 | above 0 |
+| Precharge margin (ns) | 1.236 | 1.236 | above 0 |
+| d0 margin (ns) | 0.387 | 0.389 | at least 0.1, fast only |
+| Bits of row 31 lost (disturb) | 0 | 0 | 0, fast only |
+| CPU (s) | 198 | 235 | |
+| Run (UTC start) | 11:07 | 11:11 | |
+
+The fast read meets its access, latch, precharge, d0 and disturb rows at slow and hot but misses split_at_tail_fast, with 89.2 mV against 100 mV. Code 0 of ss was chosen at ss and -40 C, where the trim bench gives 143 mV. At 85 C the cell reads 41 uA instead of 60 uA while the delay line keeps its timing, so the same code senses a smaller split. The read still returns the right data, and the access time leaves 0.31 ns under the 6 ns limit. The low-power read meets its access, latch and precharge rows. Its split of 88.5 mV has no row of its own, but it is below the 100 mV that trim.toml aims at in both modes.
+
+One code per process must hold from -40 to 85 C, so the ss codes have to be chosen at slow and hot as well. Code 1 gives 191 mV (fast) and 201 mV (low power) on the trim bench at ss and -40 C, inside the 250 mV limit, but it has not been run at slow and hot.
