@@ -29,8 +29,8 @@ Findings of the plan review
      - The address is registered at the rising edge and row_en gates the
        wordline drivers, the last stage.
      - array bench, address changing at the falling edge (function_typical,
-       function_corners). Run at tt, ss and ff with 0 errors; sf and fs have
-       no trim code yet.
+       function_corners). Run at all five corners in the clean-clone CI run
+       of 2026-12-25, 0 errors.
    * - DR2
      - The mirror amplifier balances near vdd minus the mirror's Vsg while a
        plain inverter trips near vdd/2, so one data value needs a 200 to
@@ -47,22 +47,23 @@ Findings of the plan review
      - bench measures the wrong thing
      - The latch opens at dlat. The access time is the last 50% crossing of
        dout before the clock falls, read 0 after 1 and 1 after 0.
-     - read_fast, read_lp (scripts/waveform.py, tests/test_waveform.py).
-       Run at tt, ss and ff.
+     - read_fast, read_lp (scripts/waveform.py, tests/test_waveform.py),
+       and the latch rows of L3. Run at all five corners in CI.
    * - DR4
      - Taps that fall a tap delay after clk turn the tail and latch on again
        at the next cycle with no split.
      - can block function at a late code
      - Every delay-line stage is gated by clk, so every tap falls within
        0.12 to 0.22 ns of clk falling (delay_line bench, fall_ns).
-     - trim bench, all four codes at a 10 ns cycle with a 4 ns low phase,
-       prints late_enable_v (0.1 mV at tt, ss and ff). Run at tt, ss, ff.
+     - trim bench, all four codes at a 10 ns cycle, prints late_enable_v
+       (0.3 to 0.5 mV at the five corners, trim runs of 2026-12-25 named in
+       the README), and the delay_line bench's late_tap_v. Run.
    * - DR5
      - The input pair's headroom closes at a corner the plan did not check.
      - degrades margin
      - sa_offset prints pair_margin_mv and is sampled at five corners. The
-       least margin is at ss and -40 C (61.5 mV nominal, 47.6 mV over 30
-       samples), not at fs.
+       least margin is at ss and -40 C (93.3 mV nominal on the extracted
+       column), not at fs.
      - sa_offset at five corners. Run.
    * - DR6
      - A write enable left from the previous cycle pulls a bitline during a
@@ -71,7 +72,7 @@ Findings of the plan review
      - Every enable is gated by d0, which follows the clock tree, the
        registers and the decoder. sram_ctrl is simulated as kit cells.
      - array bench (a read follows a write of opposite data to another row)
-       and read benches. Run at tt, ss and ff.
+       and read benches. Run at all five corners in CI.
    * - DR7
      - read_failure ran on plain models and gave zero.
      - a binding row that can't fail
@@ -83,9 +84,8 @@ Findings of the plan review
      - Load cells are lumped per bitline, dout drives one kit inverter.
      - The lumped loads are typed out by scripts/make_netlists.py. The
        lumped bench checked them once against 31 real cells at tt and ff
-       (doc/lumped_load_check.md). The array bench prints run_minutes: 35.3
-       minutes at tt, 38.4 at ss and 35.4 at ff in the clean-clone CI run of
-       2026-12-25, five benches sharing 8 cores.
+       (doc/lumped_load_check.md), again with the 0.42/0.60 access device:
+       capacitance within 0.02 %. The array bench's cost is L5's.
    * - DR9
      - The failure arithmetic took a zero-mean offset.
      - degrades margin
@@ -101,7 +101,7 @@ Findings of the plan review
      - The access budget missed d0, a slow amplifier and the trim step.
      - degrades margin
      - The budget is 2.25 ns typical and 5.0 ns worst.
-     - read_fast. Run at tt, ss and ff (3.28, 5.12 and 2.41 ns).
+     - read_fast at five corners. Worst 5.418 ns at ss (CI run).
    * - DR12
      - The tail energy counted 3 ns of on-time.
      - degrades margin
@@ -116,10 +116,10 @@ Findings of the plan review
    * - DR14
      - Minimum nfets have a threshold sigma of about 55 mV in this kit.
      - breaks rsnm_mismatch and sa_offset
-     - Cell nfets are 0.84/0.30 and 1.68/0.30, the input pair 4/0.5 and the
-       mirror lvt 8/0.5.
-     - rsnm_mismatch at sf (mean minus 3 sigma 284.7 mV) and sa_offset at
-       five corners (sigma 6.6 to 7.5 mV). Run.
+     - Cell nfets are 0.42/0.60 (access) and 1.68/0.30, the input pair 4/0.5
+       and the mirror lvt 8/0.5, drawn as fingers.
+     - rsnm_mismatch at fs (mean minus 3 sigma 503.1 mV) and sa_offset at
+       five corners on the extracted column (sigma 6.47 to 7.18 mV). Run in CI.
 
 Findings of the second plan review
 ----------------------------------
@@ -140,8 +140,9 @@ Findings of the second plan review
      - degrades the read_failure margin
      - A code is accepted only if its split, failure probability and access
        time pass at the four supply and temperature extremes of its process.
-     - Not built yet: the trim bench runs at the locked corners only, and the
-       model does not exist. Listed in signoff/pending.
+     - scripts/trim_extremes.sh (make trim-extremes) runs the read benches
+       at the four extremes of each process. Not run yet, and the model
+       does not exist. Listed in signoff/pending.
    * - R2
      - d0 can rise before a registered address has decoded once a routed clock
        tree delays the registers, so the previous row's wordline pulses while
@@ -149,10 +150,10 @@ Findings of the second plan review
      - blocks function
      - The macro netlist puts two clock-buffer levels (clkbuf_4, clkbuf_8)
        between the clock pin and the registers while the delay line starts
-       from the pin. d0 sits about 1.0 ns after clk at tt.
+       from the pin. d0 sits about 1.1 ns after clk at tt.
      - read benches write row 0 right after an access to row 31, read row 31
        back (disturb_errors) and print d0_margin_ns, the time from the decode
-       settling to d0 (0.246 ns at tt, 0.346 ns at ss, 0.131 ns at ff, with
+       settling to d0 (least 0.140 ns at ff over five corners in the CI run,
        no error in row 31). A routed netlist with wire loads is not simulated
        yet, because the flow is not built.
 
@@ -173,11 +174,9 @@ Findings of the design work
        falls, while d0 falls about 0.15 ns after clk, so precharge starts
        while the wordline is still partly on.
      - degrades margin
-     - None yet. A read is not disturbed by it, and after a write the cell
-       sees a read-like condition with 382 mV of noise margin.
-     - array bench at tt, ss and ff (0 errors). Listed in signoff/pending
-       until d0's fall is delayed or the overlap is shown harmless at every
-       corner.
+     - pre_n now waits for a replica wordline (L7).
+     - precharge_after_wordline rows at five corners, least 0.521 ns at ff
+       (CI run).
    * - D2
      - The kit's sf parameter file makes nfet_01v8 faster and pfet_01v8
        slower (nfet vth0 lower by 27 mV), the reverse of slow NMOS and fast
@@ -187,3 +186,92 @@ Findings of the design work
        the two (306 mV against 384 mV at fs, nominal), so the row is not
        easier there.
      - rsnm at sf and fs. Run.
+
+Findings of the review of the first landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - The bitline moved 100 mV in 25 to 50 ps while the trim taps were
+       three stages apart, so no code placed sensing at a chosen split.
+     - defeats the technique
+     - The access device is 0.42/0.60 (about 73 uA at tt). dse passes one
+       trim stage whose node carries zero to three units of switched gate
+       load, about 25 ps a unit at tt.
+     - trim bench at five corners on the extracted column, splits of codes
+       0 to 3 in the README's trim table. Run (trim runs of 2026-12-25 named in the README).
+   * - L2
+     - The split was taken at dse, up to 1.35 ns before the tail reached the
+       amplifier.
+     - bench measures the wrong thing
+     - The split is taken where column 31's tail enable crosses half supply.
+       sense_enable drives each tail from dse through one NAND2 and inverter,
+       with the mode steered there.
+     - trim bench and read_fast (split_at_tail_fast, split_at_tail_fast_max
+       rows). Run in CI at five corners.
+   * - L3
+     - dlat came from a copy that tracked neither the tail's start nor the
+       amplifier.
+     - breaks DR3
+     - dlat comes from a doubled replica amplifier on the far end of the tail
+       nets, with a built-in imbalance of 37 to 78 mV (over 7.8 sigma of its
+       own offset) and the drawn amplifier's wiring.
+     - read_fast and read_lp (latch_after_sense_fast, latch_after_sense_lp
+       rows) at five corners. Run in CI.
+   * - L4
+     - The macro transients ran at the default 100 ps step and reltol 1e-3.
+     - figures not converged
+     - gear, reltol 1e-4 and a 100 ps maximum step for every timing bench.
+     - doc/convergence.md, with the halving runs. Run.
+   * - L5
+     - The array bench cost 35 to 38 minutes a corner.
+     - breaks CI
+     - A critical-column run on a netlist whose other 31 columns are gate
+       loads, and critical-row runs, one after the other. CI runs the
+       checkerboard on the column's rows and both checkerboards on the
+       row; the inverse on the column's other rows runs in array_full.
+     - .ci/run prints its wall and core minutes, the array bench its minutes.
+       The array bench still costs more than 15 minutes a corner
+       (doc/failures/array_bench_cost.md), listed in signoff/pending.
+   * - L6
+     - rsnm_mismatch ran at sf, which is fast NMOS in this kit.
+     - wrong corner for a binding row
+     - The lock now runs it at fs.
+     - rsnm_mismatch at fs, 30 samples. Run in CI.
+   * - L7
+     - Precharge started while the wordline was still partly on.
+     - can corrupt a read or a write
+     - pre_n waits for a replica wordline, driven and loaded as row 31's,
+       to fall below a low-trip receiver.
+     - read_fast and read_lp (precharge_after_wordline rows) at five
+       corners. Run in CI.
+   * - L8
+     - README figures came from no named run.
+     - datasheet would mislead
+     - Every figure names its run and says schematic or extracted.
+     - README. Done for this landing.
+   * - L9
+     - No wire load on the wordlines or the control nets.
+     - small
+     - Each wordline and column-wide control net gets a pi of 90 to 100 ohm
+       and 20 to 25 fF, as estimates until the array is drawn.
+     - scripts/make_netlists.py. Built.
+   * - L10
+     - The kit's logic is slowest at ss and 85 C, which no locked corner
+       reaches.
+     - degrades margin
+     - Checked at the crossings.
+     - doc/crossings.md: read_fast and read_lp at ss, 1.62 V and 85 C on
+       the extracted column give 5.690 ns and 11.587 ns, within their
+       limits, but ss's code 0 senses at 89 mV there, above the 81 mV floor
+       and under the 100 mV it was chosen for at -40 C (listed under
+       trim_supply_temperature). The periphery bench's start-up write fails
+       at the two hot crossings, a bench set-up fault (listed).

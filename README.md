@@ -10,81 +10,107 @@ trim sets when sensing starts against the bitline split.
 Every analog block is a hand-written SPICE subcircuit of the PDK's
 nfet_01v8, pfet_01v8 and pfet_01v8_lvt devices in `cells/`. The control
 logic is SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells and
-simulated as those cells' transistors.
+simulated as those cells' transistors. The column (32 cells, precharge,
+write driver and sense amplifier) is drawn by `layout/sram_column.py`, and
+every macro bench simulates its capacitance-only extraction.
 
 ## Block diagram
 
 ```
- clk ---+--------------> delay_line ---d0, dse, dlat---+
-        |   trim[1:0], mode --^                         v
-        +--> clock buffers --> sram_ctrl_core --addr_q, row_en--> row_decoder --wl[31:0]--+
- addr, cs, we, mode, rst_n ------^      |                          (2-to-4, four 3-to-8,   |
-                                        |                           wordline drivers)      v
-                                        +--pre_n, wr_en, tail_fast, tail_lp--> 32 x sram_column
- din[31:0] --> 32 x sram_data_bit --din_q--------------------------------->  (32 cells, precharge,
- dout[31:0] <-- (register, output latch) <--latch_en, sa_out[31:0]------------ write driver, amplifier)
+ clk -+-> delay_line --d0----------------+------------------+
+      |    trim[1:0]  --dse--> sense_enable --tail_fast, tail_lp-------+
+      |                          ^ fast_en, lp_en   |                  |
+      |                          |                  +--dlat--+         v
+      +-> clock buffers --> sram_ctrl_core <----------------+    32 x sram_column
+ addr, cs, we, mode, rst_n --^  |  ^ wl_replica                  (32 cells, precharge,
+                                |  +------ wordline_replica <--+  write driver, amplifier)
+                                +--addr_q, row_en--> row_decoder --wl[31:0]--> ^
+                                +--pre_n, wr_en, latch_en ---------------------^
+ din[31:0] --> 32 x sram_data_bit --din_q--> write drivers
+ dout[31:0] <-- (register, output latch) <--sa_out[31:0]-- amplifiers
 ```
+
+The delay line delays the clock's rising edge only. d0 opens the wordline
+and the write driver once the registered address has decoded. dse leaves the
+chain after one trim stage, whose node carries zero to three units of switched
+gate load, about 25 ps a unit at tt. sense_enable drives the selected mode's
+tail from dse through one gate and opens the output latches from a replica
+amplifier on the far end of the tail nets. Precharge starts only once a
+replica wordline, driven and loaded as a real one, has fallen.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet) at the corner named.
-Each names the bench that made it, run with
-`signoff sim signoff/sram.toml BENCH --corner CORNER` or as part of
-`signoff run signoff/sram.toml`.
+Every figure below comes from the clean-clone CI run of 2026-12-25 at commit
+52ed18f (`bash .ci/run` in a fresh clone with an empty HOME, which runs
+`signoff run signoff/sram.toml`) unless the row names another run. Later
+commits changed documents only. The macro
+benches and the offset bench simulate the drawn column's capacitance-only
+extraction. rsnm runs on the schematic cell, and the other blocks and the
+lumped columns are schematics with estimated wire loads. Each macro bench uses
+the trim code of its mode and process from `trim.toml`, and every timing bench
+runs at the converged setting of `doc/convergence.md`.
 
-| row | limit | figure | corner | run |
+| row | limit | worst figure | at | source |
 |---|---|---|---|---|
-| function, read errors on the critical row and column, both modes | 0 | 0 | tt | array bench, schematic |
-| fast-mode access time, address to data | at most 6 ns | 3.28 ns | tt, code 1 | read_fast bench, schematic |
-| low-power-mode access time | at most 20 ns | 7.39 ns | tt, code 1 | read_lp bench, schematic |
-| read static noise margin | at least 150 mV | 306 mV worst (384 mV best) | sf worst of five corners | rsnm bench, schematic |
-| read static noise margin, mean minus 3 sigma | at least 50 mV | 284.7 mV | sf, 30 samples | rsnm bench, schematic |
-| sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.52 mV worst (6.58 mV best) | ss worst of five corners, 30 samples each | sa_offset bench, schematic |
-| fast-mode read energy, one 32-bit word at a 10 ns cycle | at most 30 pJ | 16.8 pJ | tt | energy bench, schematic |
-| standby leakage, whole macro (stretch) | at most 2 uA | 63.5 uA, missed | ff, 85 C | leakage bench, schematic |
+| function, read errors of the critical row and column, both modes | 0 | 0 at every corner | tt, ss, ff, sf, fs | array bench, column extracted (see below) |
+| fast-mode access time, address to data | at most 6 ns | 5.418 ns | ss, code 0 | read_fast, extracted column |
+| low-power access time | at most 20 ns | 10.771 ns | ss, code 0 | read_lp, extracted column |
+| read static noise margin | at least 150 mV | 447.8 mV (537.1 mV best) | sf, worst of five corners | rsnm, schematic cell |
+| read static noise margin, mean minus 3 sigma | at least 50 mV | 503.1 mV | fs, 30 samples | rsnm, schematic cell |
+| sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.18 mV (6.47 mV best) | ss, worst of five corners, 30 samples each | sa_offset, extracted column |
+| fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 18.1 pJ | tt | energy, critical-row netlist (see below) |
+| standby leakage, whole macro (stretch) | at most 2 uA | 67.2 uA, missed | ff, 85 C | leakage bench, schematic |
 | fast-mode read-failure probability | below 1e-6 | not built | | model |
 | model access time against the column | within 10% | not built | | model |
+| d0 after the decode of row 31 to row 0 (own row) | at least 0.1 ns | 0.140 ns | ff | read_fast |
+| row 31 kept after a write to row 0 (own row) | 0 errors | 0 | every corner | read_fast |
+| split where the tail enable crosses half supply, fast mode (own rows) | 100 to 250 mV | 113.8 to 154.4 mV | fs and ss | read_fast |
+| latch enable after sa_out has switched (own rows) | above 0 | 0.215 ns fast, 1.220 ns low power | ff | read_fast, read_lp |
+| precharge after the wordline is below 10% (own rows) | above 0 | 0.521 ns fast, 0.521 ns low power | ff | read_fast, read_lp |
 
-The access, energy and function figures above were measured at tt.
-`trim.toml` holds codes for tt, ss and ff; sf and fs have no code yet, so
-every read bench stops there. The trim bench at each corner gave the splits
-and access times below.
+The read benches at each corner (read_fast and read_lp, extracted column,
+same CI run):
 
-| corner | code | fast split at dse | fast access | low-power access | late enable | run |
-|---|---|---|---|---|---|---|
-| tt | 1 | 1200 mV | 3.28 ns | 7.39 ns | 0.1 mV | trim bench, schematic |
-| ss | 1 | 1477 mV | 5.12 ns | 10.9 ns | 0.1 mV | trim bench, schematic |
-| ff | 1 | 1036 mV | 2.41 ns | 6.00 ns | 0.1 mV | trim bench, schematic |
+| corner | fast code | fast access | split at tail | latch margin | low-power access | latch margin | precharge after wordline | d0 margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 3.499 ns | 115.1 mV | 0.317 ns | 6.216 ns | 1.498 ns | 0.757 ns | 0.233 ns |
+| ss | 0 | 5.418 ns | 143.2 mV | 0.607 ns | 10.771 ns | 2.385 ns | 1.339 ns | 0.347 ns |
+| ff | 3 | 2.601 ns | 115.0 mV | 0.215 ns | 4.164 ns | 1.220 ns | 0.521 ns | 0.140 ns |
+| sf | 2 (1 low power) | 4.509 ns | 127.0 mV | 0.418 ns | 9.284 ns | 2.187 ns | 0.985 ns | 0.313 ns |
+| fs | 2 | 4.421 ns | 113.8 mV | 0.350 ns | 7.923 ns | 2.403 ns | 0.951 ns | 0.315 ns |
 
-The clean-clone CI run of 2026-12-25 (`signoff run signoff/sram.toml` on the
-schematic, code 1 from `trim.toml`) ran the array and read benches at tt, ss
-and ff:
+The array bench at each corner (extracted column, reltol 1e-3, same CI run)
+checks the checkerboard on every row of the critical column and both
+checkerboards on the critical row in both modes:
 
-| corner | array errors, both modes | fast access (read_fast) | low-power access (read_lp) | d0 margin over the decode (read_fast) | row 31 errors after a write to row 0 (read_fast) |
-|---|---|---|---|---|---|
-| tt | 0 | 3.28 ns | 7.39 ns | 0.246 ns | 0 |
-| ss | 0 | 5.12 ns | 10.92 ns | 0.346 ns | 0 |
-| ff | 0 | 2.41 ns | 6.00 ns | 0.131 ns | 0 |
+| corner | errors | column run (minutes) | row runs, fast and low power (minutes) |
+|---|---|---|---|
+| tt | 0 | 9.9 | 3.3 and 4.3 |
+| ss | 0 | 10.5 | 3.4 and 4.4 |
+| ff | 0 | 9.1 | 3.0 and 4.0 |
+| sf | 0 | 9.2 | 3.1 and 3.9 |
+| fs | 0 | 9.5 | 3.0 and 4.0 |
 
-Code 0 gives only 22 to 43 mV of split at these corners, because dse0 comes
-before the wordline has fully risen. Code 3 misses the 6 ns high phase in fast
-mode at ss: dout is not valid when the clock falls. The d0 margin over the decode of
-a change from row 31 to row 0 is least at ff (0.131 ns, read_fast), and a write to
-row 0 right after an access to row 31 leaves row 31 intact at tt, ss and ff.
-The array bench (1,300 ns fast and 215 ns low power) prints `run_minutes`: in
-the same CI run, with five benches sharing 8 cores, it took 35.3 minutes at
-tt, 38.4 at ss and 35.4 at ff.
+The array bench thus costs 16 to 18 minutes a corner, over the budget of 15
+(`array_bench_cost` in `signoff/pending`).
 
-![Fast read of 0 after 1 at tt](doc/read_fast_tt.png)
+The inverse checkerboard on rows 0 to 30 of the critical column is checked
+only by `make array-full`, outside CI. Its run at tt on 2026-12-25
+(`signoff sim signoff/sram.toml array_full --corner tt`, extracted column,
+reltol 1e-3) read both checkerboards on all 32 rows with 0 errors in 26.8
+minutes. It has not been run at the other corners, and
+`array_column_inverse` stays open in `signoff/pending`.
 
-The plot is one read of the critical cell from the read_fast run at tt,
-drawn by `scripts/plot_read.py` from that run's waveform table
-(`build/signoff/sram/spec/read_fast/tt/read_fast.waves.txt`, cycle from 44 to
-52 ns). The wordline rises about 1.1 ns after the clock, the cell pulls bl31
-down within 0.5 ns, and dout31 follows dlat about 0.8 ns later.
+The column's own configuration (`signoff run signoff/sram_column.toml`, in
+the same CI run) passes Magic's and the kit's KLayout DRC with no error,
+matches its schematic in LVS (225 devices after merging fingers), catches its
+planted layout fault (a bitline contact left out), and meets its read_split
+row on the extraction (139.7 mV at tt, 99.9 mV at ss and 181.8 mV at ff,
+against at least 81 mV). The layout is described in `doc/column_layout.md`.
+The macro's planted cell fault (access and pull-down widths transposed) is
+caught by the rsnm row in the faults check of the same CI run.
 
-The whole list of what is not met or not built yet is `signoff/pending`,
-which CI prints.
+![Column layout](doc/column_layout.png)
 
 ## Pins
 
@@ -101,9 +127,6 @@ which CI prints.
 | trim[1:0] | input | sense-enable delay code, static |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Change mode or trim only after cs has been low for a full cycle, and stop
-the clock low. The fast mode needs a high phase of at least 6 ns and the
-low-power mode at least 20 ns. The low phase must be at least 4 ns.
 
 ## Trim procedure
 
@@ -114,33 +137,95 @@ a code, run the trim bench at that corner:
 signoff sim signoff/sram.toml trim --corner tt
 ```
 
-It reads 0 and 1 at all four codes in both modes, two simulations at a time
-of about 3.4 GB each, and prints the bitline
-split at dse (`fast_split_mv_N`, `low_power_split_mv_N`), the access time of
-each code and `late_enable_v`, the highest tail or latch enable seen before
-the next d0. Enter the earliest code whose split is at least 100 mV. Every
-read bench stops with an error at a corner that has no code in the table.
+It reads 0 and 1 at all four codes in both modes on the extracted column,
+two simulations at a time, and prints for each code the bitline split where
+column 31's tail enable crosses half supply (`fast_split_mv_N`,
+`low_power_split_mv_N`), the access time and the latch margin, and
+`late_enable_v`, the highest tail or latch enable seen before the next d0.
+Enter the earliest code whose split is at least 100 mV. Every read bench
+stops with an error at a corner that has no code in the table. `make trim`
+runs all five corners.
+
+The trim bench at each corner gave the splits below (fast mode, then low
+power, extracted column). The step from one code to the next is 24 to 52 mV
+at every corner, and the code entered is the earliest with at least 100 mV.
+These runs were made on 2026-12-25 with `scripts/sram_bench.py trim` outside
+signoff, with the same deck, netlists and integration settings and a copy of
+signoff's model header for each corner, because the machine was needed for
+CI. At each entered code, the CI run's read_fast and read_lp figures (table
+above) are the same to the last digit.
+
+| corner | fast split, codes 0 to 3 (mV) | fast code | fast access at the code | low-power split, codes 0 to 3 (mV) | low-power code | late enable |
+|---|---|---|---|---|---|---|
+| tt | 78, 115, 150, 193 | 1 | 3.499 ns | 82, 121, 158, 201 | 1 | 0.3 mV |
+| ss | 143, 191, 243, 296 | 0 | 5.418 ns | 150, 201, 253, 306 | 0 | 0.3 mV |
+| ff | 32, 58, 81, 115 | 3 | 2.601 ns | 31, 58, 83, 120 | 3 | 0.5 mV |
+| sf | 70, 99, 127, 159 | 2 | 4.509 ns | 73, 103, 134, 167 | 1 | 0.3 mV |
+| fs | 56, 86, 114, 150 | 2 | 4.421 ns | 54, 85, 114, 150 | 2 | 0.3 mV |
+
+The codes span 32 to 296 mV over the corners, so no single code serves every
+corner: ss wants code 0 and ff code 3. At ff code 3 is the last code, with
+115 mV. At ss, 1.62 V and 85 C, outside the locked corners, ss's code 0
+senses at 89 mV (read_fast in the crossings run of `doc/crossings.md`),
+because the cell reads 41 uA there against 60 uA at -40 C while the delay
+line hardly moves. That is above the 81 mV floor and under the 100 mV the
+code was chosen for.
 
 A code must hold over the whole supply and temperature range of its process,
-so it is accepted only if its split, failure probability and access time
-pass at the four supply and temperature extremes of that process. The trim
-bench runs at the locked corners only and the model is not built yet, so that
-check is not made yet. It is listed in `signoff/pending`.
+so it is accepted only if its split (at least 81 mV) and access time hold at
+the four supply and temperature extremes of that process. `make
+trim-extremes` runs read_fast and read_lp there and writes
+`build/trim_extremes/summary.txt`. It has not been run on this design yet,
+so `trim_supply_temperature` stays open in `signoff/pending`. The failure
+probability at those extremes needs the model, which is not built yet.
+
+## Timing
+
+A cycle is the clock's high phase (access) followed by its low phase
+(precharge). The delay line delays the rising edge of clk only, so every tap
+falls within 0.1 to 0.2 ns of clk falling.
+
+| signal | asserted | released |
+|---|---|---|
+| row_en, wordline, wr_en | d0 rises, after the registered address has decoded | clk falls |
+| tail of the selected mode | dse rises, through one gate in sense_enable | dse falls with clk |
+| output latch open (read) | dlat rises, once the replica amplifier has resolved | clk falls |
+| precharge (pre_n low) | clk and d0 low and the replica wordline off | the next selected access |
+
+The fast mode needs a high phase of at least 6 ns and the low-power mode at
+least 20 ns. The low phase must be at least 4 ns. Change mode or trim only
+after cs has been low for a full cycle, and stop the clock low.
+
+## Simulation
+
+Every timing bench (read_fast, read_lp, energy, trim) runs gear at reltol
+1e-4 with a 100 ps maximum step, where halving the step moves access time and
+the d0 margin by under 5 ps (`doc/convergence.md`). The array benches judge an
+error count and run at reltol 1e-3 to stay within CI's time. Schematic blocks
+carry junction areas and estimated wire loads: a pi of 90 ohm and 20 fF on
+each wordline, 100 ohm and 25 fF on each column-wide control and tail net, and
+the drawn column's extracted bitline wiring (23 fF) on each lumped bitline.
+signoff marks the figures of the macro benches as schematic, because it takes
+a command bench's figures as printed. Their netlist holds the column's
+extraction.
+
+The read benches and the trim bench use the critical-column netlist: column 31
+with its 32 cells, periphery and data bit, and the other 31 columns and data
+bits as lumped gate loads on the wordlines and control nets. The array's row
+runs and the energy bench use the critical-row netlist: row 31 in all 32
+columns, column 31 whole, and the other bitlines' 31 cells as one lumped
+access device each. The energy figure is that netlist's supply charge over one
+read cycle, so 31 of its 32 columns are lumped schematic columns rather than
+32 copies of the extracted one.
 
 ## Using the project
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-`ngspice`, `yosys` with read_slang, GNU make and Python 3.11, with the PDK
-under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off:
-only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
-
-Run the array bench at typical, which writes and reads back a checkerboard
-and its inverse and prints the read errors and the access times:
-
-```
-make array
-```
+`ngspice`, `yosys` with read_slang, Magic and netgen (through signoff), GNU
+make and Python 3.11, with the PDK under `$PDK_ROOT` (default `/opt/pdk`).
+`signoff` is the project's sign-off: only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
 
 Run the tests of the project's own scripts and the whole sign-off, as CI
 does:
@@ -149,14 +234,27 @@ does:
 make test
 ```
 
-A whole `.ci/run` took 47 minutes on 8 cores in a clean clone with an empty
-HOME (the run of 2026-12-25), most of it the array bench at tt, ss and ff in
-parallel.
+This creates the Python environment in `.venv`, synthesises the control logic
+into `build/`, draws the column into `build/layout/`, runs the tests, and runs
+`signoff run` on `signoff/sram_column.toml` and `signoff/sram.toml`.
+`make netlists` types out the macro netlists in `netlists/` again after a
+block changes; signoff compares them with a fresh copy on every run.
 
-Both commands create the Python environment in `.venv` and synthesise the
-control logic into `build/` first. `make netlists` types out the macro
-netlists in `netlists/` again after a block changes. signoff compares them
-with a fresh copy on every run.
+That clean-clone `.ci/run` took 36.7 minutes on 8 cores and 163.7
+core-minutes, which `.ci/run` prints at its end. Two block-bench runs outside
+it shared the machine for part of that time. On 2 cores it would take about
+85 minutes, within CI's 120.
+
+These targets run outside CI, and their results are recorded in `doc/`:
+
+| target | what it runs |
+|---|---|
+| `make array` | the array bench at tt |
+| `make array-full` | the array bench with the inverse checkerboard on every row of the critical column, five corners |
+| `make trim` | the trim bench at the five corners |
+| `make trim-extremes` | read_fast and read_lp at the four supply and temperature extremes of each process |
+| `make convergence` | the integration-step series of `doc/convergence.md` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) |
 
 ## Files
 
@@ -164,11 +262,15 @@ with a fresh copy on every run.
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | rtl/sram_ctrl.sv | control logic, data registers and output latches |
-| netlists/ | critical-path and full macro netlists, generated by scripts/make_netlists.py |
-| benches/ | ngspice decks of the blocks |
-| scripts/sram_bench.py | whole-macro benches (array, read_fast, read_lp, energy, trim) |
+| layout/ | the column's gdstk script and its plot |
+| netlists/ | critical-column, critical-row and full macro netlists, generated by scripts/make_netlists.py |
+| benches/ | ngspice decks of the blocks and of the column |
+| scripts/sram_bench.py | whole-macro benches (array, array_full, read_fast, read_lp, energy, trim) |
 | scripts/rsnm.py | read static noise margin bench |
+| scripts/convergence.sh, crossings.sh, trim_extremes.sh | the longer runs outside CI |
 | trim.toml | trim codes |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | tests of the measuring scripts, their cases and the planted faults |
 | doc/design_review.rst | review findings and the runs that cover them |
+| doc/convergence.md, doc/crossings.md, doc/column_layout.md | the integration settings, the crossings and the drawn column |
 | doc/failures/ | design failures met, with cause and fix |

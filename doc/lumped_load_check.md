@@ -1,6 +1,6 @@
 # Lumped bitline load check
 
-The critical-path netlist (netlists/sram_macro_critical.spice) simulates one cell on each of the 31 non-critical columns. The other 31 cells of each of those bitlines are replaced by one kit access device held off, with the summed width and junction sizes of the 31 access devices of sram_cell (w=26.04 l=0.30, ad=as=7.44, pd=ps=70.06). The device on bl has its far side at vdd and the one on blb at vss, as if every cell stores 1. This note records the one-time check of that lumped device against 31 real cells.
+The critical-path netlist (netlists/sram_macro_critical.spice) simulates one cell on each of the 31 non-critical columns. The other 31 cells of each of those bitlines are replaced by one kit access device held off, with the summed width and junction sizes of the 31 access devices of sram_cell (w=13.02 l=0.60, ad=as=3.782, pd=ps=44.02). The device on bl has its far side at vdd and the one on blb at vss, as if every cell stores 1. This note records the one-time check of that lumped device against 31 real cells.
 
 ## Method
 
@@ -25,23 +25,25 @@ and the same command with `--corner ff`. No specification row reads this bench, 
 
 ## Results
 
+These figures are from `signoff sim signoff/sram.toml lumped --corner tt,ff` of 2026-12-25 with the 0.42/0.60 access device (schematic cell).
+
 Far side high is the bl load (cells store q at vdd, no voltage across the access device). Far side low is the blb load (qb at 0 V, full vdd across the access device). Error is lumped against cells.
 
 | Corner | Far side | Leakage lumped (nA) | Leakage cells (nA) | Error (%) | Capacitance lumped (fF) | Capacitance cells (fF) | Error (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.8 V, 27 C | high | 3.419e-05 | 8.815e-05 | -61.21 | 16.583 | 16.584 | -0.00 |
-| tt, 1.8 V, 27 C | low | 0.002979 | 0.002745 | 8.54 | 16.581 | 16.582 | -0.00 |
-| ff, 1.98 V, 85 C | high | 0.01427 | 0.01433 | -0.42 | 14.958 | 14.958 | -0.00 |
-| ff, 1.98 V, 85 C | low | 0.1626 | 0.156 | 4.24 | 14.951 | 14.953 | -0.02 |
+| tt, 1.8 V, 27 C | high | 2.182e-05 | 7.56e-05 | -71.14 | 8.670 | 8.670 | 0.00 |
+| tt, 1.8 V, 27 C | low | 0.001261 | 0.003312 | -61.91 | 8.670 | 8.670 | 0.00 |
+| ff, 1.98 V, 85 C | high | 0.00883 | 0.008889 | -0.67 | 7.795 | 7.795 | 0.00 |
+| ff, 1.98 V, 85 C | low | 0.06142 | 0.1413 | -56.54 | 7.795 | 7.793 | 0.02 |
 
 ## Conclusion
 
 The lumped device matches the capacitance of 31 cells within 0.02 % at both corners and in both states. The junction area and perimeter are summed exactly, and because its gate sits at vss like an off wordline, the gate overlap capacitance of the off access devices is also present and scales with the summed width. No capacitance term is missing. The storage nodes of the real cells add nothing measurable, because the off channel isolates them from the bitline.
 
-At ff and 85 C, the worst case for leakage, the lumped device is within 4.3 % in both states. The state that leaks is the low far side, at 0.16 nA per bitline, which is about a millionth of the read current, so the difference cannot move a read. At tt the leakage is below 0.003 nA. The 61 % error in the high state there is on 0.09 pA of junction leakage and has no effect.
+The leakage of the low far side is 57 % under the cells' at ff and 85 C, the worst case for leakage, because a 0.42 um access device leaks more per width than one 13 um device (narrow-width effect). With the first cell's 0.84 um devices the difference was 4 %. The cells' figure is 0.14 nA per bitline, about three ten-thousandths of the 41 uA least read current (slow and hot crossing), so the difference cannot move a read. At tt every leakage figure is below 0.004 nA.
 
 What the lumped device does not represent:
 
 - The simulator's gmin leakage. The macro benches run at the default gmin, so a lumped bitline carries 1.8 pA of this artefact where 31 cells would carry 56 pA. The difference is far below the cell current.
-- Mismatch. One device draws one sample with the small sigma of a 26 um wide device, while 31 cells draw 31 samples. In mismatch runs the spread of bitline leakage is therefore understated, and its mean is low by an estimated 4 % (a 12 mV threshold sigma against a subthreshold slope of about 1.4 kT/q at 85 C).
+- Mismatch. One device draws one sample with the small sigma of a 13 um wide device, while 31 cells draw 31 samples. In mismatch runs the spread of bitline leakage is therefore understated, and its mean is low by an estimated 4 % (a 12 mV threshold sigma against a subthreshold slope of about 1.4 kT/q at 85 C).
 - Wire capacitance and the wordline gate load. Both are modelled separately in the netlist and are not part of this check.
