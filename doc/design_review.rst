@@ -141,8 +141,9 @@ Findings of the second plan review
      - A code is accepted only if its split, failure probability and access
        time pass at the four supply and temperature extremes of its process.
      - scripts/trim_extremes.sh (make trim-extremes) runs the read benches
-       at the four extremes of each process. Not run yet, and the model
-       does not exist. Listed in signoff/pending.
+       at the four extremes of each process. Run: split and access hold for
+       every code (least split 85.6 mV, README). The failure probability
+       waits for the model. Listed in signoff/pending.
    * - R2
      - d0 can rise before a registered address has decoded once a routed clock
        tree delays the registers, so the previous row's wordline pulses while

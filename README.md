@@ -165,19 +165,35 @@ above) are the same to the last digit.
 
 The codes span 32 to 296 mV over the corners, so no single code serves every
 corner: ss wants code 0 and ff code 3. At ff code 3 is the last code, with
-115 mV. At ss, 1.62 V and 85 C, outside the locked corners, ss's code 0
-senses at 89 mV (read_fast in the crossings run of `doc/crossings.md`),
-because the cell reads 41 uA there against 60 uA at -40 C while the delay
-line hardly moves. That is above the 81 mV floor and under the 100 mV the
-code was chosen for.
+115 mV. Hot and at low supply every code senses nearer the 81 mV floor than
+the 100 mV it was chosen for (table below), because the cell reads 41 uA at
+ss, 1.62 V and 85 C against 60 uA at -40 C while the delay line hardly moves.
 
 A code must hold over the whole supply and temperature range of its process,
 so it is accepted only if its split (at least 81 mV) and access time hold at
 the four supply and temperature extremes of that process. `make
 trim-extremes` runs read_fast and read_lp there and writes
-`build/trim_extremes/summary.txt`. It has not been run on this design yet,
-so `trim_supply_temperature` stays open in `signoff/pending`. The failure
-probability at those extremes needs the model, which is not built yet.
+`build/trim_extremes/summary.txt`. Its run of 2026-12-25 at commit 71cf434
+(`TRIM_EXTREMES_JOBS=8 scripts/trim_extremes.sh`, extracted column, 40 runs)
+gave the split where the tail enable crosses half supply and the access time
+below. Every code holds both, with the least split 85.6 mV (tt, fast, 1.62 V,
+85 C) and the longest fast access 5.69 ns (ss, 1.62 V, 85 C). The failure
+probability at those extremes needs the model, which is not built yet, so
+`trim_supply_temperature` stays open in `signoff/pending`.
+
+| process | mode | code | 1.62 V, -40 C | 1.62 V, 85 C | 1.98 V, -40 C | 1.98 V, 85 C | holds |
+|---|---|---|---|---|---|---|---|
+| tt | fast | 1 | 144 mV, 4.21 ns | 86 mV, 4.39 ns | 156 mV, 2.75 ns | 98 mV, 3.12 ns | yes |
+| tt | low power | 1 | 149 mV, 7.68 ns | 87 mV, 8.32 ns | 158 mV, 4.50 ns | 101 mV, 5.40 ns | yes |
+| ss | fast | 0 | 143 mV, 5.42 ns | 89 mV, 5.69 ns | 150 mV, 3.38 ns | 93 mV, 3.90 ns | yes |
+| ss | low power | 0 | 150 mV, 10.77 ns | 88 mV, 11.59 ns | 154 mV, 6.08 ns | 95 mV, 7.31 ns | yes |
+| ff | fast | 3 | 180 mV, 3.37 ns | 98 mV, 3.53 ns | 195 mV, 2.30 ns | 115 mV, 2.60 ns | yes |
+| ff | low power | 3 | 186 mV, 5.59 ns | 100 mV, 6.21 ns | 199 mV, 3.40 ns | 120 mV, 4.16 ns | yes |
+| sf | fast | 2 | 220 mV, 4.55 ns | 127 mV, 4.51 ns | 239 mV, 2.88 ns | 146 mV, 3.19 ns | yes |
+| sf | low power | 1 | 181 mV, 8.53 ns | 103 mV, 9.28 ns | 190 mV, 4.99 ns | 118 mV, 6.02 ns | yes |
+| fs | fast | 2 | 190 mV, 4.17 ns | 114 mV, 4.42 ns | 192 mV, 2.72 ns | 122 mV, 3.13 ns | yes |
+| fs | low power | 2 | 197 mV, 7.10 ns | 114 mV, 7.92 ns | 195 mV, 4.13 ns | 126 mV, 5.15 ns | yes |
+
 
 ## Timing
 
