@@ -305,10 +305,9 @@ def read_sequence(timing, mode):
     return sequence, marks
 
 
-def first_crossing(table, trace, level, rising, after, before=None):
-    """First crossing of level by trace after a time, and before another if given."""
-    found = [t for t in waveform.crossings(table["time"], table[trace], level, rising)
-             if t > after and (before is None or t < before)]
+def first_crossing(table, trace, level, rising, after):
+    """First crossing of level by trace after a time."""
+    found = [t for t in waveform.crossings(table["time"], table[trace], level, rising) if t > after]
     if not found:
         raise waveform.WaveformError(f"{trace} does not cross {level:.3f} V "
                                      f"{'up' if rising else 'down'} after {after:.4g} s")
@@ -353,7 +352,7 @@ def read_timing(table, vdd, sequence, marks, mode):
         wordline_off = first_crossing(table, f"xmac.wl{CRITICAL_ROW}", 0.1 * vdd, False, start)
         precharge = first_crossing(table, "xmac.pre_n", 0.9 * vdd, False, clock_fall - 0.5e-9)
         figures[name] = {"split": abs(split), "latch": latch - (resolved[-1] if resolved else enable),
-                         "precharge": precharge - wordline_off, "enable": enable - start}
+                         "precharge": precharge - wordline_off}
     return figures
 
 
