@@ -11,7 +11,7 @@ CELLS    := $(wildcard cells/*.spice)
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all synth netlists built-netlists layout array array-full trim test crossings convergence trim-extremes clean
+.PHONY: all synth netlists built-netlists layout array array-converged array-settings trim test crossings convergence trim-extremes clean
 
 all: synth built-netlists layout
 
@@ -77,8 +77,12 @@ convergence: synth built-netlists layout
 trim-extremes: synth built-netlists layout
 	scripts/trim_extremes.sh
 
-array-full: synth built-netlists layout
-	signoff sim signoff/sram.toml array_full --corner tt,ss,ff,sf,fs -j 5
+array-converged: synth built-netlists layout
+	signoff sim signoff/sram.toml array_converged --corner tt
+
+# Rerun the start of the array's column deck at several integration settings
+array-settings: array
+	$(PYTHON) scripts/array_settings.py build/signoff/sram.sim.array/spec/array/tt
 
 trim: synth built-netlists layout
 	signoff sim signoff/sram.toml trim --corner tt,ss,ff,sf,fs -j 3

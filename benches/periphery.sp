@@ -22,7 +22,7 @@ xloadp out_n out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xloadn out_n out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * schedule, in ns
-*   0-2 precharge, 2-6.5 write 0 to every row
+*   0-2 precharge, 2-6.5 write 0 to row 31
 *   7-12 precharge bl from 0 V, 12-15.5 write 1 to row 31, 16-21 precharge blb from 0 V
 *   21-31 read 1 fast, split set 21.5-23, tail at 24
 *   31-53 read 1 low power, split set 31.5-33, tail at 34
@@ -38,7 +38,43 @@ vwren wren_src 0 pwl(0 0 3n 0 3.1n {vdd} 6.5n {vdd} 6.6n 0 13n 0 13.1n {vdd} 15.
 vdin din_src 0 pwl(0 0 12n 0 12.1n {vdd} 53n {vdd} 53.1n 0)
 vfast fast_src 0 pwl(0 0 24n 0 24.1n {vdd} 28n {vdd} 28.1n 0 65n 0 65.1n {vdd} 69n {vdd} 69.1n 0)
 vlp lp_src 0 pwl(0 0 34n 0 34.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 91n {vdd} 91.1n 0)
-vwlrest wlrest_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 6n {vdd} 6.1n 0)
+* Rows 0 to 30 start holding 0 and stay unselected, and row 31 starts
+* holding 1, so the first write flips it. Writing every row at once instead
+* raced the write driver against 31 cells on the extracted bitlines at 85 C
+* (doc/crossings.md), which no real access does.
+vwlrest wlrest_src 0 0
+.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
++ v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
++ v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd}
++ v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
++ v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd}
++ v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
++ v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd}
++ v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
++ v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd}
++ v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
++ v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd}
++ v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
++ v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd}
++ v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
++ v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
++ v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
++ v(xcol.xcell16.q)=0 v(xcol.xcell16.qb)={vdd}
++ v(xcol.xcell17.q)=0 v(xcol.xcell17.qb)={vdd}
++ v(xcol.xcell18.q)=0 v(xcol.xcell18.qb)={vdd}
++ v(xcol.xcell19.q)=0 v(xcol.xcell19.qb)={vdd}
++ v(xcol.xcell20.q)=0 v(xcol.xcell20.qb)={vdd}
++ v(xcol.xcell21.q)=0 v(xcol.xcell21.qb)={vdd}
++ v(xcol.xcell22.q)=0 v(xcol.xcell22.qb)={vdd}
++ v(xcol.xcell23.q)=0 v(xcol.xcell23.qb)={vdd}
++ v(xcol.xcell24.q)=0 v(xcol.xcell24.qb)={vdd}
++ v(xcol.xcell25.q)=0 v(xcol.xcell25.qb)={vdd}
++ v(xcol.xcell26.q)=0 v(xcol.xcell26.qb)={vdd}
++ v(xcol.xcell27.q)=0 v(xcol.xcell27.qb)={vdd}
++ v(xcol.xcell28.q)=0 v(xcol.xcell28.qb)={vdd}
++ v(xcol.xcell29.q)=0 v(xcol.xcell29.qb)={vdd}
++ v(xcol.xcell30.q)=0 v(xcol.xcell30.qb)={vdd}
++ v(xcol.xcell31.q)={vdd} v(xcol.xcell31.qb)=0
 vwlwrite wlwrite_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 6n {vdd} 6.1n 0 12.5n 0 12.6n {vdd} 15n {vdd} 15.1n 0
 + 53.5n 0 53.6n {vdd} 56n {vdd} 56.1n 0)
 vforce force_src 0 pwl(0 {vdd} 21.5n {vdd} 21.6n 0 23n 0 23.1n {vdd} 31.5n {vdd} 31.6n 0 33n 0 33.1n {vdd}

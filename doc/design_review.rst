@@ -236,12 +236,14 @@ Findings of the review of the first landing
      - The array bench cost 35 to 38 minutes a corner.
      - breaks CI
      - A critical-column run on a netlist whose other 31 columns are gate
-       loads, and critical-row runs, one after the other. CI runs the
-       checkerboard on the column's rows and both checkerboards on the
-       row; the inverse on the column's other rows runs in array_full.
-     - .ci/run prints its wall and core minutes, the array bench its minutes.
-       The array bench still costs more than 15 minutes a corner
-       (doc/failures/array_bench_cost.md), listed in signoff/pending.
+       loads, then one critical-row run in both modes. Both checkerboards
+       on every cell of both. The array runs at reltol 1e-3 with trtol 15
+       and device bypass, which moves no edge further than reltol 1e-3
+       alone (doc/convergence.md); array_converged runs the same checks at
+       the timing setting, outside CI.
+     - .ci/run prints its wall and core minutes, the array bench its minutes
+       (13.4 minutes at tt in the run named in doc/convergence.md; the
+       five corners of CI in the README). Run.
    * - L6
      - rsnm_mismatch ran at sf, which is fast NMOS in this kit.
      - wrong corner for a binding row
@@ -273,6 +275,8 @@ Findings of the review of the first landing
      - doc/crossings.md: read_fast and read_lp at ss, 1.62 V and 85 C on
        the extracted column give 5.690 ns and 11.587 ns, within their
        limits, but ss's code 0 senses at 89 mV there, above the 81 mV floor
-       and under the 100 mV it was chosen for at -40 C (listed under
-       trim_supply_temperature). The periphery bench's start-up write fails
-       at the two hot crossings, a bench set-up fault (listed).
+       and under the 100 mV it was chosen for at -40 C (the codes' check
+       at the extremes is make trim-extremes; its failure-probability part
+       waits for the model). The periphery bench's start-up write of every
+       row at once failed at the two hot crossings; the bench now writes
+       row 31 alone and passes there (doc/failures/periphery_bench_start_up.md).

@@ -2,7 +2,7 @@
 # Macro benches
 """Transistor benches of the whole macro, run by signoff as command benches.
 
-    sram_bench.py array | array_full | read_fast | read_lp | energy | trim
+    sram_bench.py array | array_converged | read_fast | read_lp | energy | trim
 
 Each one writes a deck in $SIGNOFF_DIR around the critical-path netlist,
 runs ngspice, and prints its figures as name = number. The read, energy and
@@ -39,14 +39,20 @@ DEBUG_SAVES = ["xmac.d0", "xmac.dse", "xmac.dlat", "xmac.row_en", "xmac.pre_n", 
 # d0 margin moved by under 20 ps, and checked against reltol 1e-5
 # (doc/convergence.md). At reltol 1e-3 the figures still moved by 15 to 36 ps a
 # halving down to a 6.25 ps step, and chgtol 1e-13 moved access by 57 ps.
-# The array bench's figure is an error count, which is the same at reltol 1e-3
-# as at 1e-4, so it runs at 1e-3 to stay within CI. The variables are there for
-# scripts/convergence.sh only.
+# The variables are there for scripts/convergence.sh only.
 METHOD = os.environ.get("SRAM_BENCH_METHOD", "gear")
 MAX_STEP = float(os.environ.get("SRAM_BENCH_MAX_STEP", "100e-12"))
 RELTOL = float(os.environ.get("SRAM_BENCH_RELTOL", "1e-4"))
 CHGTOL = float(os.environ.get("SRAM_BENCH_CHGTOL", "1e-14"))
-ARRAY_RELTOL = float(os.environ.get("SRAM_BENCH_ARRAY_RELTOL", "1e-3"))
+TIMING = {"reltol": RELTOL}
+
+# The array bench judges an error count, read 2 ns after dout settles, so it
+# runs looser: reltol 1e-3, a truncation tolerance of 15 (default 7) and
+# device bypass. On an 85 ns stretch of its column run at tt these move every
+# edge of d0, dse, dlat, pre_n, sa_out and dout by at most 62 ps against the
+# timing setting, as reltol 1e-3 alone does, at 55% of its cost
+# (doc/convergence.md). array_converged runs the same checks at TIMING.
+ARRAY = {"reltol": 1e-3, "trtol": 15, "bypass": 1}
 
 # Macro netlists: the critical column alone, or the critical row in all 32 columns
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS)))}
@@ -90,11 +96,11 @@ class Sequence:
     def __init__(self):
         self.cycles = []
 
-    def add(self, timing, cs=0, we=0, address=0, data=0, mode=1, note=""):
-        self.cycles.append(dict(timing, cs=cs, we=we, address=address, data=data, mode=mode, note=note))
+    def add(self, timing, cs=0, we=0, address=0, data=0, mode=1, trim=None, note=""):
+        self.cycles.append(dict(timing, cs=cs, we=we, address=address, data=data, mode=mode, trim=trim, note=note))
 
-    def idle(self, timing, mode):
-        self.add(timing, mode=mode, note="idle")
+    def idle(self, timing, mode, trim=None):
+        self.add(timing, mode=mode, trim=trim, note="idle")
 
     def starts(self):
         """Rising-edge time of every cycle; the first follows a 5 ns reset."""
@@ -105,9 +111,17 @@ class Sequence:
         return times, now
 
     def pins(self, bits):
-        """Piecewise-linear drive of every input pin, as {pin: [(time, level)]}."""
+        """Piecewise-linear drive of every input pin, as {pin: [(time, level)]}.
+
+        The trim pins are in it only where the cycles set a trim code.
+        """
         rises, end = self.starts()
         waves = {name: [] for name in ["clk", "rst_n", "cs", "we", "mode"]}
+        trims = [cycle["trim"] for cycle in self.cycles]
+        if any(trim is not None for trim in trims):
+            if None in trims:
+                raise BenchError("a sequence that sets the trim code must set it in every cycle")
+            waves.update({"trim1": [], "trim0": []})
         waves.update({f"addr{i}": [] for i in range(5)})
         waves.update({f"din{i}": [] for i in bits})
 
@@ -115,6 +129,8 @@ class Sequence:
         for index, (cycle, rise) in enumerate(zip(self.cycles, rises)):
             change = rise - self.cycles[index - 1]["period"] + self.cycles[index - 1]["high"] if index else 0.0
             levels = {"cs": cycle["cs"], "we": cycle["we"], "mode": cycle["mode"]}
+            if "trim1" in waves:
+                levels.update({"trim1": cycle["trim"] >> 1 & 1, "trim0": cycle["trim"] & 1})
             levels.update({f"addr{i}": cycle["address"] >> i & 1 for i in range(5)})
             levels.update({f"din{i}": cycle["data"] >> i & 1 for i in bits})
             for name, level in levels.items():
@@ -140,15 +156,16 @@ def pwl(points, high):
     return " ".join(f"{when * 1e9:.4f}n {level * high:.4g}" for when, level in points)
 
 
-def write_deck(path, sequence, trim, saves, stop, vdd, netlist, reltol):
+def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
     subckt, bits = NETLISTS[netlist]
     waves, _ = sequence.pins(bits)
+    options = " ".join(f"{name}={value:g}" for name, value in settings.items())
     din = " ".join(f"din{i}" for i in reversed(bits))
     dout = " ".join(f"dout{i}" for i in reversed(bits))
     addr = " ".join(f"addr{i}" for i in reversed(range(5)))
     lines = ["* macro bench",
              f".include {os.environ['SIGNOFF_HEADER']}",
-             f".options reltol={reltol:g} chgtol={CHGTOL:g} klu method={METHOD}",
+             f".options {options} chgtol={CHGTOL:g} klu method={METHOD}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/row_decoder.spice",
              f".include {ROOT}/netlists/{subckt}.spice",
@@ -160,13 +177,21 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, reltol):
              "",
              "* inputs through kit buffers"]
     for name, points in waves.items():
+        if name.startswith("trim"):
+            continue
         lines.append(f"vsrc_{name} src_{name} 0 pwl({pwl(points, vdd)})")
         lines.append(f"xbuf_{name} src_{name} vss vss vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
+    if "trim1" in waves:
+        lines += ["",
+                  "* trim pins, changed only while cs is low",
+                  f"vtrim1 trim1 0 pwl({pwl(waves['trim1'], vdd)})",
+                  f"vtrim0 trim0 0 pwl({pwl(waves['trim0'], vdd)})"]
+    else:
+        lines += ["",
+                  "* static trim pins",
+                  f"vtrim1 trim1 0 {vdd if trim >> 1 & 1 else 0}",
+                  f"vtrim0 trim0 0 {vdd if trim & 1 else 0}"]
     lines += ["",
-              "* static trim pins",
-              f"vtrim1 trim1 0 {vdd if trim >> 1 & 1 else 0}",
-              f"vtrim0 trim0 0 {vdd if trim & 1 else 0}",
-              "",
               "* macro",
               f"xmac clk rst_n cs we {addr} {din} mode trim1 trim0 {dout} vdd vss {subckt}",
               "",
@@ -186,17 +211,21 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, reltol):
     path.write_text("\n".join(lines))
 
 
-def simulate(sequence, trim, saves, name, netlist="column", reltol=RELTOL):
+def simulate(sequence, trim, saves, name, netlist="column", settings=TIMING):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     _, stop = sequence.starts()
+    per_cycle = any(cycle["trim"] is not None for cycle in sequence.cycles)
+    if (trim is None) != per_cycle:
+        raise BenchError(f"{name}: give the trim code either as a static code or in every cycle, not both or neither")
     deck = folder / f"{name}.sp"
-    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist, reltol)
+    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist, settings)
 
     # Expand the kit's per-instance models in HSPICE mode, which is ten times faster for 4,000 devices
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {trim}, {netlist} netlist, "
-        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, reltol {reltol:g}, chgtol {CHGTOL:g}, in {deck}")
+    code = "per cycle" if per_cycle else trim
+    log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {code}, {netlist} netlist, "
+        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, {settings}, chgtol {CHGTOL:g}, in {deck}")
     started = clock_time.monotonic()
     waves = deck.with_suffix(".waves.txt")
     ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
@@ -209,15 +238,15 @@ def bit_traces(table, bits):
     return {bit: table[f"dout{bit}"] for bit in bits}
 
 
-def column_sequence(inverses):
-    """Checkerboard, and its inverse where asked, on every row of the critical column, fast mode.
+def column_sequence():
+    """Checkerboard and its inverse on every row of the critical column, fast mode.
 
     Each read follows a write of opposite data to the next row, which in a
     checkerboard is that row's own word.
     """
     sequence, reads = Sequence(), []
     sequence.idle(FAST, 1)
-    for inverse in inverses:
+    for inverse in (False, True):
         sequence.add(FAST, cs=1, we=1, address=0, data=checkerboard(0, inverse))
         for address in range(WORDS):
             following = (address + 1) % WORDS
@@ -227,16 +256,26 @@ def column_sequence(inverses):
     return sequence, reads
 
 
-def row_sequence(timing, mode):
-    """Checkerboard and inverse on the critical row in all 32 columns, after writing its neighbour."""
-    sequence, reads = Sequence(), []
-    sequence.idle(timing, mode)
-    for inverse in (False, True):
-        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=checkerboard(CRITICAL_ROW, inverse), mode=mode)
-        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1,
-                     data=checkerboard(CRITICAL_ROW - 1, inverse), mode=mode)
-        sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
-        reads.append((len(sequence.cycles) - 1, CRITICAL_ROW, checkerboard(CRITICAL_ROW, inverse)))
+def row_sequence(codes):
+    """Checkerboard and inverse on the critical row in all 32 columns, fast mode then low power.
+
+    Each read follows a write of the neighbouring row. Mode and trim change
+    only after cs has been low for a whole cycle, as the pins require.
+    """
+    sequence, reads = Sequence(), {"fast": [], "low_power": []}
+    sequence.idle(FAST, MODES["fast"], codes["fast"])
+    for mode, timing in (("fast", FAST), ("low_power", LOW_POWER)):
+        level, code = MODES[mode], codes[mode]
+        if mode == "low_power":
+            sequence.idle(FAST, MODES["fast"], codes["fast"])
+            sequence.idle(timing, level, code)
+        for inverse in (False, True):
+            sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=checkerboard(CRITICAL_ROW, inverse),
+                         mode=level, trim=code)
+            sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1,
+                         data=checkerboard(CRITICAL_ROW - 1, inverse), mode=level, trim=code)
+            sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)
+            reads[mode].append((len(sequence.cycles) - 1, CRITICAL_ROW, checkerboard(CRITICAL_ROW, inverse)))
     return sequence, reads
 
 
@@ -250,34 +289,36 @@ def count_errors(table, vdd, sequence, reads, bits, label):
     return len(errors)
 
 
-def array_bench(inverses):
+def array_bench(settings):
     """The critical column in fast mode, then the critical row in both modes.
 
     The two runs go one after the other, so a corner holds at most one
-    whole-row simulation (about 3.4 GB) at a time.
+    whole-row simulation (about 3.4 GB) at a time. Each mode reads at its own
+    trim code from trim.toml.
     """
     process = os.environ["SIGNOFF_PROCESS"]
     codes = {"fast": trim_code("fast", process), "low_power": trim_code("low_power", process)}
     total, seconds = 0, 0.0
 
     # Critical column, every row
-    sequence, reads = column_sequence(inverses)
+    sequence, reads = column_sequence()
     table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column",
-                                 reltol=ARRAY_RELTOL)
+                                 settings=settings)
     errors = count_errors(table, vdd, sequence, reads, [CRITICAL_BIT], "column")
     print(f"column_errors = {errors}")
     print(f"column_minutes = {spent / 60:.2f}")
     total, seconds = total + errors, seconds + spent
 
-    # Critical row, all 32 columns, each mode with its own trim code
-    for label, timing, mode in (("row_fast", FAST, "fast"), ("row_lp", LOW_POWER, "low_power")):
-        sequence, reads = row_sequence(timing, MODES[mode])
-        table, vdd, spent = simulate(sequence, codes[mode], ["clk"] + [f"dout{i}" for i in range(BITS)],
-                                     f"array_{label}", "row", ARRAY_RELTOL)
-        errors = count_errors(table, vdd, sequence, reads, list(range(BITS)), label)
+    # Critical row, all 32 columns, both modes in one run
+    sequence, reads = row_sequence(codes)
+    table, vdd, spent = simulate(sequence, None, ["clk"] + [f"dout{i}" for i in range(BITS)],
+                                 "array_row", "row", settings)
+    for mode, label in (("fast", "row_fast"), ("low_power", "row_lp")):
+        errors = count_errors(table, vdd, sequence, reads[mode], list(range(BITS)), label)
         print(f"{label}_errors = {errors}")
-        print(f"{label}_minutes = {spent / 60:.2f}")
-        total, seconds = total + errors, seconds + spent
+        total += errors
+    print(f"row_minutes = {spent / 60:.2f}")
+    seconds += spent
 
     print(f"errors = {total}")
     print(f"run_minutes = {seconds / 60:.2f}")
@@ -442,13 +483,13 @@ def trim_point(mode, code):
     table, vdd, _ = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}"], f"trim_{mode}_{code}")
     try:
         _, worst = waveform.worse_access(measure_reads(table, vdd, sequence, marks))
+        figures = read_timing(table, vdd, sequence, marks, mode)
+        split = min(f["split"] for f in figures.values())
+        latch = min(f["latch"] for f in figures.values())
     except waveform.WaveformError as error:
         # A code that reads wrong is a result of the search, not a failed run
         log(f"{mode} code {code} reads wrong: {error}")
-        worst = None
-    figures = read_timing(table, vdd, sequence, marks, mode)
-    split = min(f["split"] for f in figures.values())
-    latch = min(f["latch"] for f in figures.values())
+        worst, split, latch = None, None, None
     return split, worst, latch, late_enable(table, vdd)
 
 
@@ -460,17 +501,18 @@ def trim_bench():
         results = dict(zip(points, pool.map(lambda point: trim_point(*point), points)))
     late = 0.0
     for (mode, code), (split, access, latch, enable) in results.items():
-        print(f"{mode}_split_mv_{code} = {split * 1e3:.2f}")
+        # A code that reads wrong prints read_ok 0 and none of its timing figures
         print(f"{mode}_read_ok_{code} = {int(access is not None)}")
-        print(f"{mode}_latch_margin_ns_{code} = {latch * 1e9:.4f}")
         if access is not None:
+            print(f"{mode}_split_mv_{code} = {split * 1e3:.2f}")
+            print(f"{mode}_latch_margin_ns_{code} = {latch * 1e9:.4f}")
             print(f"{mode}_access_ns_{code} = {access * 1e9:.4f}")
         late = max(late, enable)
     print(f"late_enable_v = {late:.4f}")
 
 
 def main(argv):
-    benches = {"array": lambda: array_bench((False,)), "array_full": lambda: array_bench((False, True)),
+    benches = {"array": lambda: array_bench(ARRAY), "array_converged": lambda: array_bench(TIMING),
                "read_fast": lambda: read_bench("fast"),
                "read_lp": lambda: read_bench("low_power"), "energy": energy_bench, "trim": trim_bench}
     if len(argv) != 2 or argv[1] not in benches:

@@ -1,0 +1,103 @@
+# Array bench sequences and the array settings script
+import numpy as np
+import pytest
+
+import array_settings
+import sram_bench
+
+
+def test_column_reads_both_checkerboards_on_every_row():
+    sequence, reads = sram_bench.column_sequence()
+    assert len(reads) == 2 * sram_bench.WORDS
+    seen = {(address, word) for _, address, word in reads}
+    for address in range(sram_bench.WORDS):
+        assert (address, sram_bench.checkerboard(address)) in seen
+        assert (address, sram_bench.checkerboard(address, inverse=True)) in seen
+
+
+def test_column_read_follows_a_write_of_opposite_data_to_another_row():
+    sequence, reads = sram_bench.column_sequence()
+    for index, address, word in reads:
+        before = sequence.cycles[index - 1]
+        assert before["we"] == 1 and before["cs"] == 1
+        assert before["address"] != address
+        assert before["data"] == word ^ 0xFFFFFFFF
+
+
+def test_row_run_reads_both_checkerboards_in_both_modes():
+    codes = {"fast": 2, "low_power": 1}
+    sequence, reads = sram_bench.row_sequence(codes)
+    for mode in ("fast", "low_power"):
+        words = sorted(word for _, _, word in reads[mode])
+        assert words == sorted([sram_bench.checkerboard(31), sram_bench.checkerboard(31, inverse=True)])
+        for index, _, _ in reads[mode]:
+            cycle = sequence.cycles[index]
+            assert cycle["mode"] == sram_bench.MODES[mode]
+            assert cycle["trim"] == codes[mode]
+
+
+def test_mode_and_trim_change_only_after_a_whole_deselected_cycle():
+    sequence, _ = sram_bench.row_sequence({"fast": 3, "low_power": 0})
+    cycles = sequence.cycles
+    changes = [i for i in range(1, len(cycles))
+               if (cycles[i]["mode"], cycles[i]["trim"]) != (cycles[i - 1]["mode"], cycles[i - 1]["trim"])]
+    assert changes, "the row run must change mode once"
+    for index in changes:
+        assert cycles[index - 1]["cs"] == 0 and cycles[index]["cs"] == 0
+
+
+def test_trim_pins_follow_the_cycles():
+    sequence, _ = sram_bench.row_sequence({"fast": 2, "low_power": 1})
+    waves, _ = sequence.pins([31])
+    assert waves["trim1"][0] == (0.0, 1) and waves["trim0"][0] == (0.0, 0)
+    assert waves["trim1"][-1][1] == 0 and waves["trim0"][-1][1] == 1
+
+
+def test_a_sequence_with_some_trim_codes_missing_stops():
+    sequence = sram_bench.Sequence()
+    sequence.idle(sram_bench.FAST, 1, 2)
+    sequence.idle(sram_bench.FAST, 1)
+    with pytest.raises(sram_bench.BenchError):
+        sequence.pins([31])
+
+
+DECK = """* macro bench
+.options reltol=0.001 trtol=15 bypass=1 chgtol=1e-14 klu method=gear
+.control
+save clk dout31
+tran 10p 1315.000n 0 100p
+wrdata /somewhere/array_column.waves.txt clk dout31
+.endc
+"""
+
+
+def test_deck_variant_replaces_options_stop_and_output():
+    text = array_settings.deck_variant(DECK, "reltol=1e-4", 85.0, "/out/waves.txt")
+    assert ".options reltol=1e-4 chgtol=1e-14 klu method=gear" in text
+    assert "tran 10p 85.0n 0 100p" in text
+    assert text.count("wrdata /out/waves.txt ") == 1
+    assert "rusage all" in text
+    assert "trtol" not in text and "1315" not in text
+
+
+@pytest.mark.parametrize("missing", [".options", "tran ", "wrdata "])
+def test_deck_variant_stops_on_a_garbled_deck(missing):
+    garbled = "\n".join(line for line in DECK.splitlines() if not line.startswith(missing))
+    with pytest.raises(SystemExit):
+        array_settings.deck_variant(garbled, "reltol=1e-4", 85.0, "/out/waves.txt")
+
+
+def test_crossings_of_a_known_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.8, 1.8, 0.0])
+    assert array_settings.crossings(time, values, 0.9) == pytest.approx([0.5, 2.5])
+
+
+@pytest.mark.parametrize("static", [None, 1])
+def test_trim_given_both_ways_or_neither_stops(static, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    sequence = sram_bench.Sequence()
+    sequence.idle(sram_bench.FAST, 1, None if static is None else 2)
+    with pytest.raises(sram_bench.BenchError, match="not both or neither"):
+        sram_bench.simulate(sequence, static, ["clk"], "case")

@@ -1,6 +1,6 @@
 # Integration settings of the macro benches
 
-Every macro transient (array, array_full, read_fast, read_lp, energy and trim in `scripts/sram_bench.py`) runs with the gear method, reltol 1e-4, the simulator's default chgtol of 1e-14 and a maximum step of 100 ps. The array benches run at reltol 1e-3 (see below). The settings sit in one place at the top of `scripts/sram_bench.py`.
+Every macro transient (array_converged, read_fast, read_lp, energy and trim in `scripts/sram_bench.py`) runs with the gear method, reltol 1e-4, the simulator's default chgtol of 1e-14 and a maximum step of 100 ps. The array bench of CI runs looser (see below). The settings sit in one place at the top of `scripts/sram_bench.py`.
 
 The setting was chosen by halving the maximum step on read_fast at tt until access time and d0 margin moved by less than 20 ps, and then checked against a tenfold tighter reltol. `scripts/convergence.sh` (`make convergence`) runs the series through `signoff sim` with `--out`, four settings at a time. The runs at reltol 1e-4 with chgtol 1e-14 and a 200, 50 or 25 ps step were started by hand with the same command and variables, and the run at reltol 1e-3 with a 12.5 ps step was stopped unfinished. The table holds the runs of 2026-12-25 on the extracted column with the circuits of commit 2ef937c, unchanged since, at the trim code of tt (1). The CPU times come from a machine that ran eight to eleven simulations at once, so they compare only roughly.
 
@@ -25,4 +25,18 @@ An earlier series on the schematic column (scratch runs of scripts/sram_bench.py
 
 ## The array benches
 
-The array benches judge an error count, read 20 ps before the clock falls, about 2 ns after dout has settled. They run at reltol 1e-3, because the critical-column run alone took 28 minutes at reltol 1e-4 on the schematic column (`doc/failures/array_bench_cost.md`). Its error count was 0 at reltol 1e-4 in that run (tt, scratch run of 2026-12-25 with an interim sense enable, not kept) and 0 at reltol 1e-3 in the CI runs named in the README. No timing figure is taken from the array benches.
+The array benches judge an error count, read 20 ps before the clock falls, about 2 ns after dout has settled; no timing figure is taken from them. CI's array bench runs gear at reltol 1e-3 with a truncation-error tolerance (trtol) of 15 instead of ngspice's 7 and with device bypass, at the same 100 ps maximum step. `array_converged` (`make array-converged`) runs the same checks at the timing benches' setting, outside CI.
+
+The array's setting was chosen on the first 85 ns of its column run at tt (the idle cycle, the first write and the reads of rows 0 to 2, with every control edge of a read and a write), by `scripts/array_settings.py` (`make array-settings`). It reruns that stretch of the column deck at each setting, four at a time, and compares every half-supply crossing of dout31, d0, dse, dlat, pre_n, tail_fast, sa_out31, latch_en, wr_en and row_en with the timing setting's run. The run below used the deck of the array run at tt of 2026-12-25 (`signoff sim signoff/sram.toml array --corner tt --out build/try/array`, extracted column, circuits of commit cbfdb13); its seconds come from a machine running about eight simulations at once, so they compare only roughly, while the iteration counts are exact.
+
+| setting | iterations | accepted points | analysis (s) | largest crossing shift against reltol 1e-4 (ps) |
+|---|---|---|---|---|
+| reltol 1e-4 (timing benches) | 16772 | 3259 | 153.3 | 0 |
+| reltol 1e-3 | 7777 | 1560 | 77.6 | 67.0 |
+| reltol 1e-3, bypass | 7791 | 1560 | 56.0 | 69.5 |
+| reltol 1e-3, trtol 15 | 6192 | 1275 | 60.1 | 59.3 |
+| reltol 1e-3, trtol 15, bypass (array) | 6277 | 1273 | 42.2 | 62.1 |
+
+trtol 15 cuts the iterations by a fifth and bypass cuts the cost of an iteration by about a quarter, and together they move no crossing further than reltol 1e-3 alone does. In scratch runs of the same stretch by hand (build/prof, not kept), the trapezoidal rule at reltol 1e-3 moved crossings by up to 228 ps and a 1 ns maximum step by up to 777 ps, so neither is used. The smallest timing margin that the array's reads depend on is the d0 margin, 0.140 ns at ff on read_fast at the timing setting, more than twice the 62 ps shift.
+
+With this setting the whole array bench at tt (both checkerboards on all 32 rows of the critical column, then both checkerboards on the critical row in both modes in one run) read 0 errors in 13.4 minutes (column run 8.7, row run 4.6) in the run named above. At the timing setting the same checks (`signoff sim signoff/sram.toml array_converged --corner tt --out build/try/array_converged`, started beside the run above, same commit) also read 0 errors, in 49.1 minutes (column run 37.1, row run 12.0). array_converged has run at tt only.

@@ -29,7 +29,7 @@ signoff sim signoff/sram.toml BENCH --corner PROCESS --at vdd=SUPPLY --at temp=T
 
 with 30 mismatch samples for rsnm and none for the other benches. The script empties only the folders of its own runs, so the macro reads stay in build/crossings/ between runs. The whole script took 15 minutes on a machine that was running a full sign-off beside it, and half of that is the sense_enable bench. It is not part of CI.
 
-The tables below come from one run of the script on 2026-12-25 at commit 6847497, with nothing uncommitted under cells, benches or scripts, starting at the UTC times given. Every run passed except periphery at slow and hot and at fast and hot at low supply (see below). No other block missed a row or stopped working.
+The tables below come from one run of the script on 2026-12-25 at commit 6847497, with nothing uncommitted under cells, benches or scripts, starting at the UTC times given. Every run passed except periphery at slow and hot and at fast and hot at low supply, whose bench set-up was mended and rerun since (see below). No other block missed a row or stopped working.
 
 ## Bit cell (cell)
 
@@ -74,12 +74,12 @@ The amplifier delays are taken from the tail enable to out at half supply with a
 
 | Crossing | Precharge (ns) | Bitline write (ns) | Cell write (ns) | Write held | Amplifier, fast (ns) | Amplifier, low power (ns) | Reads correct | Run |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold | 0.842 | 0.498 | 0.787 | yes | 2.310 | 5.757 | yes | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 10:54 |
-| slow and hot | 0.832 | 0.521 | 0.951 (write of 0 only) | no | 3.126 | 4.992 | yes | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 10:54, failed |
-| fast and hot at low supply | 0.636 | 0.371 | 0.716 (write of 0 only) | no | 1.828 | 2.056 | yes | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 10:54, failed |
-| slow NMOS, fast PMOS, cold | 0.637 | 0.428 | 0.720 | yes | 1.860 | 3.449 | yes | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 10:55 |
+| slow and cold | 0.842 | 0.498 | 0.787 | yes | 2.295 | 5.758 | yes | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 12:41 |
+| slow and hot | 0.773 | 0.521 | 0.951 | yes | 3.125 | 4.992 | yes | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 12:33 |
+| fast and hot at low supply | 0.583 | 0.371 | 0.716 | yes | 1.826 | 2.057 | yes | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 12:36 |
+| slow NMOS, fast PMOS, cold | 0.637 | 0.428 | 0.720 | yes | 1.857 | 3.449 | yes | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 12:42 |
 
-The two hot runs failed in the bench's first step, which writes 0 to all 32 rows at once with every wordline on. The write driver pulls only bl down and leaves blb floating, while the cells that came out of the operating point holding 1 (or halfway) pull blb down through their own access devices. At 85 C the driver loses this race on the extracted bitlines, so blb reaches 0 V first and every row is left at 1 (1.58 to 1.61 V at 6.9 ns at slow and hot). The write of 1 to row 31 then finds nothing to flip, its measure (flip_one) is empty and signoff voids the run. The figures in these two rows are read from the runs' logs. The later write of 0 to row 31 alone succeeds in both runs, and in a scratch copy of the same deck with only row 31 written at the start, both writes of row 31 pass (0.897 ns for 1 and 0.951 ns for 0 at slow and hot, 0.682 and 0.716 ns at fast and hot). The schematic column passes the full deck at slow and hot (a scratch run with `--schematic`, cell write 0.719 ns). No real access turns on more than one wordline, so this is a failure of the bench's set-up, not of a write. These two runs will keep failing until the bench sets up its rows another way, for example one wordline at a time.
+This table is the rerun of 2026-12-25 (times UTC) after the bench's start-up was mended, with the same commands and `--out build/try/peri_*` instead of build/crossings, and the circuits of commit cbfdb13. In the first run of the script, at 6847497, the two hot runs failed in the bench's first step, which wrote 0 to all 32 rows at once with every wordline on: the write driver pulls only bl down and leaves blb floating, while the cells that came out of the operating point holding 1 pulled blb down through their own access devices, and at 85 C on the extracted bitlines blb reached 0 V first, so every row was left at 1 and the later write of 1 to row 31 found nothing to flip. No real access turns on more than one wordline, so the bench now starts rows 0 to 30 holding 0 and row 31 holding 1 by `.ic` and writes row 31 alone (doc/failures/periphery_bench_start_up.md). The two cold rows moved by at most 15 ps in the amplifier delays against the first run, and the hot rows' cell writes equal those of the scratch copy with row 31 written alone.
 
 The extracted column makes the amplifier much slower than the schematic (fast mode at slow and hot: 3.126 ns extracted, 1.735 ns schematic). No row reads this delay directly. The macro reads below show what it leaves of the access time.
 
