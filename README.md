@@ -41,9 +41,11 @@ replica wordline, driven and loaded as a real one, has fallen.
 ## Results
 
 Every figure below comes from the clean-clone CI run of 2026-12-25 at commit
-52ed18f (`bash .ci/run` in a fresh clone with an empty HOME, which runs
-`signoff run signoff/sram.toml`) unless the row names another run. Later
-commits changed documents only. The macro
+e8e6f44 (`bash .ci/run` in a fresh clone with an empty HOME, which runs
+`signoff run signoff/sram.toml`) unless the row names another run. Every
+figure of the read, offset, noise-margin, energy and leakage benches is the
+same as in the earlier clean-clone run at 52ed18f, since the circuits did not
+change between the two. The macro
 benches and the offset bench simulate the drawn column's capacitance-only
 extraction. rsnm runs on the schematic cell, and the other blocks and the
 lumped columns are schematics with estimated wire loads. Each macro bench uses
@@ -79,27 +81,24 @@ same CI run):
 | sf | 2 (1 low power) | 4.509 ns | 127.0 mV | 0.418 ns | 9.284 ns | 2.187 ns | 0.985 ns | 0.313 ns |
 | fs | 2 | 4.421 ns | 113.8 mV | 0.350 ns | 7.923 ns | 2.403 ns | 0.951 ns | 0.315 ns |
 
-The array bench at each corner (extracted column, reltol 1e-3, same CI run)
-checks the checkerboard on every row of the critical column and both
-checkerboards on the critical row in both modes:
+The array bench at each corner (extracted column, reltol 1e-3 with trtol 15
+and device bypass, same CI run) checks both checkerboards on every row of the
+critical column in fast mode, then both checkerboards on the critical row in
+all 32 columns in fast and then low-power mode, in one run that changes mode
+and trim after a deselected cycle:
 
-| corner | errors | column run (minutes) | row runs, fast and low power (minutes) |
-|---|---|---|---|
-| tt | 0 | 9.9 | 3.3 and 4.3 |
-| ss | 0 | 10.5 | 3.4 and 4.4 |
-| ff | 0 | 9.1 | 3.0 and 4.0 |
-| sf | 0 | 9.2 | 3.1 and 3.9 |
-| fs | 0 | 9.5 | 3.0 and 4.0 |
+| corner | errors | column run (minutes) | row run (minutes) | whole bench (minutes) |
+|---|---|---|---|---|
+| tt | 0 | 5.97 | 3.30 | 9.27 |
+| ss | 0 | 5.53 | 3.32 | 8.85 |
+| ff | 0 | 5.85 | 3.37 | 9.23 |
+| sf | 0 | 5.23 | 3.20 | 8.43 |
+| fs | 0 | 6.06 | 3.26 | 9.33 |
 
-The array bench thus costs 16 to 18 minutes a corner, over the budget of 15
-(`array_bench_cost` in `signoff/pending`).
-
-The inverse checkerboard on rows 0 to 30 of the critical column is checked
-only by `make array-full`, outside CI. Its run at tt on 2026-12-25
-(`signoff sim signoff/sram.toml array_full --corner tt`, extracted column,
-reltol 1e-3) read both checkerboards on all 32 rows with 0 errors in 26.8
-minutes. It has not been run at the other corners, and
-`array_column_inverse` stays open in `signoff/pending`.
+The array bench thus costs at most 9.3 minutes a corner, within the budget
+of 15. Its checks at the timing benches' setting (`make array-converged`)
+read 0 errors at tt in 49.1 minutes (doc/convergence.md); that run has not
+been made at the other corners.
 
 The column's own configuration (`signoff run signoff/sram_column.toml`, in
 the same CI run) passes Magic's and the kit's KLayout DRC with no error,
@@ -261,10 +260,9 @@ into `build/`, draws the column into `build/layout/`, runs the tests, and runs
 `make netlists` types out the macro netlists in `netlists/` again after a
 block changes; signoff compares them with a fresh copy on every run.
 
-That clean-clone `.ci/run` took 36.7 minutes on 8 cores and 163.7
-core-minutes, which `.ci/run` prints at its end. Two block-bench runs outside
-it shared the machine for part of that time. On 2 cores it would take about
-85 minutes, within CI's 120.
+That clean-clone `.ci/run` took 23.0 minutes on 8 cores and 100.3
+core-minutes, which `.ci/run` prints at its end, with nothing else running on
+the machine. On 2 cores it would take about 50 minutes, within CI's 120.
 
 These targets run outside CI, and their results are recorded in `doc/`:
 
