@@ -21,7 +21,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sram_bench  # noqa: E402
+import waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build/array_settings"
@@ -41,7 +43,8 @@ STATISTICS = {"iterations": "Transient iterations", "points": "Accepted timepoin
 
 def deck_variant(text, options, stop_ns, waves):
     """The deck with its options, stop time and output file replaced."""
-    text, count = re.subn(r"^\.options .*$", f".options {options} chgtol=1e-14 klu method=gear", text, flags=re.M)
+    line = f".options {options} chgtol={sram_bench.CHGTOL:g} klu method={sram_bench.METHOD}"
+    text, count = re.subn(r"^\.options .*$", line, text, flags=re.M)
     if count != 1:
         raise SystemExit("array_settings: the deck has no single .options line")
     text, count = re.subn(r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \1 {stop_ns}n 0 \2", text, flags=re.M)
@@ -60,7 +63,7 @@ def run(index, options, deck_text, stop_ns):
     waves = folder / "waves.txt"
     deck = folder / "array_column.sp"
     deck.write_text(deck_variant(deck_text, options, stop_ns, waves))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(sram_bench.SPICEINIT)
     log = folder / "ngspice.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -75,18 +78,6 @@ def run(index, options, deck_text, stop_ns):
     return stats, waves
 
 
-def crossings(time, values, level):
-    above = values > level
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    return [time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i]) for i in edges]
-
-
-def read_waves(path):
-    names = path.read_text().split("\n", 1)[0].split()
-    table = np.loadtxt(path, skiprows=1)
-    return {name: table[:, index] for index, name in enumerate(names)}
-
-
 def main(argv):
     if len(argv) not in (2, 3):
         sys.exit(__doc__)
@@ -95,17 +86,20 @@ def main(argv):
         sys.exit(f"array_settings: {deck} is missing; run the array bench with --out first")
     stop_ns = float(argv[2]) if len(argv) == 3 else 85.0
     text = deck.read_text()
-    level = float(re.search(r"^vmacro vdd 0 (\S+)$", text, re.M).group(1)) / 2
+    supply = re.search(r"^vmacro vdd 0 (\S+)$", text, re.M)
+    if not supply:
+        sys.exit(f"array_settings: {deck} has no vmacro supply line")
+    level = float(supply.group(1)) / 2
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(lambda item: run(item[0], item[1][1], text, stop_ns), enumerate(SETTINGS)))
-    reference = read_waves(results[0][1])
+    reference = waveform.read_table(results[0][1])
     print(f"{'setting':40s} {'iterations':>10s} {'points':>7s} {'seconds':>8s} {'largest shift (ps)':>19s}")
     for (name, _), (stats, waves) in zip(SETTINGS, results):
-        table = read_waves(waves)
+        table = waveform.read_table(waves)
         shifts, note = [], ""
         for signal in SIGNALS:
-            ours = crossings(table["time"], table[signal], level)
-            theirs = crossings(reference["time"], reference[signal], level)
+            ours = waveform.crossings(table["time"], table[signal], level)
+            theirs = waveform.crossings(reference["time"], reference[signal], level)
             if len(ours) != len(theirs):
                 note = f" ({signal}: {len(ours)} crossings against {len(theirs)})"
                 continue

@@ -54,6 +54,9 @@ TIMING = {"reltol": RELTOL}
 # (doc/convergence.md). array_converged runs the same checks at TIMING.
 ARRAY = {"reltol": 1e-3, "trtol": 15, "bypass": 1}
 
+# Expand the kit's per-instance models in HSPICE mode, which is ten times faster for 4,000 devices
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
 # Macro netlists: the critical column alone, or the critical row in all 32 columns
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS)))}
 
@@ -221,8 +224,7 @@ def simulate(sequence, trim, saves, name, netlist="column", settings=TIMING):
     deck = folder / f"{name}.sp"
     write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist, settings)
 
-    # Expand the kit's per-instance models in HSPICE mode, which is ten times faster for 4,000 devices
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     code = "per cycle" if per_cycle else trim
     log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {code}, {netlist} netlist, "
         f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, {settings}, chgtol {CHGTOL:g}, in {deck}")

@@ -1,9 +1,9 @@
 # Array bench sequences and the array settings script
-import numpy as np
 import pytest
 
 import array_settings
 import sram_bench
+import waveform
 
 
 def test_column_reads_both_checkerboards_on_every_row():
@@ -88,9 +88,10 @@ def test_deck_variant_stops_on_a_garbled_deck(missing):
 
 
 def test_crossings_of_a_known_ramp():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    values = np.array([0.0, 1.8, 1.8, 0.0])
-    assert array_settings.crossings(time, values, 0.9) == pytest.approx([0.5, 2.5])
+    print("array_settings compares the crossings that waveform.crossings finds, both ways")
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.8, 1.8, 0.0]
+    assert waveform.crossings(time, values, 0.9) == pytest.approx([0.5, 2.5])
 
 
 @pytest.mark.parametrize("static", [None, 1])
