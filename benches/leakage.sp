@@ -44,7 +44,7 @@ xsense vss vss vss ttail_fast ttail_lp tdlat vdd_timing vss sense_enable
 xreplica vss twl_replica vdd_timing vss wordline_replica
 vcontrol vdd_control 0 {vdd}
 xcore vss vdd_control vss vss vss vss vss vss vss vss vss vss vss vss
-+ caddr4 caddr3 caddr2 caddr1 caddr0 crow_en cpre_n cwr_en cfast_en clp_en clatch_en vdd_control vss sram_ctrl_core
++ caddr4 caddr3 caddr2 caddr1 caddr0 crow_en cpre_n cwr_en cfast_en clp_en clatch_en ccapture vdd_control vss sram_ctrl_core
 vdata vdd_data 0 {vdd}
 xbit vss vdd_data vss vss vss vss bdin_q bdout vdd_data vss sram_data_bit
 vdrivers vdd_drivers 0 {vdd}
@@ -53,7 +53,7 @@ xdrv_wr vss vss vss vdd_drivers vdd_drivers dwr sky130_fd_sc_hd__buf_16
 xdrv_latch vss vss vss vdd_drivers vdd_drivers dlatch sky130_fd_sc_hd__buf_8
 xdrv_row vss vss vss vdd_drivers vdd_drivers drow sky130_fd_sc_hd__buf_4
 vclock_tree vdd_clock_tree 0 {vdd}
-xtree vss dcore ddata dgates vdd_clock_tree vss sram_clock_tree
+xtree vss dgates vdd_clock_tree vss sram_clock_tree
 
 .control
 set num_threads=1

@@ -16,12 +16,9 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Ports and registers
-# The registered outputs must settle one gate ahead of d0, which rises 0.7 ns
-# after clk at the fast corner. The ports drive cells inside the macro, so they
-# are left unbuffered, and the registers start at the second drive strength.
+# Ports
+# The ports drive cells inside the macro, so they are left unbuffered.
 export DONT_BUFFER_PORTS = 1
-export DONT_USE_CELLS    = sky130_fd_sc_hd__dfrtp_1
 
 # Floorplan
 export CORE_UTILIZATION = 35
@@ -32,12 +29,13 @@ export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100
 
 # Clock tree
-# Build the tree without latency balancing. It would delay the registers' clock to
-# match the latch gates behind the clock-gating logic, and the registers need the
-# shortest latency to settle before d0 rises. Repair after the tree stops with
-# ODB-0445 unless the tree is built without non-default rules.
-# The tree is built on clk alone. Behind the clock gates it put a second tree
-# on the latch enable, and it buffered d0 as a clock. latch_enable.tcl sizes up
-# the gates that drive the 32 latch enables in its place.
+# clk reaches only the gates that join it with the delay line's taps, and every
+# latch takes its enable from one of them. Build the tree without latency
+# balancing, which would delay clk to match the latches behind those gates.
+# Repair after the tree stops with ODB-0445 unless the tree is built without
+# non-default rules. The tree is built on clk alone. Behind the clock gates it
+# put a second tree on the latch enable, and it buffered d0 as a clock.
+# latch_enable.tcl sizes up the gates that drive each group of latch enables
+# in its place.
 export CTS_ARGS    = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -apply_ndr none -clk_nets clk
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/latch_enable.tcl

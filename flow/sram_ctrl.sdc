@@ -12,45 +12,39 @@ create_clock -name clk -period 10 -waveform {0 6} [get_ports clk]
 if {![info exists ::sram_corner]} { set ::sram_corner slow }
 if {$::sram_corner ni {slow fast}} { error "sram_corner must be slow or fast, not $::sram_corner" }
 
-# Delay-line edges
-# Transistor-level delay_line bench, ns from its clock to the tap, trim code 0
-# for dse (the earliest code), 20 fF on each tap:
-#   slow: signoff sim signoff/sram.toml delay_line --corner ss --at vdd=1.6 --at temp=100 (2026-12-25)
-#   fast: signoff sim signoff/sram.toml delay_line --corner ff --at vdd=1.95 --at temp=-40 (2026-12-25)
-# The bench starts from the raw clk, as the macro's delay line does, so the
-# edges count from the clk port.
-set delay_line {
-    slow {d0_rise 1.7082 d0_fall 0.1680 dse_rise 2.3375}
-    fast {d0_rise 0.7486 d0_fall 0.0890 dse_rise 1.0087}
-}
-
-# Amplifier release
-# Earliest move of sa_out31 by a tenth of the supply after clk falls, in ns,
-# from the read_fast waveform tables of the CI run at 857d80c (2026-12-25),
-# build/signoff/sram/spec/read_fast/ss and ff. That bench runs ss at 1.62 V
-# and -40 C and ff at 1.98 V and 85 C, not at the Liberty corners' conditions.
-set sa_release {
-    slow 3.5987
-    fast 1.9890
+# Analog edges
+# Transistor-level figures in ns, each at its Liberty corner's conditions
+# (slow: ss, 1.60 V, 100 C; fast: ff, 1.95 V, -40 C). Every edge counts from
+# the clk pin, as the macro's delay line starts from the raw pin.
+#   d0_rise     d0 after clk rises                              delay_line
+#   d0_fall     d0 after clk falls                              delay_line
+#   dse_rise    dse after clk rises, trim code 0, the earliest  delay_line
+#   decode      address to decoded row, slowest of four edges   row_decoder
+#   sa_resolve  last half-supply crossing of sa_out31 after clk
+#               rises, latest of the timed reads                read_fast
+#   sa_release  first move of sa_out31 by a tenth of the supply
+#               after clk falls, earliest of the timed reads    read_fast
+# Runs of 2026-12-25 on the circuits of this commit; read_fast's edges come
+# from its waveform table (sa_out31 in the run folder):
+#   signoff sim signoff/sram.toml delay_line --corner ss --at vdd=1.6 --at temp=100
+#   signoff sim signoff/sram.toml delay_line --corner ff --at vdd=1.95 --at temp=-40
+#   signoff sim signoff/sram.toml row_decoder --corner ss --at vdd=1.6 --at temp=100
+#   signoff sim signoff/sram.toml row_decoder --corner ff --at vdd=1.95 --at temp=-40
+#   signoff sim signoff/sram.toml read_fast --corner ss --at vdd=1.6 --at temp=100
+#   signoff sim signoff/sram.toml read_fast --corner ff --at vdd=1.95 --at temp=-40
+set analog_edges {
+    slow {d0_rise 1.7082 d0_fall 0.1680 dse_rise 2.3375 decode 0.4249 sa_resolve 5.3136 sa_release 2.1786}
+    fast {d0_rise 0.7486 d0_fall 0.0890 dse_rise 1.0087 decode 0.2088 sa_resolve 1.9765 sa_release 1.4484}
 }
 
 # Derate
 # set_timing_derate leaves ideal clock edges and port delays alone, so the
 # analog edges are derated here. An edge that captures, or ends a hold, is
-# taken 5% early, and a falling tap 5% late.
+# taken 5% early, and an edge that launches, or a falling tap, 5% late.
 set analog_derate 0.05
-set edges [dict get $delay_line $::sram_corner]
-set d0_rise_ns [expr {(1 - $analog_derate) * [dict get $edges d0_rise]}]
-set d0_fall_ns [expr {(1 + $analog_derate) * [dict get $edges d0_fall]}]
-set dse_rise_ns [expr {(1 - $analog_derate) * [dict get $edges dse_rise]}]
-set sa_release_ns [expr {(1 - $analog_derate) * [dict get $sa_release $::sram_corner]}]
-
-# Budgets
-# dlat may rise as late as the worst-corner access budget allows, which keeps
-# 0.6 ns of the 5 ns for the latch and dout. A gate is an and2 with a few loads
-# in the slow Liberty.
-set dlat_rise_ns 4.4
-set gate_ns 0.3
+set edges [dict get $analog_edges $::sram_corner]
+proc early {name} { expr {(1 - $::analog_derate) * [dict get $::edges $name]} }
+proc late {name} { expr {(1 + $::analog_derate) * [dict get $::edges $name]} }
 
 # Drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 [get_ports clk]
@@ -58,8 +52,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n cs we addr[*
 set_load 0.01 [all_outputs]
 
 # Access inputs
-# They change at the falling edge and are registered at the next rising one.
-# The reset is taken to be released the same way.
+# They change at the falling edge and are held in the access latches from the
+# next rising edge. The reset is taken to be released the same way.
 set access [get_ports {rst_n cs we addr[*] din[*]}]
 set_input_delay -clock clk -clock_fall -max 1.0 $access
 set_input_delay -clock clk -clock_fall -min 0.0 $access
@@ -69,22 +63,10 @@ set_input_delay -clock clk -clock_fall -min 0.0 $access
 set_false_path -from [get_ports mode]
 
 # Delay-line taps
-# d0 is declared a clock at this corner's edges, so the registered enables are
-# checked against its rise where it gates them. dse cuts a read's wordline in
-# the row_en gate. wl_replica and dlat keep the plan's budgets. No check here
-# starts from these ports, because the gating checks they join are cut below
-# and row_en and pre_n have no output delay.
-create_clock -name d0 -period 10 -waveform [list $d0_rise_ns [expr {6 + $d0_fall_ns}]] [get_ports d0]
-set_input_delay -clock clk -rise -max $dse_rise_ns [get_ports dse]
-set_input_delay -clock clk -rise -min $dse_rise_ns [get_ports dse]
-set_input_delay -clock clk -clock_fall -fall -max [expr {2 * $gate_ns}] -add_delay [get_ports dse]
-set_input_delay -clock clk -clock_fall -fall -min 0.0 -add_delay [get_ports dse]
-set_input_delay -clock clk -rise -max $d0_rise_ns [get_ports wl_replica]
-set_input_delay -clock clk -rise -min 0.6 [get_ports wl_replica]
-set_input_delay -clock clk -rise -max $dlat_rise_ns [get_ports dlat]
-set_input_delay -clock clk -rise -min 0.6 [get_ports dlat]
-set_input_delay -clock clk -clock_fall -fall -max [expr {2 * $gate_ns}] -add_delay [get_ports {wl_replica dlat}]
-set_input_delay -clock clk -clock_fall -fall -min 0.0 -add_delay [get_ports {wl_replica dlat}]
+# d0 is a clock at this corner's edges, so the decode and the tail enables are
+# timed against its rise. dse, wl_replica and dlat join only gates whose gating
+# checks against them are cut below, so they take no edge here.
+create_clock -name d0 -period 10 -waveform [list [early d0_rise] [expr {6 + [late d0_fall]}]] [get_ports d0]
 
 # Clock gates
 # Find the inputs that join clk in the gates behind it, up to the registers.
@@ -117,37 +99,32 @@ proc sram_gate_enables {} {
     return [lmap input $enables { if {[get_nets -of_objects $input] in $clock_nets} continue; set input }]
 }
 set gate_enables [sram_gate_enables]
-set launch [all_registers -edge_triggered]
 
-# Hold the registered enables to d0, which they must beat to the gate where it
-# joins them. This replaces the gating setup check against clk, which allows a
-# whole cycle.
-set_max_delay -from $launch -to $gate_enables $d0_rise_ns
+# The access latches settle in the low phase, so the gating checks that the
+# timer infers against clk hold every latched enable to clk's rise at its gate.
+# That comes before d0's rise, so these checks are stricter than one against d0.
+# Cut the gating checks of the taps. They are delayed copies of clk, and the
+# capture gate opens the latches only once all of them are low.
+set_false_path -from [get_ports {d0 dse wl_replica dlat}] -to $gate_enables
 
-# Cut the gating hold checks of the registered enables. They change only after
-# clk rises, while every tap is low, and the taps are low again before the next rise.
-set_false_path -hold -from $launch -to $gate_enables
-
-# Cut the gating checks of the later taps. They are delayed copies of clk.
-set_false_path -from [get_ports {dse wl_replica dlat}] -to $gate_enables
-
-# d0 budget
-# addr_q and din_q must settle one decoder or driver gate ahead of d0.
-set_output_delay -clock d0 -max $gate_ns [get_ports {addr_q[*] din_q[*]}]
+# Decode before d0
+# addr_q must settle a decode ahead of d0. din_q is held to the same edge,
+# since the write driver turns on at d0.
+set_output_delay -clock d0 -max [late decode] [get_ports {addr_q[*] din_q[*]}]
 set_output_delay -clock d0 -min 0.0 [get_ports {addr_q[*] din_q[*]}]
 
 # Tail enables
 # sense_enable joins fast_en and lp_en with dse in the tail driver's nand, so
-# they must settle before dse rises at trim code 0. They change only after clk
-# rises, while dse is low.
-set_output_delay -clock d0 -max [expr {$d0_rise_ns - $dse_rise_ns}] [get_ports {fast_en lp_en}]
+# they must settle before dse rises at trim code 0.
+set_output_delay -clock d0 -max [expr {[early d0_rise] - [early dse_rise]}] [get_ports {fast_en lp_en}]
 set_output_delay -clock d0 -min 0.0 [get_ports {fast_en lp_en}]
 
 # Sense amplifier outputs
-# sa_out resolves before dlat rises. It holds until the amplifier resets, after
-# d0's fall has turned the tail off, so the latch must close before then.
-set_input_delay -clock clk -max $dlat_rise_ns [get_ports {sa_out[*]}]
-set_input_delay -clock clk -clock_fall -min $sa_release_ns -add_delay [get_ports {sa_out[*]}]
+# The timer opens the output latches at clk's rise, so dout follows sa_out from
+# its resolution. sa_out holds until the amplifier resets, after dse's fall has
+# turned the tail off, so the latch must close before then.
+set_input_delay -clock clk -max [late sa_resolve] [get_ports {sa_out[*]}]
+set_input_delay -clock clk -clock_fall -min [early sa_release] -add_delay [get_ports {sa_out[*]}]
 
 # Data out
 # dout must be valid before clk falls, where the access ends.

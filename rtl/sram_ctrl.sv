@@ -1,6 +1,6 @@
 // SRAM control logic
 
-// Access registers, phase gating and tail steering
+// Access latches, phase gating and tail steering
 module sram_ctrl_core (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,7 +18,8 @@ module sram_ctrl_core (
     output logic       wr_en,
     output logic       fast_en,
     output logic       lp_en,
-    output logic       latch_en
+    output logic       latch_en,
+    output logic       capture
 );
 
     logic cs_q;
@@ -27,16 +28,22 @@ module sram_ctrl_core (
     logic row_q;
     logic row_clear_n;
 
-    // Register the access at the rising edge
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Open the access latches while precharge is on
+    // The window opens once clk, d0 and dse are low and the replica wordline,
+    // which falls as the slowest real wordline does, is off too, and it closes
+    // at the rising edge. The decode then settles in the low phase, no address
+    // moves while a wordline is on, and the tail enables hold until dse is low.
+    assign capture = ~(clk | d0 | dse | wl_replica);
+
+    always_latch begin
         if (!rst_n) begin
-            cs_q   <= 1'b0;
-            we_q   <= 1'b0;
-            addr_q <= '0;
-        end else begin
-            cs_q   <= cs;
-            we_q   <= we;
-            addr_q <= addr;
+            cs_q   = 1'b0;
+            we_q   = 1'b0;
+            addr_q = '0;
+        end else if (capture) begin
+            cs_q   = cs;
+            we_q   = we;
+            addr_q = addr;
         end
     end
 
@@ -50,16 +57,15 @@ module sram_ctrl_core (
     // picosecond, and a second gate on that path cost 80 mV at tt.
     assign row_clear_n = rst_n & ~(read & dse);
 
-    always_ff @(posedge clk or negedge row_clear_n) begin
+    always_latch begin
         if (!row_clear_n)
-            row_q <= 1'b0;
-        else
-            row_q <= cs;
+            row_q = 1'b0;
+        else if (capture)
+            row_q = cs;
     end
 
     // Gate the phases
-    // Precharge stays off until d0 has fallen and the replica wordline, which
-    // falls as the slowest real wordline does, is off too.
+    // Precharge stays off until d0 has fallen and the replica wordline is off too.
     assign pre_n  = cs_q & (clk | d0 | wl_replica);
     assign row_en = row_q & clk & d0;
     assign wr_en  = cs_q & we_q & clk & d0;
@@ -74,9 +80,9 @@ module sram_ctrl_core (
 
 endmodule
 
-// Write data register and output latch of one bit
+// Write data latch and output latch of one bit
 module sram_data_bit (
-    input  logic clk,
+    input  logic capture,
     input  logic rst_n,
     input  logic we,
     input  logic latch_en,
@@ -86,15 +92,16 @@ module sram_data_bit (
     output logic dout
 );
 
-    // Load write data only on a write
+    // Load write data only on a write, in the access latches' window
     // din_q swings the write driver's inverter, whose output couples about
     // 3 fF into bl in the drawn column. A change at the start of a read
-    // lifted the floating bitline by 140 mV against the read's split.
-    always_ff @(posedge clk or negedge rst_n) begin
+    // lifted the floating bitline by 140 mV against the read's split. In the
+    // window precharge holds the bitlines.
+    always_latch begin
         if (!rst_n)
-            din_q <= 1'b0;
-        else if (we)
-            din_q <= din;
+            din_q = 1'b0;
+        else if (capture && we)
+            din_q = din;
     end
 
     always_latch begin
@@ -131,15 +138,16 @@ module sram_ctrl (
 );
 
     logic latch_en;
+    logic capture;
 
     sram_ctrl_core core (
         .clk, .rst_n, .cs, .we, .addr, .mode, .d0, .dse, .wl_replica, .dlat,
-        .addr_q, .row_en, .pre_n, .wr_en, .fast_en, .lp_en, .latch_en
+        .addr_q, .row_en, .pre_n, .wr_en, .fast_en, .lp_en, .latch_en, .capture
     );
 
     for (genvar bit_index = 0; bit_index < 32; bit_index++) begin : data
         sram_data_bit bits (
-            .clk, .rst_n, .we, .latch_en,
+            .capture, .rst_n, .we, .latch_en,
             .din(din[bit_index]), .sa_out(sa_out[bit_index]),
             .din_q(din_q[bit_index]), .dout(dout[bit_index])
         );

@@ -28,6 +28,32 @@ proc worst_slack_of {side} {
     if {$worst eq ""} { error "no $side paths found" }
     return [sta::time_sta_ui $worst]
 }
+# Print the worst setup slack of each kind of check
+# The latched enables against the clock gates, addr_q and din_q against d0
+# less the decode, the tail enables against dse, and dout against clk's fall.
+proc check_kind {path_end} {
+    if {[$path_end is_gated_clock]} { return gate_enables }
+    set pin [get_full_name [$path_end pin]]
+    foreach {kind pattern} {decode addr_q* decode din_q* tail_enables fast_en tail_enables lp_en dout dout*} {
+        if {[string match $pattern $pin]} { return $kind }
+    }
+    return other
+}
+set worst_by_kind {}
+foreach path_end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1 -unique_paths_to_endpoint] {
+    if {[$path_end is_latch_check]} continue
+    set kind [check_kind $path_end]
+    set slack [sta::time_sta_ui [$path_end slack]]
+    if {![dict exists $worst_by_kind $kind] || $slack < [dict get $worst_by_kind $kind]} {
+        dict set worst_by_kind $kind $slack
+    }
+}
+foreach kind {gate_enables decode tail_enables dout other} {
+    if {[dict exists $worst_by_kind $kind]} {
+        puts [format "worst setup slack, %s: %.4f ns" $kind [dict get $worst_by_kind $kind]]
+    }
+}
+
 set figures [open $::env(FLOW_FIGURES) w]
 puts $figures [format "setup_slack_ns = %.4f" [worst_slack_of max]]
 puts $figures [format "hold_slack_ns = %.4f" [worst_slack_of min]]

@@ -14,8 +14,9 @@ cells it does not model as one kit device of the summed gate area.
 
 The critical-column netlist keeps column 31 with its 32 cells, periphery and
 data bit. The other 31 columns and data bits are loads only: their gates on
-the wordlines, the column-wide control nets, the clock, the reset and the
-latch enable, each lumped into one kit device of the summed gate width.
+the wordlines, the column-wide control nets, the capture window, the reset,
+the write enable and the latch enable, each lumped into one kit device of the
+summed gate width.
 """
 import os
 import re
@@ -30,7 +31,7 @@ CRITICAL_ROW = WORDS - 1
 CRITICAL_COLUMN = BITS - 1
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CONTROL_PORTS = {"precharge": ["pre_n"], "write_driver": ["wr_en"], "sense_amp": ["tail_fast", "tail_lp"]}
-DATA_BIT_INPUTS = ["clk", "rst_n", "we", "latch_en"]
+DATA_BIT_INPUTS = ["capture", "rst_n", "we", "latch_en"]
 
 # Wire estimates until the array is drawn, as pi sections
 # A wordline or a column-wide control net runs about 120 um of metal across
@@ -179,17 +180,15 @@ def top(name, bits, columns):
     lines = [f".subckt {name} {' '.join(ports(bits))}",
              "",
              "* routed clock tree of the control logic (netlists/sram_clock_tree.spice)",
-             "* The registers see their clock later than the delay line, which starts from",
-             "* the raw pin. sram_ctrl_core takes one clock for its registers and its",
-             "* clock gates, so it hangs on the core branch and the gates branch ends on",
-             "* its own wire. The tree carries every data bit's clock pin, so the data",
-             "* bits simulated here load their branch a second time.",
-             "xtree clk clk_ctrl clk_data clk_gates vdd vss sram_clock_tree",
+             "* The tree ends on the gates of sram_ctrl_core that join clk with the delay",
+             "* line's taps, and it reaches them later than the delay line, which starts",
+             "* from the raw pin. The core's own gate pins load its port a second time.",
+             "xtree clk clk_ctrl vdd vss sram_clock_tree",
              "",
              "* timing and control",
              "xdelay clk trim1 trim0 d0 dse vdd vss delay_line",
              f"xctrl clk_ctrl rst_n cs we {addr} mode d0 dse wl_replica dlat {addr_q} "
-             "row_en_int pre_n_int wr_en_int fast_en lp_en latch_en_int vdd vss sram_ctrl_core",
+             "row_en_int pre_n_int wr_en_int fast_en lp_en latch_en_int capture_int vdd vss sram_ctrl_core",
              "xsense dse fast_en lp_en tail_fast tail_lp dlat vdd vss sense_enable",
              "xreplica row_en wl_replica vdd vss wordline_replica",
              "",
@@ -198,12 +197,14 @@ def top(name, bits, columns):
              "xdrv_pre pre_n_int vss vss vdd vdd pre_n_drive sky130_fd_sc_hd__buf_16",
              "xdrv_wr wr_en_int vss vss vdd vdd wr_en_drive sky130_fd_sc_hd__buf_16",
              "xdrv_latch latch_en_int vss vss vdd vdd latch_en_drive sky130_fd_sc_hd__buf_8",
+             "xdrv_capture capture_int vss vss vdd vdd capture_drive sky130_fd_sc_hd__buf_4",
              *pi_wire("wpre", "pre_n_drive", "pre_n", CONTROL_WIRE),
              *pi_wire("wwr", "wr_en_drive", "wr_en", CONTROL_WIRE),
              *pi_wire("wlatch", "latch_en_drive", "latch_en", CONTROL_WIRE),
+             *pi_wire("wcapture", "capture_drive", "capture", CONTROL_WIRE),
              "",
-             "* write data registers and output latches",
-             *[f"xbit{bit} clk_data rst_n we latch_en din{bit} sa_out{bit} din_q{bit} dout{bit} vdd vss sram_data_bit"
+             "* write data and output latches",
+             *[f"xbit{bit} capture rst_n we latch_en din{bit} sa_out{bit} din_q{bit} dout{bit} vdd vss sram_data_bit"
                for bit in bits],
              "",
              "* row decoder and wordline wire estimates",
@@ -254,9 +255,7 @@ def column_netlist(model, size, ctrl_text, kit_text):
             columns += load_devices(f"load_{net}_", net, widths, others)
     columns += ["", f"* gates of the other {others} data bits"]
     for net, widths in data_bit_gates(ctrl_text, kit_text).items():
-        # The clock tree already holds the other data bits' clock pins
-        if net != "clk":
-            columns += load_devices(f"load_{net}_", net, widths, others)
+        columns += load_devices(f"load_{net}_", net, widths, others)
     lines += top("sram_macro_column", [CRITICAL_COLUMN], columns)
     return "\n".join(lines)
 

@@ -32,7 +32,8 @@ MODES = {"fast": 1, "low_power": 0}
 TAILS = {"fast": "xmac.tail_fast", "low_power": "xmac.tail_lp"}
 DEBUG_SAVES = ["xmac.d0", "xmac.dse", "xmac.dlat", "xmac.row_en", "xmac.pre_n", "xmac.wr_en", "xmac.tail_fast",
                "xmac.tail_lp", "xmac.wl31", "xmac.wl30", "xmac.bl31", "xmac.blb31", "xmac.sa_out31",
-               "xmac.xrows.d31", "xmac.xrows.d30", "xmac.clk_ctrl", "xmac.latch_en", "xmac.wl_replica"]
+               "xmac.xrows.d31", "xmac.xrows.d30", "xmac.clk_ctrl", "xmac.latch_en", "xmac.wl_replica",
+               "xmac.addr_q4", "xmac.capture"]
 
 # Integration settings of every macro transient
 # Chosen by halving the maximum step on read_fast at tt until access time and
@@ -372,12 +373,17 @@ def first_crossing(table, trace, level, rising, after):
 
 
 def decode_margin(table, vdd, sequence, marks):
-    """Time from the row 31 to row 0 decode settling until d0 rises."""
+    """Time from the row 31 to row 0 decode settling until d0 rises.
+
+    The access latches open in the low phase of the cycle before, so the
+    decode is searched from that cycle's rising edge.
+    """
     rises, _ = sequence.starts()
-    after = rises[marks["write_after_row31"][0]] - 1e-9
-    settled = max(first_crossing(table, "xmac.xrows.d0", vdd / 2, True, after),
-                  first_crossing(table, "xmac.xrows.d31", vdd / 2, False, after))
-    return first_crossing(table, "xmac.d0", vdd / 2, True, after) - settled
+    cycle = marks["write_after_row31"][0]
+    before = rises[cycle - 1]
+    settled = max(first_crossing(table, "xmac.xrows.d0", vdd / 2, True, before),
+                  first_crossing(table, "xmac.xrows.d31", vdd / 2, False, before))
+    return first_crossing(table, "xmac.d0", vdd / 2, True, rises[cycle] - 1e-9) - settled
 
 
 def read_timing(table, vdd, sequence, marks, mode):

@@ -164,8 +164,10 @@ module sram_ctrl_tb;
     int          writes = 0;
     int          deselected = 0;
 
-    // Register the access, or clear it in reset
-    always @(posedge clk or negedge rst_n) begin
+    // Follow the access pins while precharge is on, or clear the access in reset
+    // The window runs from the moment clk, d0, dse and the replica wordline are
+    // all low until the rising edge, which holds the access for the cycle.
+    always @(clk, d0, dse, wl_replica, rst_n, cs, we, addr, din, mode) begin
         if (!rst_n) begin
             model_selected = 1'b0;
             model_write = 1'b0;
@@ -179,20 +181,31 @@ module sram_ctrl_tb;
             model_lp_en = 1'b0;
             model_latch_en = 1'b0;
             model_dout = '0;
-        end else begin
+        end else if (!clk && !d0 && !dse && !wl_replica) begin
             model_selected = cs;
             model_write = cs && we;
             model_read = cs && !we;
             model_addr_q = addr;
             if (we)
                 model_din_q = din;
-            model_pre_n = cs;
             model_fast_en = model_read && mode;
             model_lp_en = model_read && !mode;
+        end
+    end
+
+    // Precharge once d0 and the replica wordline are both low
+    always @(negedge d0 or negedge wl_replica)
+        if (!clk && !d0 && !wl_replica)
+            model_pre_n = 1'b0;
+
+    // Start the access held at the rising edge
+    always @(posedge clk) begin
+        if (rst_n) begin
+            model_pre_n = model_selected;
             if (model_read)
-                expected_word = scoreboard[addr];
+                expected_word = scoreboard[model_addr_q];
             if (model_write)
-                scoreboard[addr] = din;
+                scoreboard[model_addr_q] = model_din_q;
 
             // Count the kinds of access
             if (model_read && mode)
@@ -225,11 +238,6 @@ module sram_ctrl_tb;
         model_latch_en = 1'b0;
     end
 
-    // Precharge once d0 and the replica wordline are both low
-    always @(negedge d0 or negedge wl_replica)
-        if (!clk && !d0 && !wl_replica)
-            model_pre_n = 1'b0;
-
     // Open the output latch at dlat on a read
     always @(posedge dlat)
         if (model_read && clk) begin
@@ -247,6 +255,9 @@ module sram_ctrl_tb;
     bit    checking = 1'b0;
     string moment = "";
     logic [5:0] previous_phase = '0;
+    logic [4:0]  previous_addr_q = '0;
+    logic [31:0] previous_din_q = '0;
+    logic [1:0]  previous_tails = '0;
 
     function automatic string edge_name(input string name, input logic old_level, input logic new_level);
         if (old_level === new_level)
@@ -323,6 +334,9 @@ module sram_ctrl_tb;
         expect_rule("one tail at a time", !(fast_en && lp_en));
         expect_rule("no tail during a write", !(wr_en && (fast_en || lp_en)));
         expect_rule("tail held until d0 falls", !(model_read && (clk || d0)) || fast_en || lp_en);
+        expect_rule("addr_q and din_q move only while precharge is on",
+                    (addr_q === previous_addr_q && din_q === previous_din_q) || !rst_n || (!pre_n && !row_en && !wl_replica));
+        expect_rule("tail enables still while dse is high", {fast_en, lp_en} === previous_tails || !dse || !rst_n);
     endtask
 
     // Check 1 ps after every edge
@@ -339,6 +353,9 @@ module sram_ctrl_tb;
                 expect_word("dout at the end of a read", dout, expected_word);
         end
         previous_phase = {rst_n, clk, d0, dse, dlat, wl_replica};
+        previous_addr_q = addr_q;
+        previous_din_q = din_q;
+        previous_tails = {fast_en, lp_en};
     end
 
     // Stimulus

@@ -5,6 +5,14 @@ library ("clock_tree_case") {
             capacitance : 1.0;
             direction : "input";
         }
+        pin ("B") {
+            capacitance : 2.0;
+            direction : "input";
+        }
+        pin ("C") {
+            capacitance : 2.0;
+            direction : "input";
+        }
     }
     cell ("sky130_fd_sc_hd__clkbuf_16") {
         pin ("A") {
@@ -17,6 +25,11 @@ library ("clock_tree_case") {
         }
     }
     cell ("sky130_fd_sc_hd__clkinvlp_4") {
+        pin ("A") {
+            capacitance : 2.0;
+        }
+    }
+    cell ("sky130_fd_sc_hd__nor4_1") {
         pin ("A") {
             capacitance : 2.0;
         }

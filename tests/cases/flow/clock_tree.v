@@ -2,18 +2,21 @@ module sram_ctrl (clk,
     cs,
     d0,
     rst_n,
-    din_q,
-    row_en);
+    pre_n,
+    row_en,
+    wr_en);
  input clk;
  input cs;
  input d0;
  input rst_n;
- output [1:0] din_q;
+ output pre_n;
  output row_en;
+ output wr_en;
 
  wire trunk;
  wire branch_a;
  wire branch_b;
+ wire capture;
  wire \core.cs_q ;
 
  sky130_fd_sc_hd__clkbuf_16 root (.A(clk),
@@ -22,18 +25,22 @@ module sram_ctrl (clk,
     .X(branch_a));
  sky130_fd_sc_hd__clkbuf_4 leaf_b (.A(trunk),
     .X(branch_b));
- sky130_fd_sc_hd__dfrtp_2 \core.cs_q$_DFF_PN0_  (.CLK(branch_a),
-    .D(cs),
-    .RESET_B(rst_n),
+ sky130_fd_sc_hd__nor4_1 _116_ (.A(branch_a),
+    .B(d0),
+    .C(cs),
+    .D(rst_n),
+    .Y(capture));
+ sky130_fd_sc_hd__dlxtp_1 \core.cs_q$_DLATCH_P_  (.D(cs),
+    .GATE(capture),
     .Q(\core.cs_q ));
- sky130_fd_sc_hd__dfrtp_2 \data[0].bits.din_q$_DFFE_PN0P_  (.CLK(branch_a),
-    .D(cs),
-    .RESET_B(rst_n),
-    .Q(din_q[0]));
- sky130_fd_sc_hd__dfrtp_2 \data[1].bits.din_q$_DFFE_PN0P_  (.CLK(branch_b),
-    .D(cs),
-    .RESET_B(rst_n),
-    .Q(din_q[1]));
+ sky130_fd_sc_hd__and3_1 _117_ (.A(d0),
+    .B(branch_a),
+    .C(\core.cs_q ),
+    .X(pre_n));
+ sky130_fd_sc_hd__and3_1 _118_ (.A(d0),
+    .B(cs),
+    .C(branch_b),
+    .X(wr_en));
  sky130_fd_sc_hd__and3_1 _119_ (.A(branch_b),
     .B(d0),
     .C(\core.cs_q ),
