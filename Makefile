@@ -11,7 +11,7 @@ CELLS    := $(wildcard cells/*.spice)
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all synth netlists built-netlists layout array array-converged array-settings trim test crossings convergence trim-extremes model-extremes clean
+.PHONY: all synth netlists built-netlists column-wiring full-netlist layout array array-converged array-settings trim test crossings convergence trim-extremes model-extremes clean
 
 all: synth built-netlists layout
 
@@ -47,13 +47,18 @@ build/netlists/sram_clock_tree.spice: $(FLOW_FILES) scripts/clock_tree.py $(VENV
 	bash scripts/flow.sh > build/flow_figures.txt
 	$(PYTHON) scripts/clock_tree.py --out $@
 
+# Take the drawn column's wiring from its extraction
+column-wiring: layout
+	signoff extract --out build/column_wiring --to build/column_wiring signoff/sram_column.toml sram_column
+	$(PYTHON) scripts/column_wiring.py build/column_wiring/sram_column.spice layout/column_wiring.tsv
+
 # Type out the macro netlists from the blocks
-netlists: scripts/make_netlists.py $(CELLS) build/netlists/sram_clock_tree.spice $(VENV)
+netlists: scripts/make_netlists.py scripts/column_wiring.py layout/column_wiring.tsv $(CELLS) build/netlists/sram_clock_tree.spice $(VENV)
 	$(PYTHON) scripts/make_netlists.py netlists
 	cp build/netlists/sram_clock_tree.spice netlists/
 
 # Build them again for signoff to compare with the committed ones
-built-netlists: scripts/make_netlists.py $(CELLS) build/netlists/sram_clock_tree.spice $(VENV)
+built-netlists: scripts/make_netlists.py scripts/column_wiring.py layout/column_wiring.tsv $(CELLS) build/netlists/sram_clock_tree.spice $(VENV)
 	$(PYTHON) scripts/make_netlists.py build/netlists
 
 # Draw the column
@@ -93,6 +98,14 @@ trim-extremes: synth built-netlists layout
 
 model-extremes: synth built-netlists layout
 	scripts/model_extremes.sh
+
+# Fast reads on the full netlist against the critical-column netlist, one corner at a time
+# The full netlist takes about 8.6 GB and 20 minutes a corner.
+FULL_CORNERS ?= tt ss ff sf fs
+full-netlist: synth built-netlists layout
+	for corner in $(FULL_CORNERS); do \
+	  signoff sim signoff/sram.toml full_netlist --corner $$corner --out build/full_netlist/$$corner || exit 1; \
+	done
 
 array-converged: synth built-netlists layout
 	signoff sim signoff/sram.toml array_converged --corner tt

@@ -4,30 +4,35 @@
 * fast tail driver
 * dse sits on the nfet next to the output, so the static enable keeps the
 * stack's middle node discharged and only the output moves when dse rises.
-xfnd1 fast_n dse fast_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, as strong as the inverter nfet so the tail turns on one stage after dse
-xfnd2 fast_stack fast_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xfnd1
-xfnu1 fast_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the tail off within two gate delays of dse falling
-xfnu2 fast_n fast_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xfnu1
-xfp tail_fast_drive fast_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 amplifiers, the replica and the wire, 0.2 ns from dse to the far end at ss
-xfn tail_fast_drive fast_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ releases the tail as fast as it was set
+* Each tail carries 32 columns of drawn wiring (9.6 fF each), 32 amplifiers'
+* and the replica's gates and the row bus, about 0.5 pF at the far end.
+xfnd1 fast_n dse fast_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xfnd2 pulls the 42 um output gate down, and keeps dse's load near what it was
+xfnd2 fast_stack fast_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ static enable, twice xfnd1 to take the stack's resistance off dse's edge at no cost to dse
+xfnu1 fast_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ turns the tail off when dse falls, for the 42 um output gate; wider would load dse more
+xfnu2 fast_n fast_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xfnu1
+xfp tail_fast_drive fast_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ five times the 6 um that drove 0.13 pF, for about 0.5 pF behind 116 ohm of bus; wider gains little, as the bus's RC remains
+xfn tail_fast_drive fast_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as xfp, releases the tail as fast as it was set
 
 * low-power tail driver, sized as the fast one
-xlnd1 lp_n dse lp_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnd1
-xlnd2 lp_stack lp_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnd2
-xlnu1 lp_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfnu1
-xlnu2 lp_n lp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfnu2
-xlp tail_lp_drive lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xfp
-xln tail_lp_drive lp_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfn
+xlnd1 lp_n dse lp_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xfnd1
+xlnd2 lp_stack lp_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xfnd2
+xlnu1 lp_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnu1
+xlnu2 lp_n lp_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnu2
+xlp tail_lp_drive lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xfp
+xln tail_lp_drive lp_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xfn
 
-* tail wires along the 32 columns, estimate
-* The ports are the far end of the wire, where the replica sits beside the
-* last amplifier. Take these out once the array is drawn and extracted.
-cfastnear tail_fast_drive vss 12.5f
-rfastwire tail_fast_drive tail_fast 100
-cfastfar tail_fast vss 12.5f
-clpnear tail_lp_drive vss 12.5f
-rlpwire tail_lp_drive tail_lp 100
-clpfar tail_lp vss 12.5f
+* tail buses along the 32 columns, estimate
+* The ports are the far end of the bus, where the replica sits beside the
+* last amplifier. Until the row is drawn, each bus is 32 pitches of the drawn
+* column's met1 wordline strap (3.61 ohm and 1.87 fF a pitch, in
+* layout/column_wiring.tsv). The columns' own tail wiring is in the macro
+* netlists.
+cfastnear tail_fast_drive vss 29.9f
+rfastwire tail_fast_drive tail_fast 115.6
+cfastfar tail_fast vss 29.9f
+clpnear tail_lp_drive vss 29.9f
+rlpwire tail_lp_drive tail_lp 115.6
+clpfar tail_lp vss 29.9f
 
 * replica amplifier
 * Every device of sense_amp appears twice, which halves the offset variance

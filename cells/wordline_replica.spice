@@ -22,10 +22,12 @@ xwp1 wb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xdp near wb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdn near wb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wire estimate of a wordline across 32 columns, until the array is drawn
-cwn near vss 10f
-rw near far 90
-cwf far vss 10f
+* wordline strap across 32 columns, as in the macro netlists
+* 32 pitches of the drawn column's met1 strap (3.61 ohm a pitch) and the
+* columns' mean wordline wiring (1.87 fF a pitch, layout/column_wiring.tsv),
+* all of it at the far end like the columns' wiring on a macro wordline.
+rw near far 115.6
+cwf far vss 59.8f
 
 * gates of the 64 access devices of a row, lumped at the far end
 xload vss far vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.60 ad=0 as=0 pd=0 ps=0

@@ -23,6 +23,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import column_wiring  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 WORDS = 32
 BITS = 32
@@ -32,14 +35,26 @@ KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 CONTROL_PORTS = {"precharge": ["pre_n"], "write_driver": ["wr_en"], "sense_amp": ["tail_fast", "tail_lp"]}
 DATA_BIT_INPUTS = ["clk", "rst_n", "we", "latch_en"]
 
-# Wire estimates until the array is drawn, as pi sections
-# A wordline or a column-wide control net runs about 120 um of metal across
-# the 32 columns. A lumped column's bitline gets the drawn column's extracted
-# bitline wiring (22.9 fF on bl, 21.6 fF on blb), rounded up.
-WORDLINE_WIRE = ("10f", "90", "10f")
-CONTROL_WIRE = ("12.5f", "100", "12.5f")
-BITLINE_WIRE = "23f"
+# Blocks of the drawn column, by their instance names in cells/sram_column.spice
+# The extraction names a block's inner net by its instance, as xsa_out1.
+# The precharge has no inner net, so its wiring is all on the column's ports.
+COLUMN_BLOCKS = {"xcell31": "sram_cell", "xwd": "write_driver", "xsa": "sense_amp"}
+COLUMN_PORTS = ["pre_n", "wr_en", "din", "tail_fast", "tail_lp", "out", "bl", "blb"]
+SHARED_NETS = ["pre_n", "wr_en", "tail_fast", "tail_lp"]
 
+
+def row_wires(wiring):
+    """Wordline and row-wide bus estimates, as pi sections, from the drawn column's per-pitch figures.
+
+    A wordline's metal lies in the columns, whose wiring the netlists carry, so
+    its estimate is the strap's resistance alone. The buses along the row (pre_n,
+    wr_en, latch_en) are not drawn yet, so each is taken as the same met1 strap
+    over 32 pitches, with the mean wordline capacitance of a pitch.
+    """
+    ohms = BITS * wiring["strap_ohm"]
+    strap = sum(wiring["cap"][f"wl{row}"] for row in range(WORDS)) / WORDS
+    half = BITS * strap / 2
+    return (None, f"{ohms:.1f}", None), (f"{half:.1f}f", f"{ohms:.1f}", f"{half:.1f}f")
 
 def header(name):
     return [f"* {name}",
@@ -119,31 +134,63 @@ def load_devices(name, net, widths, count):
 
 def pi_wire(name, near, far, wire):
     first, resistance, second = wire
-    return [f"c{name}n {near} vss {first}", f"r{name} {near} {far} {resistance}", f"c{name}f {far} vss {second}"]
+    lines = [f"c{name}n {near} vss {first}"] if first else []
+    lines.append(f"r{name} {near} {far} {resistance}")
+    return lines + ([f"c{name}f {far} vss {second}"] if second else [])
 
 
-def lumped_column(model, size):
+def wired_block(block, instance, wiring):
+    """A copy of a block with the drawn column's wiring on its inner nets, as {block}_wired."""
+    ports, lines = subckt_body((ROOT / f"cells/{block}.spice").read_text(), block)
+    inner = []
+    for line in lines:
+        device = device_fields(line)
+        if device:
+            inner += [net for net in device[1] if net not in ports and net not in inner]
+    wires = [(net, wiring["cap"][f"{instance}_{net}"]) for net in inner if f"{instance}_{net}" in wiring["cap"]]
+    if not wires:
+        raise ValueError(f"the wiring table has no inner net of {instance} ({block})")
+    body = [f".subckt {block}_wired {' '.join(ports)}", *[line for line in lines if line.strip()], "",
+            "* wiring of the drawn column"]
+    body += [f"cw_{net} {net} vss {farads:.3f}f" for net, farads in wires]
+    return body + [f".ends {block}_wired", ""]
+
+
+def lumped_column(model, size, wiring=None):
+    wiring = wiring or column_wiring.read_table()
     count = WORDS - 1
     w, l = count * size["w"], size["l"]
     ad, pd = count * size["ad"], count * size["pd"]
-    lines = [".subckt sram_column_lumped wl pre_n wr_en din tail_fast tail_lp out bl blb vdd vss",
-             "",
-             "* critical row",
-             "xcell wl bl blb vdd vss sram_cell",
-             "",
-             f"* other {count} cells of each bitline, held off",
-             "* These cells store 1, so bl's far sides sit at vdd and blb's at 0, which",
-             "* leaks most against reading a 0 on bl.",
-             f"xload_bl bl vss vdd vss {model} w={w:.2f} l={l:.2f} ad={ad:.4g} as={ad:.4g} pd={pd:.4g} ps={pd:.4g}",
-             f"xload_blb blb vss vss vss {model} w={w:.2f} l={l:.2f} ad={ad:.4g} as={ad:.4g} pd={pd:.4g} ps={pd:.4g}",
-             "",
-             "* periphery",
-             "xpre pre_n bl blb vdd precharge",
-             "xwd wr_en din bl blb vdd vss write_driver",
-             "xsa bl blb tail_fast tail_lp out vdd vss sense_amp",
-             ".ends sram_column_lumped",
-             ""]
+    lines = []
+    for instance, block in COLUMN_BLOCKS.items():
+        lines += wired_block(block, instance, wiring)
+    lines += [".subckt sram_column_lumped wl pre_n wr_en din tail_fast tail_lp out bl blb vdd vss",
+              "",
+              "* critical row",
+              "xcell wl bl blb vdd vss sram_cell_wired",
+              "",
+              f"* other {count} cells of each bitline, held off",
+              "* These cells store 1, so bl's far sides sit at vdd and blb's at 0, which",
+              "* leaks most against reading a 0 on bl.",
+              f"xload_bl bl vss vdd vss {model} w={w:.2f} l={l:.2f} ad={ad:.4g} as={ad:.4g} pd={pd:.4g} ps={pd:.4g}",
+              f"xload_blb blb vss vss vss {model} w={w:.2f} l={l:.2f} ad={ad:.4g} as={ad:.4g} pd={pd:.4g} ps={pd:.4g}",
+              "",
+              "* periphery",
+              "xpre pre_n bl blb vdd precharge",
+              "xwd wr_en din bl blb vdd vss write_driver_wired",
+              "xsa bl blb tail_fast tail_lp out vdd vss sense_amp_wired",
+              "",
+              "* wiring of the drawn column on its ports, every capacitor to ground",
+              f"cw_wl wl vss {wiring['cap'][f'wl{CRITICAL_ROW}']:.3f}f"]
+    lines += [f"cw_{net} {net} vss {wiring['cap'][net]:.3f}f" for net in COLUMN_PORTS]
+    lines += [".ends sram_column_lumped", ""]
     return lines
+
+
+def column_loads(wiring, rows, count):
+    """Wiring of count drawn columns on the shared nets and the given wordlines."""
+    lines = [f"cwload_{net} {net} vss {count * wiring['cap'][net]:.2f}f" for net in SHARED_NETS]
+    return lines + [f"cwload_wl{row} wl{row} vss {count * wiring['cap'][f'wl{row}']:.2f}f" for row in rows]
 
 
 def gate_load(model, size):
@@ -157,14 +204,6 @@ def gate_load(model, size):
     return lines
 
 
-def bitline_wires(bits):
-    # Only the lumped columns need this: the drawn column's extraction holds its own wiring.
-    lines = ["* bitline wire estimates of the lumped columns"]
-    for bit in bits:
-        lines += [f"cwbl{bit} bl{bit} vss {BITLINE_WIRE}", f"cwblb{bit} blb{bit} vss {BITLINE_WIRE}"]
-    return lines + [""]
-
-
 def ports(bits):
     addr = [f"addr{i}" for i in reversed(range(5))]
     din = [f"din{i}" for i in reversed(bits)]
@@ -172,10 +211,11 @@ def ports(bits):
     return ["clk", "rst_n", "cs", "we", *addr, *din, "mode", "trim1", "trim0", *dout, "vdd", "vss"]
 
 
-def top(name, bits, columns):
+def top(name, bits, columns, wiring):
     wl_near = " ".join(f"wl_near{i}" for i in reversed(range(WORDS)))
     addr_q = " ".join(f"addr_q{i}" for i in reversed(range(5)))
     addr = " ".join(f"addr{i}" for i in reversed(range(5)))
+    wordline_wire, control_wire = row_wires(wiring)
     lines = [f".subckt {name} {' '.join(ports(bits))}",
              "",
              "* routed clock tree of the control logic (netlists/sram_clock_tree.spice)",
@@ -198,17 +238,17 @@ def top(name, bits, columns):
              "xdrv_pre pre_n_int vss vss vdd vdd pre_n_drive sky130_fd_sc_hd__buf_16",
              "xdrv_wr wr_en_int vss vss vdd vdd wr_en_drive sky130_fd_sc_hd__buf_16",
              "xdrv_latch latch_en_int vss vss vdd vdd latch_en_drive sky130_fd_sc_hd__buf_8",
-             *pi_wire("wpre", "pre_n_drive", "pre_n", CONTROL_WIRE),
-             *pi_wire("wwr", "wr_en_drive", "wr_en", CONTROL_WIRE),
-             *pi_wire("wlatch", "latch_en_drive", "latch_en", CONTROL_WIRE),
+             *pi_wire("wpre", "pre_n_drive", "pre_n", control_wire),
+             *pi_wire("wwr", "wr_en_drive", "wr_en", control_wire),
+             *pi_wire("wlatch", "latch_en_drive", "latch_en", control_wire),
              "",
              "* write data registers and output latches",
              *[f"xbit{bit} clk_data rst_n we latch_en din{bit} sa_out{bit} din_q{bit} dout{bit} vdd vss sram_data_bit"
                for bit in bits],
              "",
-             "* row decoder and wordline wire estimates",
+             "* row decoder and wordline straps",
              f"xrows {addr_q} row_en {wl_near} vdd vss row_decoder",
-             *[line for row in range(WORDS) for line in pi_wire(f"wwl{row}", f"wl_near{row}", f"wl{row}", WORDLINE_WIRE)],
+             *[line for row in range(WORDS) for line in pi_wire(f"wwl{row}", f"wl_near{row}", f"wl{row}", wordline_wire)],
              ""]
     lines += columns
     lines += [f".ends {name}", ""]
@@ -220,24 +260,27 @@ def column_instance(bit, kind="sram_column", rows=None):
     return f"xcol{bit} {wl} pre_n wr_en din_q{bit} tail_fast tail_lp sa_out{bit} bl{bit} blb{bit} vdd vss {kind}"
 
 
-def critical_netlist(model, size):
+def critical_netlist(model, size, wiring):
     lines = header("SRAM 32x32 critical-path netlist")
-    lines += lumped_column(model, size)
+    lines += lumped_column(model, size, wiring)
     lines += gate_load(model, size)
+    others = BITS - 1
     columns = ["* columns, column 31 at the far end of the wordlines"]
     for bit in range(BITS):
         if bit == CRITICAL_COLUMN:
             columns.append(column_instance(bit))
         else:
             columns.append(column_instance(bit, "sram_column_lumped", f"wl{CRITICAL_ROW}"))
+    rows = [row for row in range(WORDS) if row != CRITICAL_ROW]
     columns += ["", "* wordline loads of the lumped columns"]
-    columns += [f"xwload{row} wl{row} vss wordline_load" for row in range(WORDS) if row != CRITICAL_ROW]
-    columns += [""] + bitline_wires([bit for bit in range(BITS) if bit != CRITICAL_COLUMN])
-    lines += top("sram_macro_critical", range(BITS), columns)
+    columns += [f"xwload{row} wl{row} vss wordline_load" for row in rows]
+    columns += [f"cwload_wl{row} wl{row} vss {others * wiring['cap'][f'wl{row}']:.2f}f" for row in rows]
+    columns += [""]
+    lines += top("sram_macro_critical", range(BITS), columns, wiring)
     return "\n".join(lines)
 
 
-def column_netlist(model, size, ctrl_text, kit_text):
+def column_netlist(model, size, ctrl_text, kit_text, wiring):
     lines = header("SRAM 32x32 critical-column netlist")
     lines += gate_load(model, size)
     others = BITS - 1
@@ -252,20 +295,22 @@ def column_netlist(model, size, ctrl_text, kit_text):
             if not widths:
                 raise ValueError(f"{block} has no gate on {net}")
             columns += load_devices(f"load_{net}_", net, widths, others)
+    columns += ["", f"* wiring of the other {others} columns on the shared nets and the wordlines"]
+    columns += column_loads(wiring, range(WORDS), others)
     columns += ["", f"* gates of the other {others} data bits"]
     for net, widths in data_bit_gates(ctrl_text, kit_text).items():
         # The clock tree already holds the other data bits' clock pins
         if net != "clk":
             columns += load_devices(f"load_{net}_", net, widths, others)
-    lines += top("sram_macro_column", [CRITICAL_COLUMN], columns)
+    lines += top("sram_macro_column", [CRITICAL_COLUMN], columns, wiring)
     return "\n".join(lines)
 
 
-def full_netlist():
+def full_netlist(wiring):
     lines = header("SRAM 32x32 macro netlist, every cell")
     columns = ["* columns, column 31 at the far end of the wordlines"]
     columns += [column_instance(bit) for bit in range(BITS)]
-    lines += top("sram_macro", range(BITS), columns)
+    lines += top("sram_macro", range(BITS), columns, wiring)
     return "\n".join(lines)
 
 
@@ -277,10 +322,15 @@ def main(argv):
     for path in (ctrl_path, KIT_SPICE):
         if not path.exists():
             sys.exit(f"make_netlists: {path} is missing (run make synth, or set PDK_ROOT)")
+    try:
+        wiring = column_wiring.read_table()
+    except column_wiring.WiringError as error:
+        sys.exit(f"make_netlists: {error}")
     model, size = access_device((ROOT / "cells/sram_cell.spice").read_text())
-    texts = {"sram_macro_critical.spice": critical_netlist(model, size),
-             "sram_macro_column.spice": column_netlist(model, size, ctrl_path.read_text(), KIT_SPICE.read_text()),
-             "sram_macro.spice": full_netlist()}
+    texts = {"sram_macro_critical.spice": critical_netlist(model, size, wiring),
+             "sram_macro_column.spice": column_netlist(model, size, ctrl_path.read_text(), KIT_SPICE.read_text(),
+                                                       wiring),
+             "sram_macro.spice": full_netlist(wiring)}
     outdir.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (outdir / name).write_text(text)
