@@ -2,7 +2,7 @@
 # Macro benches
 """Transistor benches of the whole macro, run by signoff as command benches.
 
-    sram_bench.py array | array_converged | read_fast | read_lp | energy | trim
+    sram_bench.py array | array_converged | read_fast | read_lp | energy | energy_lp | full | trim
 
 Each one writes a deck in $SIGNOFF_DIR around the critical-path netlist,
 runs ngspice, and prints its figures as name = number. The read, energy and
@@ -58,7 +58,8 @@ ARRAY = {"reltol": 1e-3, "trtol": 15, "bypass": 1}
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 # Macro netlists: the critical column alone, or the critical row in all 32 columns
-NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS)))}
+NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS))),
+            "full": ("sram_macro", list(range(BITS)))}
 
 
 class BenchError(RuntimeError):
@@ -328,11 +329,12 @@ def array_bench(settings):
 
 
 def read_sequence(timing, mode):
-    """Read 1 and 0 on the critical cell, each right after a write of the opposite word to another row and again after a read of it.
+    """Read 1 and 0 on the critical cell, each right after a write of the opposite word to another row and again after a read of it, and 0 after a deselected cycle.
 
     A read right after a write is the slower one in fast mode and a read
     after a read in low-power mode, where the replica's delay depends on
-    the cycle before. Every timed read moves dout.
+    the cycle before. A read after a deselected cycle is also the first
+    access after reset or a mode change. Every timed read moves dout.
     """
     sequence = Sequence()
     sequence.idle(timing, mode)
@@ -347,7 +349,7 @@ def read_sequence(timing, mode):
     sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
     marks["read1_after_read_ns"] = (len(sequence.cycles) - 1, 1)
 
-    # Read 0 after writes of 0 to row 31 and 1s to row 0, and after a read of row 0
+    # Read 0 after writes of 0 to row 31 and 1s to row 0, after a deselected cycle and after a read of row 0
     # Every address bit changes into the write of row 0, so it is the latest
     # decode against d0, and the read that follows shows a disturb of row 31.
     sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=0, mode=mode)
@@ -356,6 +358,10 @@ def read_sequence(timing, mode):
     sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
     marks["read0_after_write_ns"] = (len(sequence.cycles) - 1, 0)
     marks["row31_kept"] = (len(sequence.cycles) - 1, 0)
+    sequence.add(timing, cs=1, we=0, address=0, mode=mode)
+    sequence.idle(timing, mode)
+    sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
+    marks["read0_after_deselect_ns"] = (len(sequence.cycles) - 1, 0)
     sequence.add(timing, cs=1, we=0, address=0, mode=mode)
     sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
     marks["read0_after_read_ns"] = (len(sequence.cycles) - 1, 0)
@@ -424,6 +430,47 @@ def measure_reads(table, vdd, sequence, marks):
     return times
 
 
+def bitline_figures(table, vdd, sequence, marks):
+    """Lowest read bitline and the amplifier's kick on the floating bitlines, worst over the timed reads.
+
+    The lowest bitline is the lower of bl31 and blb31 from the clock's rise to
+    its fall. The kick is the largest move of the split, or of either bitline,
+    from where wordline 31 falls below 10% until the clock falls, so the
+    wordline must fall within the high phase.
+    """
+    needed = ["time", "clk", f"xmac.bl{CRITICAL_BIT}", f"xmac.blb{CRITICAL_BIT}", f"xmac.wl{CRITICAL_ROW}"]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+    rises, _ = sequence.starts()
+    time = table["time"]
+    bl, blb = table[f"xmac.bl{CRITICAL_BIT}"], table[f"xmac.blb{CRITICAL_BIT}"]
+    split = [high - low for high, low in zip(blb, bl)]
+    figures = {}
+    for name, (cycle, _) in marks.items():
+        if not name.endswith("_ns"):
+            continue
+        start = rises[cycle] - 1e-9
+        clock_rise = first_crossing(table, "clk", vdd / 2, True, start)
+        clock_fall = first_crossing(table, "clk", vdd / 2, False, clock_rise)
+        wordline_off = first_crossing(table, f"xmac.wl{CRITICAL_ROW}", 0.1 * vdd, False, clock_rise)
+        if wordline_off >= clock_fall:
+            raise waveform.WaveformError(f"{name}: wordline {CRITICAL_ROW} stays above 10% until the clock falls, "
+                                         "so the bitlines never float in the high phase")
+        moves = [waveform.largest_move(time, trace, wordline_off, clock_fall) for trace in (split, bl, blb)]
+        figures[name] = {"lowest": waveform.lowest(time, [bl, blb], clock_rise, clock_fall),
+                         "kick": max(abs(move) for move in moves), "kick_split": abs(moves[0])}
+    return figures
+
+
+def worst_bitlines(figures):
+    """Lowest bitline, largest kick and largest split kick over the timed reads."""
+    if not figures:
+        raise waveform.WaveformError("no timed read to take bitline figures from")
+    return {"lowest": min(f["lowest"] for f in figures.values()), "kick": max(f["kick"] for f in figures.values()),
+            "kick_split": max(f["kick_split"] for f in figures.values())}
+
+
 def read_bench(mode):
     code = trim_code(mode, os.environ["SIGNOFF_PROCESS"])
     timing = FAST if mode == "fast" else LOW_POWER
@@ -452,29 +499,110 @@ def read_bench(mode):
     print(f"access_ns = {worst * 1e9:.4f}")
     print(f"trim_code = {code}")
     print(f"cpu_seconds = {spent:.1f}")
+    bitlines = bitline_figures(table, vdd, sequence, marks)
+    for name, figures in bitlines.items():
+        print(f"{name[:-3]}_lowest_bitline_v = {figures['lowest']:.4f}")
+        print(f"{name[:-3]}_kick_mv = {figures['kick'] * 1e3:.2f}")
+    worst = worst_bitlines(bitlines)
+    print(f"lowest_bitline_v = {worst['lowest']:.4f}")
+    print(f"kick_mv = {worst['kick'] * 1e3:.2f}")
+    print(f"kick_split_mv = {worst['kick_split'] * 1e3:.2f}")
 
 
-def energy_bench():
-    """Supply charge of one fast read cycle of the critical row, right after a write of the opposite word."""
-    code = trim_code("fast", os.environ["SIGNOFF_PROCESS"])
-    sequence, marks = read_sequence(FAST, 1)
+def energy_bench(mode):
+    """Supply charge of one read cycle of the critical row, right after a write of the opposite word, and of its two phases.
+
+    The critical-row netlist holds all 32 columns, each lumped one with the
+    drawn column's wiring, so the figure is the whole word's.
+    """
+    code = trim_code(mode, os.environ["SIGNOFF_PROCESS"])
+    timing = FAST if mode == "fast" else LOW_POWER
+    sequence, marks = read_sequence(timing, MODES[mode])
 
     # Stop one cycle after the measured read, which is all the whole-row netlist needs
     cycle = marks["read1_after_write_ns"][0]
     sequence.cycles = sequence.cycles[:cycle + 2]
-    table, vdd, _ = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}", "i(vmacro)"], "energy", "row")
+    table, vdd, spent = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}", "i(vmacro)"], f"energy_{mode}", "row")
     rises, _ = sequence.starts()
-    start, stop = rises[cycle], rises[cycle] + FAST["period"]
-    time, current = table["time"], table["i(vmacro)"]
-    charge = 0.0
-    for index in range(1, len(time)):
-        if start <= time[index - 1] and time[index] <= stop:
-            charge += 0.5 * (current[index] + current[index - 1]) * (time[index] - time[index - 1])
-    # ngspice gives a source's current flowing into its positive node, so drawn charge is negative
-    energy = -charge * vdd
-    if energy <= 0:
-        raise BenchError(f"the read cycle drew no charge ({charge:.3g} C)")
-    print(f"read_pj = {energy * 1e12:.3f}")
+    start = rises[cycle]
+    phases = {"high": (start, start + timing["high"]), "low": (start + timing["high"], start + timing["period"])}
+    energies = {}
+    for phase, (begin, end) in phases.items():
+        # ngspice gives a source's current flowing into its positive node, so drawn charge is negative
+        energies[phase] = -waveform.charge(table["time"], table["i(vmacro)"], begin, end) * vdd
+        if energies[phase] <= 0:
+            raise BenchError(f"the read cycle's {phase} phase drew no charge ({energies[phase]:.3g} J)")
+        print(f"{phase}_phase_pj = {energies[phase] * 1e12:.3f}")
+    print(f"read_pj = {sum(energies.values()) * 1e12:.3f}")
+    print(f"trim_code = {code}")
+    print(f"cpu_seconds = {spent:.1f}")
+
+
+def full_sequence():
+    """Reads of 1 and 0 on row 31 right after a write of the opposite word, and of 0 after a deselected cycle, fast mode.
+
+    Every bit of the word moves in each timed read.
+    """
+    sequence, marks = Sequence(), {}
+    sequence.idle(FAST, 1)
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0xFFFFFFFF)
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1, data=0)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read1_after_write_ns"] = (len(sequence.cycles) - 1, 1)
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0)
+    sequence.add(FAST, cs=1, we=1, address=0, data=0xFFFFFFFF)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read0_after_write_ns"] = (len(sequence.cycles) - 1, 0)
+    sequence.add(FAST, cs=1, we=0, address=0)
+    sequence.idle(FAST, 1)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read0_after_deselect_ns"] = (len(sequence.cycles) - 1, 0)
+    return sequence, marks
+
+
+def slowest_bits(table, vdd, sequence, marks, bits):
+    """Slowest bit of each timed read, as {read: (bit, seconds)}."""
+    rises, _ = sequence.starts()
+    slowest = {}
+    for name, (cycle, value) in marks.items():
+        times = {bit: waveform.access_time(table["time"], table["clk"], table[f"dout{bit}"], vdd,
+                                           rises[cycle] - 1e-9, value) for bit in bits}
+        bit = max(times, key=times.get)
+        slowest[name] = (bit, times[bit])
+    return slowest
+
+
+def full_bench():
+    """The same fast reads on the full 1024-cell netlist and on the critical-column netlist that read_fast runs.
+
+    The full run takes about 8.6 GB, so the critical run follows it.
+    """
+    code = trim_code("fast", os.environ["SIGNOFF_PROCESS"])
+    sequence, marks = full_sequence()
+    saves = ["clk"] + [f"dout{bit}" for bit in range(BITS)] + ["xmac.tail_fast", "xmac.latch_en", "xmac.dlat"]
+    table, vdd, spent_full = simulate(sequence, code, saves, "full", "full")
+    full = slowest_bits(table, vdd, sequence, marks, range(BITS))
+    rises, _ = sequence.starts()
+    for name, (bit, seconds) in full.items():
+        print(f"full_{name} = {seconds * 1e9:.4f}")
+        print(f"full_{name[:-3]}_bit = {bit}")
+        tail = first_crossing(table, "xmac.tail_fast", vdd / 2, True, rises[marks[name][0]])
+        print(f"full_{name[:-3]}_tail_ns = {(tail - rises[marks[name][0]]) * 1e9:.4f}")
+    saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.tail_fast", "xmac.latch_en", "xmac.dlat"]
+    table, vdd, spent_critical = simulate(sequence, code, saves, "critical", "column")
+    critical = slowest_bits(table, vdd, sequence, marks, [CRITICAL_BIT])
+    for name, (_, seconds) in critical.items():
+        print(f"critical_{name} = {seconds * 1e9:.4f}")
+        tail = first_crossing(table, "xmac.tail_fast", vdd / 2, True, rises[marks[name][0]])
+        print(f"critical_{name[:-3]}_tail_ns = {(tail - rises[marks[name][0]]) * 1e9:.4f}")
+    _, slowest_full = waveform.worse_access({name: seconds for name, (_, seconds) in full.items()})
+    _, slowest_critical = waveform.worse_access({name: seconds for name, (_, seconds) in critical.items()})
+    print(f"full_access_ns = {slowest_full * 1e9:.4f}")
+    print(f"critical_access_ns = {slowest_critical * 1e9:.4f}")
+    print(f"full_minus_critical_ns = {(slowest_full - slowest_critical) * 1e9:.4f}")
+    print(f"trim_code = {code}")
+    print(f"full_cpu_seconds = {spent_full:.1f}")
+    print(f"critical_cpu_seconds = {spent_critical:.1f}")
 
 
 def late_enable(table, vdd):
@@ -530,7 +658,8 @@ def trim_bench():
 def main(argv):
     benches = {"array": lambda: array_bench(ARRAY), "array_converged": lambda: array_bench(TIMING),
                "read_fast": lambda: read_bench("fast"),
-               "read_lp": lambda: read_bench("low_power"), "energy": energy_bench, "trim": trim_bench}
+               "read_lp": lambda: read_bench("low_power"), "energy": lambda: energy_bench("fast"),
+               "energy_lp": lambda: energy_bench("low_power"), "full": full_bench, "trim": trim_bench}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(__doc__)
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD"):

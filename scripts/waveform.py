@@ -99,3 +99,34 @@ def read_errors(time, clock, douts, vdd, reads):
             if (level > vdd / 2) != bool(value):
                 errors.append((cycle_start, bit, value, level))
     return errors
+
+
+def _window(time, values, start, stop):
+    """Samples of a trace from start to stop, with both ends interpolated."""
+    if not start < stop:
+        raise WaveformError(f"the window from {start:.4g} s to {stop:.4g} s is empty")
+    inside = [value for when, value in zip(time, values) if start < when < stop]
+    return [value_at(time, values, start), *inside, value_at(time, values, stop)]
+
+
+def lowest(time, traces, start, stop):
+    """Lowest level of any of the traces between start and stop."""
+    if not traces:
+        raise WaveformError("no trace to take a lowest level from")
+    return min(min(_window(time, values, start, stop)) for values in traces)
+
+
+def largest_move(time, values, start, stop):
+    """Largest distance of a trace from its level at start, until stop, signed as the move itself."""
+    window = _window(time, values, start, stop)
+    return max((value - window[0] for value in window), key=abs)
+
+
+def charge(time, current, start, stop):
+    """Integral of a current from start to stop, trapezoidal, with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the window from {start:.4g} s to {stop:.4g} s is not inside the trace")
+    points = [(start, value_at(time, current, start))]
+    points += [(when, value) for when, value in zip(time, current) if start < when < stop]
+    points.append((stop, value_at(time, current, stop)))
+    return sum(0.5 * (first[1] + second[1]) * (second[0] - first[0]) for first, second in zip(points, points[1:]))

@@ -104,13 +104,18 @@ def test_trim_given_both_ways_or_neither_stops(static, tmp_path, monkeypatch):
         sram_bench.simulate(sequence, static, ["clk"], "case")
 
 
-def test_read_sequence_reads_after_a_write_and_after_a_read():
-    print("read sequence: 1 then 0, each right after an opposite write to row 30 and after a read of row 30")
+def test_read_sequence_reads_after_a_write_a_read_and_a_deselected_cycle():
+    print("read sequence: 1 then 0, each right after an opposite write and after a read of another row, "
+          "and 0 after a deselected cycle")
     sequence, marks = sram_bench.read_sequence(sram_bench.FAST, 1)
     cycles = sequence.cycles
     timed = [name for name in marks if name.endswith("_ns")]
-    assert sorted(timed) == ["read0_after_read_ns", "read0_after_write_ns", "read1_after_read_ns",
-                             "read1_after_write_ns"]
+    assert sorted(timed) == ["read0_after_deselect_ns", "read0_after_read_ns", "read0_after_write_ns",
+                             "read1_after_read_ns", "read1_after_write_ns"]
+    index, expected = marks["read0_after_deselect_ns"]
+    read, idle = cycles[index], cycles[index - 1]
+    assert expected == 0 and read["cs"] == 1 and read["we"] == 0 and read["address"] == sram_bench.CRITICAL_ROW
+    assert idle["cs"] == 0
     for value in (1, 0):
         word = 0xFFFFFFFF if value else 0
         index, expected = marks[f"read{value}_after_write_ns"]
@@ -147,3 +152,24 @@ def test_read_sequence_checks_row_31_against_the_opposite_word_in_row_0():
     assert write["address"] == 0 and before["address"] == sram_bench.CRITICAL_ROW
     assert sequence.cycles[kept_index]["address"] == sram_bench.CRITICAL_ROW and kept_index == index + 1
     assert (write["data"] & 1) != kept_value
+
+
+def test_full_sequence_moves_every_bit_in_each_timed_read():
+    print("full-netlist sequence: 1 and 0 after opposite writes, 0 after a deselected cycle")
+    sequence, marks = sram_bench.full_sequence()
+    cycles = sequence.cycles
+    assert sorted(marks) == ["read0_after_deselect_ns", "read0_after_write_ns", "read1_after_write_ns"]
+    assert cycles[marks["read0_after_deselect_ns"][0] - 1]["cs"] == 0
+    memory, dout = {}, None
+    for index, cycle in enumerate(cycles):
+        if cycle["cs"] and cycle["we"]:
+            memory[cycle["address"]] = cycle["data"]
+        elif cycle["cs"]:
+            word = memory[cycle["address"]]
+            timed = [(name, value) for name, (at, value) in marks.items() if at == index]
+            if timed:
+                name, value = timed[0]
+                assert cycle["address"] == sram_bench.CRITICAL_ROW
+                assert word == (0xFFFFFFFF if value else 0), name
+                assert dout is None or dout == word ^ 0xFFFFFFFF, name
+            dout = word
