@@ -1,0 +1,40 @@
+# Macro netlists
+
+`scripts/make_netlists.py` types out three netlists of the macro from the blocks in `cells/` and the synthesised logic. Only the full netlist holds every cell; the other two keep the cells that set the read timing and replace the rest with loads that weigh as much as the drawn array.
+
+| netlist | contents | used by |
+|---|---|---|
+| `sram_macro_column.spice` | column 31 as the drawn column's extraction, and the other 31 columns as loads on the wordlines and the shared nets | read_fast, read_lp, array (column run), model |
+| `sram_macro_critical.spice` | row 31 in all 32 columns: column 31 extracted, the other 31 as `sram_column_lumped` | energy, energy_lp, array (row run), leakage |
+| `sram_macro.spice` | all 32 columns as the drawn column's extraction, 1024 cells | full_netlist, outside CI |
+
+Run `make netlists` after a block changes. Sign-off compares the committed netlists with fresh ones.
+
+## Wiring of the lumped columns
+
+A lumped column holds the cell of row 31, its precharge, write driver and amplifier as schematics, and the other 31 cells of each bitline as one held-off access device. Every lumped column, and every load column of the critical-column netlist, also carries the wiring that the drawn column's extraction puts on each net. The figures come from `layout/column_wiring.tsv`, which `make column-wiring` writes from `signoff extract signoff/sram_column.toml sram_column`: each net's figure is the sum of every extracted capacitor on it, to any other net, placed to ground. The inner nets of the amplifier, the write driver and the cell go on copies of those blocks (`sense_amp_wired`, `write_driver_wired`, `sram_cell_wired`) that the generator writes into the netlist.
+
+The table was generated on 2026-12-25 from the layout of commit 0d4572c (`make column-wiring`). The figures per column:
+
+| net | wiring (fF) | where it goes |
+|---|---|---|
+| bl, blb | 22.89, 21.62 | lumped column |
+| out1, mirror, tail (amplifier) | 12.11, 11.54, 4.69 | lumped column, inside `sense_amp_wired` |
+| out | 8.47 | lumped column |
+| din | 9.67 | lumped column |
+| write driver's inner nets | 9.0 to 11.3 each | lumped column, inside `write_driver_wired` |
+| tail_fast, tail_lp | 9.64, 9.28 | lumped column, or 31 times on the net in the critical-column netlist |
+| wr_en, pre_n | 8.91, 0.39 | as the tails |
+| wordline | 1.70 (row 31), 1.70 to 1.88 (mean 1.87) | lumped column for row 31; 31 times each row's own figure on every other wordline |
+
+Over 31 lumped columns this adds 299 fF to tail_fast, 288 fF to tail_lp and 53 fF to wordline 31.
+
+## Row wires
+
+32 columns at the 8.16 um pitch make a row 261 um wide. Each wordline is the drawn met1 strap, 0.28 um wide across the pitch, which at the kit's nominal 0.124 ohm per square is 3.61 ohm a pitch and 115.6 ohm over the row. Its capacitance is already in the columns' wiring, so the netlists give each wordline the strap's resistance alone, between the driver and the columns. The resistance lies in front of all 32 columns, which makes the far end later than a distributed line would, by up to half the product of the resistance and the row's load (about 10 ps on a wordline).
+
+The buses along the row (tail_fast and tail_lp in `cells/sense_enable.spice`, and pre_n, wr_en and latch_en in the netlists) are not drawn yet. Each is taken as the same strap over 32 pitches: 115.6 ohm with the mean wordline capacitance of 32 pitches, 59.8 fF, split into a pi section. The wordline replica (`cells/wordline_replica.spice`) carries 115.6 ohm and 59.8 fF at its far end, as a macro wordline does. `tests/test_column_wiring.py` checks these hand-written figures against the committed table.
+
+## Tail drivers
+
+With the columns' wiring, each tail carries about 0.5 pF at its far end (308 fF of column wiring, 60 fF of bus and the gates of 32 amplifiers and the replica), about 3.5 times the load that the 6 um driver was sized for. The output stage of each tail driver is now 30 um (pfet) and 12 um (nfet), and its NAND has a 4 um nfet on dse over an 8 um nfet on the static enable, so dse's load grows by 2 um of gate a driver.
