@@ -43,7 +43,7 @@ xdelay vss vss vss td0 tdse vdd_timing vss delay_line
 xsense vss vss vss ttail_fast ttail_lp tdlat vdd_timing vss sense_enable
 xreplica vss twl_replica vdd_timing vss wordline_replica
 vcontrol vdd_control 0 {vdd}
-xcore vss vdd_control vss vss vss vss vss vss vss vss vss vss vss
+xcore vss vdd_control vss vss vss vss vss vss vss vss vss vss vss vss
 + caddr4 caddr3 caddr2 caddr1 caddr0 crow_en cpre_n cwr_en cfast_en clp_en clatch_en vdd_control vss sram_ctrl_core
 vdata vdd_data 0 {vdd}
 xbit vss vdd_data vss vss vss vss bdin_q bdout vdd_data vss sram_data_bit

@@ -54,7 +54,7 @@ set gate_ns 0.3
 
 # Drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n cs we addr[*] din[*] mode d0 wl_replica dlat sa_out[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n cs we addr[*] din[*] mode d0 dse wl_replica dlat sa_out[*]}]
 set_load 0.01 [all_outputs]
 
 # Access inputs
@@ -70,10 +70,15 @@ set_false_path -from [get_ports mode]
 
 # Delay-line taps
 # d0 is declared a clock at this corner's edges, so the registered enables are
-# checked against its rise where it gates them. wl_replica and dlat keep the
-# plan's budgets. No check here starts from either port, because the gating
-# checks they join are cut below and pre_n has no output delay.
+# checked against its rise where it gates them. dse cuts a read's wordline in
+# the row_en gate. wl_replica and dlat keep the plan's budgets. No check here
+# starts from these ports, because the gating checks they join are cut below
+# and row_en and pre_n have no output delay.
 create_clock -name d0 -period 10 -waveform [list $d0_rise_ns [expr {6 + $d0_fall_ns}]] [get_ports d0]
+set_input_delay -clock clk -rise -max $dse_rise_ns [get_ports dse]
+set_input_delay -clock clk -rise -min $dse_rise_ns [get_ports dse]
+set_input_delay -clock clk -clock_fall -fall -max [expr {2 * $gate_ns}] -add_delay [get_ports dse]
+set_input_delay -clock clk -clock_fall -fall -min 0.0 -add_delay [get_ports dse]
 set_input_delay -clock clk -rise -max $d0_rise_ns [get_ports wl_replica]
 set_input_delay -clock clk -rise -min 0.6 [get_ports wl_replica]
 set_input_delay -clock clk -rise -max $dlat_rise_ns [get_ports dlat]
@@ -124,7 +129,7 @@ set_max_delay -from $launch -to $gate_enables $d0_rise_ns
 set_false_path -hold -from $launch -to $gate_enables
 
 # Cut the gating checks of the later taps. They are delayed copies of clk.
-set_false_path -from [get_ports {wl_replica dlat}] -to $gate_enables
+set_false_path -from [get_ports {dse wl_replica dlat}] -to $gate_enables
 
 # d0 budget
 # addr_q and din_q must settle one decoder or driver gate ahead of d0.

@@ -9,6 +9,7 @@ module sram_ctrl_core (
     input  logic [4:0] addr,
     input  logic       mode,
     input  logic       d0,
+    input  logic       dse,
     input  logic       wl_replica,
     input  logic       dlat,
     output logic [4:0] addr_q,
@@ -23,6 +24,8 @@ module sram_ctrl_core (
     logic cs_q;
     logic we_q;
     logic read;
+    logic row_q;
+    logic row_clear_n;
 
     // Register the access at the rising edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -39,11 +42,26 @@ module sram_ctrl_core (
 
     assign read = cs_q & ~we_q;
 
+    // Hold the wordline enable of the access
+    // A read's wordline falls when the tail turns on, one driver after dse, and
+    // the amplifier senses the split held on the floating bitlines. The cut
+    // clears row_q rather than joining row_en's gate, so d0 still reaches the
+    // wordlines through one and3: the split at the tail grows about 2 mV a
+    // picosecond, and a second gate on that path cost 80 mV at tt.
+    assign row_clear_n = rst_n & ~(read & dse);
+
+    always_ff @(posedge clk or negedge row_clear_n) begin
+        if (!row_clear_n)
+            row_q <= 1'b0;
+        else
+            row_q <= cs;
+    end
+
     // Gate the phases
     // Precharge stays off until d0 has fallen and the replica wordline, which
     // falls as the slowest real wordline does, is off too.
     assign pre_n  = cs_q & (clk | d0 | wl_replica);
-    assign row_en = cs_q & clk & d0;
+    assign row_en = row_q & clk & d0;
     assign wr_en  = cs_q & we_q & clk & d0;
 
     // Select the tail by mode
@@ -98,6 +116,7 @@ module sram_ctrl (
     input  logic [31:0] din,
     input  logic        mode,
     input  logic        d0,
+    input  logic        dse,
     input  logic        wl_replica,
     input  logic        dlat,
     input  logic [31:0] sa_out,
@@ -114,7 +133,7 @@ module sram_ctrl (
     logic latch_en;
 
     sram_ctrl_core core (
-        .clk, .rst_n, .cs, .we, .addr, .mode, .d0, .wl_replica, .dlat,
+        .clk, .rst_n, .cs, .we, .addr, .mode, .d0, .dse, .wl_replica, .dlat,
         .addr_q, .row_en, .pre_n, .wr_en, .fast_en, .lp_en, .latch_en
     );
 

@@ -229,7 +229,7 @@ def top(name, bits, columns, wiring):
              "",
              "* timing and control",
              "xdelay clk trim1 trim0 d0 dse vdd vss delay_line",
-             f"xctrl clk_ctrl rst_n cs we {addr} mode d0 wl_replica dlat {addr_q} "
+             f"xctrl clk_ctrl rst_n cs we {addr} mode d0 dse wl_replica dlat {addr_q} "
              "row_en_int pre_n_int wr_en_int fast_en lp_en latch_en_int vdd vss sram_ctrl_core",
              "xsense dse fast_en lp_en tail_fast tail_lp dlat vdd vss sense_enable",
              "xreplica row_en wl_replica vdd vss wordline_replica",

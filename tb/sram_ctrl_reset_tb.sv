@@ -8,6 +8,7 @@ module sram_ctrl_reset_tb;
     localparam real LOW_PHASE = 4.0;
     localparam real PERIOD = HIGH_PHASE + LOW_PHASE;
     localparam real D0_DELAY = 1.0;
+    localparam real DSE_DELAY = 1.8;
     localparam real SENSE_DELAY = 2.2;
     localparam real DLAT_DELAY = 2.6;
     localparam real TAP_FALL = 0.1;
@@ -23,6 +24,7 @@ module sram_ctrl_reset_tb;
     logic [31:0] din;
     logic        mode;
     logic        d0;
+    logic        dse;
     logic        dlat;
     logic        wl_replica;
     logic [31:0] sa_out;
@@ -38,7 +40,7 @@ module sram_ctrl_reset_tb;
 
     sram_ctrl dut (
         .clk(clk), .rst_n(rst_n), .cs(cs), .we(we), .addr(addr), .din(din), .mode(mode),
-        .d0(d0), .wl_replica(wl_replica), .dlat(dlat), .sa_out(sa_out),
+        .d0(d0), .dse(dse), .wl_replica(wl_replica), .dlat(dlat), .sa_out(sa_out),
         .addr_q(addr_q), .din_q(din_q), .row_en(row_en), .pre_n(pre_n), .wr_en(wr_en),
         .fast_en(fast_en), .lp_en(lp_en), .dout(dout)
     );
@@ -59,16 +61,19 @@ module sram_ctrl_reset_tb;
         wait (clock_on);
         clk = 1'b0;
         d0 = 1'b0;
+        dse = 1'b0;
         dlat = 1'b0;
         #(LOW_PHASE);
         forever begin
             clk = 1'b1;
             d0 <= #(D0_DELAY) 1'b1;
+            dse <= #(DSE_DELAY) 1'b1;
             sa_out <= #(SENSE_DELAY) $random(seed);
             dlat <= #(DLAT_DELAY) 1'b1;
             #(HIGH_PHASE);
             clk = 1'b0;
             d0 <= #(TAP_FALL) 1'b0;
+            dse <= #(TAP_FALL) 1'b0;
             dlat <= #(TAP_FALL) 1'b0;
             #(LOW_PHASE);
         end
@@ -85,7 +90,7 @@ module sram_ctrl_reset_tb;
     endfunction
 
     // Check 1 ps after every edge, in reset and after it
-    always @(clk, d0, dlat, wl_replica, rst_n, sa_out) begin
+    always @(clk, d0, dse, dlat, wl_replica, rst_n, sa_out) begin
         int count;
         #0.001;
         if (checking) begin
@@ -165,7 +170,8 @@ module sram_ctrl_reset_tb;
             write = kind == 1;
             reset_at("clock low", HIGH_PHASE + 1.0, HIGH_PHASE + 3.0, select, write);
             reset_at("clk high before d0", 0.3, 0.8, select, write);
-            reset_at("wordline on, before dlat", D0_DELAY + 0.5, D0_DELAY + 1.0, select, write);
+            reset_at("wordline on, before dse", D0_DELAY + 0.3, D0_DELAY + 0.6, select, write);
+            reset_at("after dse, before dlat", DSE_DELAY + 0.1, DLAT_DELAY - 0.1, select, write);
             reset_at("latch open", DLAT_DELAY + 0.4, DLAT_DELAY + 1.4, select, write);
             reset_at("across the falling edge", HIGH_PHASE - 0.5, HIGH_PHASE + 0.5, select, write);
             reset_at("after clk falls, before d0 and the replica", HIGH_PHASE + 0.05, HIGH_PHASE + 0.3, select, write);

@@ -32,7 +32,7 @@ module sram_ctrl_tb;
 
     sram_ctrl dut (
         .clk(clk), .rst_n(rst_n), .cs(cs), .we(we), .addr(addr), .din(din), .mode(mode),
-        .d0(d0), .wl_replica(wl_replica), .dlat(dlat), .sa_out(sa_out),
+        .d0(d0), .dse(dse), .wl_replica(wl_replica), .dlat(dlat), .sa_out(sa_out),
         .addr_q(addr_q), .din_q(din_q), .row_en(row_en), .pre_n(pre_n), .wr_en(wr_en),
         .fast_en(fast_en), .lp_en(lp_en), .dout(dout)
     );
@@ -67,6 +67,8 @@ module sram_ctrl_tb;
     bit          clock_on = 1'b0;
     bit          stop_clock_low = 1'b0;
     int          cycle = 0;
+    bit          split_held;
+    logic [31:0] split_word;
 
     // Write the row while its wordline and the write driver are on
     always @(wr_en, row_en, addr_q, din_q)
@@ -117,11 +119,18 @@ module sram_ctrl_tb;
             clk = 1'b1;
             cycle++;
             d0 <= #(d0_rise) 1'b1;
-            dse <= #(dse_rise) 1'b1;
             dlat <= #(dlat_rise) 1'b1;
-            #(sense_time);
-            if ((fast_en === 1'b1 || lp_en === 1'b1) && row_en === 1'b1)
-                sa_out = array[addr_q];
+            #(dse_rise);
+
+            // Take the split that the wordline has built when the tail turns on
+            // A read's wordline falls at dse, so the amplifier resolves from the
+            // split held on the floating bitlines.
+            split_held = (fast_en === 1'b1 || lp_en === 1'b1) && row_en === 1'b1;
+            split_word = array[addr_q];
+            dse = 1'b1;
+            #(sense_time - dse_rise);
+            if (split_held)
+                sa_out = split_word;
             #(high_phase - sense_time);
 
             // Release the taps within two gate delays of the falling edge
@@ -203,6 +212,11 @@ module sram_ctrl_tb;
             model_row_en = 1'b1;
             model_wr_en = model_write;
         end
+
+    // Cut a read's wordline when the tail turns on
+    always @(posedge dse)
+        if (model_read)
+            model_row_en = 1'b0;
 
     // Close the access at the falling edge
     always @(negedge clk) begin
@@ -302,6 +316,7 @@ module sram_ctrl_tb;
     // Check the gating against the taps
     task automatic check_gating();
         expect_rule("row_en only while clk and d0 are high", !row_en || (clk && d0));
+        expect_rule("a read's wordline off once dse is high", !(row_en && dse && model_read));
         expect_rule("wr_en only with row_en", !wr_en || (clk && d0 && row_en));
         expect_rule("latch_en only after dse and dlat in the high phase", !latch_en || (clk && dse && dlat));
         expect_rule("precharge off while a wordline is on", pre_n || (!row_en && !wl_replica) || reset_in_cycle);
