@@ -38,3 +38,63 @@ The buses along the row (tail_fast and tail_lp in `cells/sense_enable.spice`, an
 ## Tail drivers
 
 With the columns' wiring, each tail carries about 0.5 pF at its far end (308 fF of column wiring, 60 fF of bus and the gates of 32 amplifiers and the replica), about 3.5 times the load that the 6 um driver was sized for. The output stage of each tail driver is now 30 um (pfet) and 12 um (nfet), and its NAND has a 4 um nfet on dse over an 8 um nfet on the static enable, so dse's load grows by 2 um of gate a driver.
+
+## Full netlist against the critical-column netlist
+
+The full netlist is run outside CI by the full_netlist bench, which `make full-netlist` starts at each corner in turn (`FULL_CORNERS=tt` limits it to one). The bench reads 1 and 0 on row 31 right after a write of the opposite word, and 0 after a deselected cycle, in fast mode at a 10 ns cycle, with every bit of the word moving in each timed read. It runs the sequence on the full netlist and then on the critical-column netlist that read_fast uses, and prints the slowest bit of each, the tail enable at column 31 and the difference. The full netlist takes about 8.6 GB and 25 minutes of one core, so run it with no other whole-macro simulation beside it.
+
+It was run once, at tt, on 2026-12-25 (`make full-netlist FULL_CORNERS=tt`, circuits of commit da6160b, before the read wordline was cut at dse). The other four corners were not run.
+
+| figure | full netlist, slowest of 32 bits | critical-column netlist, bit 31 |
+|---|---|---|
+| read of 1 after a write (ns) | 3.7244 (bit 0) | 3.7174 |
+| read of 0 after a write (ns) | 3.6247 (bit 0) | 3.6246 |
+| read of 0 after a deselected cycle (ns) | 3.6195 (bit 0) | 3.6195 |
+| access, worst of the three reads (ns) | 3.7244 | 3.7174 |
+| tail enable at column 31, after the clock edge (ns) | 1.931 | 1.932 |
+| CPU time (s) | 1448.5 | 181.0 |
+
+The full netlist reads 7 ps slower than the critical-column netlist, against 0.44 ns before the lumped columns carried the drawn column's wiring. Its slowest bit is bit 0, whose data bit sits on another branch of the routed clock tree; the critical-column netlist holds bit 31 alone. On the full netlist wordline 31 reaches half supply about 10 ps earlier than on the critical-column netlist, since the netlists put the strap's resistance in front of all 32 columns.
+
+## Read figures on the heavy netlists
+
+read_fast and read_lp read 1 and 0 on the critical cell right after a write of the opposite word to another row and right after a read of it, and read 0 after a deselected cycle, which is also the first access after reset or a mode change. Each timed read moves dout, since the read before it gave the other value. Besides the access time, split, latch margin, d0 margin and precharge margin, both benches print two figures of the floating bitlines, worst over the five timed reads:
+
+| figure | meaning |
+|---|---|
+| lowest_bitline_v | lowest level of bl31 or blb31 from the clock's rise to its fall |
+| kick_mv | largest move of the split, or of bl31 or blb31, from wordline 31 falling below 10% until the clock falls |
+| kick_split_mv | the same for the split alone |
+
+Both need the read wordline to fall within the high phase, and the bench fails when it does not.
+
+The figures below come from `signoff sim signoff/sram.toml BENCH --corner CORNER` on 2026-12-25, with the read wordline cut at dse, the columns' wiring and the 30 um tail drivers (commit fadee89).
+
+| figure | read_fast tt | read_fast ss | read_lp tt | read_lp ss |
+|---|---|---|---|---|
+| access (ns) | 3.6993 | 5.7046 | 6.3293 | 10.9624 |
+| slowest read | 1 after a write | 1 after a write | 1 after a read | 1 after a read |
+| split at the tail, least and greatest (mV) | 183.1, 200.7 | 213.8, 231.1 | 183.0, 192.4 | 211.6, 226.6 |
+| latch margin (ns) | 0.2498 | 0.5528 | 0.8350 | 1.8465 |
+| d0 margin (ns) | 0.2754 | 0.4141 | 0.2749 | 0.4157 |
+| precharge margin (ns) | 4.2392 | 3.3450 | 18.2390 | 17.3423 |
+| lowest read bitline (V) | 0.575 | 0.219 | 0.598 | 0.224 |
+| kick, either bitline or the split (mV) | 267.1 | 142.4 | 177.1 | 124.1 |
+| kick of the split (mV) | 232.7 | 132.7 | 162.1 | 115.7 |
+| CPU time (s) | 271.0 | 297.4 | 315.9 | 348.6 |
+
+The wordline falls below 10% 0.64 ns (tt) and 0.97 ns (ss) after column 31's tail enable crosses half supply, so the low bitline is still near 0.6 V (tt) and 0.2 V (ss) when the bitlines start to float. The large kicks are all in reads of 1, and they are a fall of the high bitline, bl. When the amplifier resolves to 1, out1 and the tail node fall to about 20 mV, the bl-side input device goes deep into triode, and the charge of its channel comes from the floating bl. In reads of 0 the high bitline is blb, on the diode side of the mirror, whose node stays near vdd minus the mirror's gate-source voltage, and the kick stays under 20 mV. The kick comes after the amplifier has resolved and the split is still more than 0.8 V the right way when the clock falls, in every timed read.
+
+## Read energy
+
+The energy and energy_lp benches integrate the supply current of the macro over one read cycle of the critical row, a read of 1s right after writes of 1s to row 31 and 0s to row 30, on the critical-row netlist. All 32 columns are simulated (column 31 extracted, the other 31 lumped with the drawn column's wiring), so the figure is the whole word's and is not scaled. Each bench prints the energy of the high phase (clock rise to fall) and of the low phase besides the total. The run of 2026-12-25 (`signoff sim signoff/sram.toml energy --corner tt` and `energy_lp`, commit fadee89) gave:
+
+| figure | fast, 10 ns cycle | low power, 24 ns cycle |
+|---|---|---|
+| high phase (pJ) | 10.587 | 12.302 |
+| low phase (pJ) | 9.333 | 8.747 |
+| read (pJ) | 19.921 | 21.048 |
+| limit (pJ) | at most 30 | at most 8.7 |
+| CPU time (s) | 316.3 | 337.6 |
+
+The low phase still restores a bitline of every column from about 0.6 V, since the read wordline falls 0.64 ns after the tail enable. In low-power mode the supply draws about 430 uA from 2 to 10 ns after the clock's rise, while the 32 amplifiers resolve on their small tail current (about 6 pJ), and about 60 uA for the rest of the 20 ns high phase.
