@@ -100,7 +100,7 @@ model-extremes: synth built-netlists layout
 	scripts/model_extremes.sh
 
 # Fast reads on the full netlist against the critical-column netlist, one corner at a time
-# The full netlist takes about 8.6 GB and 20 minutes a corner.
+# The full netlist takes about 8.6 GB and 25 minutes a corner, so run it alone.
 FULL_CORNERS ?= tt ss ff sf fs
 full-netlist: synth built-netlists layout
 	for corner in $(FULL_CORNERS); do \

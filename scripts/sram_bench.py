@@ -329,7 +329,7 @@ def array_bench(settings):
 
 
 def read_sequence(timing, mode):
-    """Read 1 and 0 on the critical cell, each right after a write of the opposite word to another row and again after a read of it, and 0 after a deselected cycle.
+    """Read 1 and 0 on the critical cell after an opposite write and after an opposite read, and 0 after a deselected cycle.
 
     A read right after a write is the slower one in fast mode and a read
     after a read in low-power mode, where the replica's delay depends on
@@ -349,7 +349,7 @@ def read_sequence(timing, mode):
     sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
     marks["read1_after_read_ns"] = (len(sequence.cycles) - 1, 1)
 
-    # Read 0 after writes of 0 to row 31 and 1s to row 0, after a deselected cycle and after a read of row 0
+    # Read 0 after writes of 0 to row 31 and 1s to row 0, after a deselected cycle, and after a read of row 0
     # Every address bit changes into the write of row 0, so it is the latest
     # decode against d0, and the read that follows shows a disturb of row 31.
     sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=0, mode=mode)
@@ -510,7 +510,7 @@ def read_bench(mode):
 
 
 def energy_bench(mode):
-    """Supply charge of one read cycle of the critical row, right after a write of the opposite word, and of its two phases.
+    """Supply energy of one read cycle of the critical row right after writes, and of each phase.
 
     The critical-row netlist holds all 32 columns, each lumped one with the
     drawn column's wiring, so the figure is the whole word's.
