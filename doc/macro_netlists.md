@@ -83,7 +83,21 @@ The figures below come from `signoff sim signoff/sram.toml BENCH --corner CORNER
 | kick of the split (mV) | 232.7 | 132.7 | 162.1 | 115.7 |
 | CPU time (s) | 271.0 | 297.4 | 315.9 | 348.6 |
 
-The wordline falls below 10% 0.64 ns (tt) and 0.97 ns (ss) after column 31's tail enable crosses half supply, so the low bitline is still near 0.6 V (tt) and 0.2 V (ss) when the bitlines start to float. The large kicks are all in reads of 1, and they are a fall of the high bitline, bl. When the amplifier resolves to 1, out1 and the tail node fall to about 20 mV, the bl-side input device goes deep into triode, and the charge of its channel comes from the floating bl. In reads of 0 the high bitline is blb, on the diode side of the mirror, whose node stays near vdd minus the mirror's gate-source voltage, and the kick stays under 20 mV. The kick comes after the amplifier has resolved and the split is still more than 0.8 V the right way when the clock falls, in every timed read.
+The same benches at the other three corners, run the same day on the same commit, met every read row:
+
+| figure | read_fast ff | read_fast sf | read_fast fs | read_lp ff | read_lp sf | read_lp fs |
+|---|---|---|---|---|---|---|
+| access (ns) | 2.7601 | 4.7410 | 4.7379 | 4.2414 | 9.4065 | 8.0418 |
+| split at the tail, least and greatest (mV) | 193.6, 214.2 | 186.2, 204.1 | 158.8, 174.2 | 194.2, 204.0 | 155.9, 165.0 | 158.9, 168.3 |
+| latch margin (ns) | 0.1696 | 0.3213 | 0.1614 | 0.4434 | 1.2064 | 0.3594 |
+| d0 margin (ns) | 0.1779 | 0.3641 | 0.3618 | 0.1774 | 0.3641 | 0.3606 |
+| precharge margin (ns) | 4.6255 | 3.7955 | 3.7608 | 18.6265 | 17.8208 | 17.7626 |
+| lowest read bitline (V) | 0.738 | 0.476 | 0.746 | 0.801 | 0.516 | 0.753 |
+| kick, either bitline or the split (mV) | 336.6 | 180.9 | 95.7 | 231.1 | 116.8 | 51.3 |
+| kick of the split (mV) | 260.4 | 162.7 | 88.9 | 207.4 | 108.0 | 49.4 |
+| CPU time (s) | 228.0 | 246.4 | 237.4 | 279.9 | 293.0 | 301.0 |
+
+The wordline falls below 10% 0.64 ns (tt) and 0.97 ns (ss) after column 31's tail enable crosses half supply, so the low bitline is still near 0.6 V (tt) and 0.2 V (ss) when the bitlines start to float. The large kicks are all in reads of 1, and they are a fall of the high bitline, bl. When the amplifier resolves to 1, out1 and the tail node fall to about 20 mV, the bl-side input device goes deep into triode, and the charge of its channel comes from the floating bl. In reads of 0 the high bitline is blb, on the diode side of the mirror, whose node stays near vdd minus the mirror's gate-source voltage, and the kick stays under 20 mV. The kick comes after the amplifier has resolved, and in every timed read of read_fast the split is still at least 0.73 V the right way when the clock falls (0.73 V at fs, 0.83 V at ff, 0.89 V at tt and at sf, and 1.19 V at ss).
 
 ## Read energy
 
