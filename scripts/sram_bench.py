@@ -2,7 +2,7 @@
 # Macro benches
 """Transistor benches of the whole macro, run by signoff as command benches.
 
-    sram_bench.py array | array_converged | read_fast | read_lp | energy | trim
+    sram_bench.py array | array_converged | read_fast | read_lp | energy | trim | trim_sweep | trim_sweep_lp
 
 Each one writes a deck in $SIGNOFF_DIR around the critical-path netlist,
 runs ngspice, and prints its figures as name = number. The read, energy and
@@ -527,10 +527,72 @@ def trim_bench():
     print(f"late_enable_v = {late:.4f}")
 
 
+def sweep_sequence(mode):
+    """One read of row 31 at each trim code, each right after a write of the opposite word to row 30.
+
+    The read value alternates from code to code, so every read moves dout and
+    has an access time. The code changes only after a deselected cycle.
+    """
+    timing = FAST if mode == "fast" else LOW_POWER
+    level = MODES[mode]
+    sequence, marks = Sequence(), {}
+    sequence.idle(timing, level, 0)
+    for code in range(4):
+        value = 1 - code % 2
+        if code:
+            sequence.idle(timing, level, code - 1)
+        word = 0xFFFFFFFF if value else 0
+        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=word, mode=level, trim=code)
+        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1, data=word ^ 0xFFFFFFFF, mode=level, trim=code)
+        sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)
+        marks[f"code{code}_ns"] = (len(sequence.cycles) - 1, value)
+    return sequence, marks
+
+
+def sweep_figures(table, vdd, sequence, marks, mode):
+    """Split at the tail, latch margin and access of each code's read, as {code: figures or None}.
+
+    A code whose read gives the wrong bit or never resolves is None.
+    """
+    results = {}
+    for name, mark in marks.items():
+        code = int(name[len("code"):-len("_ns")])
+        try:
+            timing = read_timing(table, vdd, sequence, {name: mark}, mode)[name]
+            access = measure_reads(table, vdd, sequence, {name: mark})[name]
+        except waveform.WaveformError as error:
+            log(f"{mode} code {code} reads wrong: {error}")
+            results[code] = None
+            continue
+        results[code] = dict(timing, access=access)
+    return results
+
+
+def trim_sweep_bench(mode):
+    """Every trim code in one run, for the codes' split at a supply and temperature point."""
+    sequence, marks = sweep_sequence(mode)
+    saves = ["clk", f"dout{CRITICAL_BIT}"]
+    table, vdd, spent = simulate(sequence, None, saves, f"trim_sweep_{mode}")
+    results = sweep_figures(table, vdd, sequence, marks, mode)
+    chosen = trim_code(mode, os.environ["SIGNOFF_PROCESS"])
+    for code, figures in sorted(results.items()):
+        print(f"read_ok_{code} = {int(figures is not None)}")
+        if figures is not None:
+            print(f"split_mv_{code} = {figures['split'] * 1e3:.2f}")
+            print(f"latch_margin_ns_{code} = {figures['latch'] * 1e9:.4f}")
+            print(f"access_ns_{code} = {figures['access'] * 1e9:.4f}")
+    print(f"trim_code = {chosen}")
+    if results[chosen] is None:
+        raise BenchError(f"the table's {mode} code {chosen} reads wrong")
+    print(f"split_mv = {results[chosen]['split'] * 1e3:.2f}")
+    print(f"cpu_seconds = {spent:.1f}")
+
+
 def main(argv):
     benches = {"array": lambda: array_bench(ARRAY), "array_converged": lambda: array_bench(TIMING),
                "read_fast": lambda: read_bench("fast"),
-               "read_lp": lambda: read_bench("low_power"), "energy": energy_bench, "trim": trim_bench}
+               "read_lp": lambda: read_bench("low_power"), "energy": energy_bench, "trim": trim_bench,
+               "trim_sweep": lambda: trim_sweep_bench("fast"), "trim_sweep_lp": lambda: trim_sweep_bench("low_power")}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(__doc__)
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD"):
