@@ -11,7 +11,7 @@ CELLS    := $(wildcard cells/*.spice)
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all synth netlists built-netlists layout array array-converged array-settings trim test crossings convergence trim-extremes model-extremes clean
+.PHONY: all synth netlists built-netlists layout array array-converged array-settings trim test crossings convergence trim-extremes trim-sweep model-extremes clean
 
 all: synth built-netlists layout
 
@@ -90,6 +90,9 @@ convergence: synth built-netlists layout
 
 trim-extremes: synth built-netlists layout
 	scripts/trim_extremes.sh
+
+trim-sweep: synth built-netlists layout
+	scripts/trim_sweep.sh
 
 model-extremes: synth built-netlists layout
 	scripts/model_extremes.sh

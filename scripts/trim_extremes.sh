@@ -2,17 +2,21 @@
 # Trim codes at the supply and temperature extremes of each process
 # Runs read_fast and read_lp with each process corner's code from trim.toml at
 # 1.62 V and 1.98 V, -40 C and 85 C, four at a time, and keeps every run's
-# figures in build/trim_extremes/. A code holds where split_mv is at least
-# 81 mV and access_ns is within its mode's limit; the summary says which do.
+# figures in build/trim_extremes/. A fast code holds where the split at the
+# tail stays from 100 to 250 mV over the four timed reads and access is at most
+# 6 ns. A low-power code holds where access is at most 20 ns and the latch
+# opens after the amplifier has resolved. The summary says which do.
+# With --summary it only judges the runs already in the output folder
+# (TRIM_EXTREMES_OUT, default build/trim_extremes).
 
 set -u -o pipefail
 cd "$(dirname "$0")/.."
 
 config=signoff/sram.toml
-output=build/trim_extremes
+output=${TRIM_EXTREMES_OUT:-build/trim_extremes}
 jobs=${TRIM_EXTREMES_JOBS:-4}
-rm -rf "$output"
-mkdir -p "$output"
+summary_only=0
+[ "${1:-}" = --summary ] && summary_only=1
 
 # list the runs: bench, process, supply, temperature
 runs=()
@@ -37,29 +41,38 @@ one() {
 }
 export -f one
 export config output
-printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -I{} bash -c 'one "$@"' _ {}
+if [ "$summary_only" -eq 0 ]; then
+    rm -rf "$output"
+    mkdir -p "$output"
+    printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -I{} bash -c 'one "$@"' _ {}
+fi
 
-# summarise split and access of every run
+# summarise split, latch margin and access of every run
 failed=0
-printf '%-10s %-4s %-6s %-6s %10s %10s %8s\n' bench proc vdd temp split_mv access_ns holds | tee "$output/summary.txt"
+printf '%-10s %-4s %-6s %-6s %10s %10s %10s %10s %8s\n' bench proc vdd temp split_mv split_max latch_ns access_ns holds \
+    | tee "$output/summary.txt"
 for run in "${runs[@]}"; do
     read -r bench process supply temperature <<< "$run"
     name="${bench}_${process}_${supply}_${temperature}"
     log=$(find "$output/$name" -name command.log 2>/dev/null | head -n 1)
-    split=$(grep -m1 "^split_mv = " "$log" 2>/dev/null | awk '{print $3}')
-    access=$(grep -m1 "^access_ns = " "$log" 2>/dev/null | awk '{print $3}')
-    limit=6
-    [ "$bench" = read_lp ] && limit=20
-    if [ -z "$split" ] || [ -z "$access" ]; then
+    figure() { grep -m1 "^$1 = " "$log" 2>/dev/null | awk '{print $3}'; }
+    split=$(figure split_mv)
+    split_max=$(figure split_max_mv)
+    latch=$(figure latch_margin_ns)
+    access=$(figure access_ns)
+    if [ -z "$split" ] || [ -z "$split_max" ] || [ -z "$latch" ] || [ -z "$access" ]; then
         holds=error
         failed=1
-    elif awk -v s="$split" -v a="$access" -v l="$limit" 'BEGIN { exit !(s >= 81 && a <= l) }'; then
+    elif [ "$bench" = read_fast ] && awk -v s="$split" -v m="$split_max" -v a="$access" -v l="$latch" \
+            'BEGIN { exit !(s >= 100 && m <= 250 && a <= 6 && l > 0) }'; then
+        holds=yes
+    elif [ "$bench" = read_lp ] && awk -v a="$access" -v l="$latch" 'BEGIN { exit !(a <= 20 && l > 0) }'; then
         holds=yes
     else
         holds=no
         failed=1
     fi
-    printf '%-10s %-4s %-6s %-6s %10s %10s %8s\n' "$bench" "$process" "$supply" "$temperature" \
-        "${split:-none}" "${access:-none}" "$holds" | tee -a "$output/summary.txt"
+    printf '%-10s %-4s %-6s %-6s %10s %10s %10s %10s %8s\n' "$bench" "$process" "$supply" "$temperature" \
+        "${split:-none}" "${split_max:-none}" "${latch:-none}" "${access:-none}" "$holds" | tee -a "$output/summary.txt"
 done
 exit "$failed"
