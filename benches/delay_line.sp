@@ -48,7 +48,7 @@ cdses dses vss 20f
 .tran 5p 22.5n
 
 .control
-save clk0 clk1 clk2 clk3 clks d00 dse0 d01 dse1 d02 dse2 d03 dse3 d0s dses core drive vcore#branch vdrive#branch
+save xc0.s10 xc0.s12 xc0.s13 clk0 clk1 clk2 clk3 clks d00 dse0 d01 dse1 d02 dse2 d03 dse3 d0s dses core drive vcore#branch vdrive#branch
 echo "delay_line: transient"
 run
 let half = v(core)[0]/2
@@ -60,6 +60,10 @@ meas tran t0 trig v(clk0) val=$&half rise=1 targ v(dse0) val=$&half rise=1
 meas tran t1 trig v(clk1) val=$&half rise=1 targ v(dse1) val=$&half rise=1
 meas tran t2 trig v(clk2) val=$&half rise=1 targ v(dse2) val=$&half rise=1
 meas tran t3 trig v(clk3) val=$&half rise=1 targ v(dse3) val=$&half rise=1
+
+* tracking stage against the plain stage after it
+meas tran track trig v(xc0.s10) val=$&half rise=1 targ v(xc0.s12) val=$&half rise=1
+meas tran plain trig v(xc0.s12) val=$&half rise=1 targ v(xc0.s13) val=$&half rise=1
 
 * falling edges
 meas tran f1 trig v(clk0) val=$&half fall=1 targ v(d00) val=$&half fall=1
@@ -87,10 +91,12 @@ let dse2_ns = t2*1e9
 let dse3_ns = t3*1e9
 let step_min_ps = min(min(t1-t0, t2-t1), t3-t2)*1e12
 let step_max_ps = max(max(t1-t0, t2-t1), t3-t2)*1e12
+let track_ps = track*1e12
+let plain_ps = plain*1e12
 let fall_ns = fall*1e9
 let energy_pj = energy*1e12
 let late_tap_v = late
-print d0_ns dse0_ns dse1_ns dse2_ns dse3_ns step_min_ps step_max_ps fall_ns energy_pj late_tap_v
+print d0_ns track_ps plain_ps dse0_ns dse1_ns dse2_ns dse3_ns step_min_ps step_max_ps fall_ns energy_pj late_tap_v
 .endc
 
 .end
