@@ -528,35 +528,38 @@ def trim_bench():
 
 
 def sweep_sequence(mode):
-    """One read of row 31 at each trim code, each right after a write of the opposite word to row 30.
+    """A read of 1 and a read of 0 on row 31 at each trim code, each right after a write of the opposite word to row 30.
 
-    The read value alternates from code to code, so every read moves dout and
-    has an access time. The code changes only after a deselected cycle.
+    Every read moves dout, so each has an access time. The code changes only
+    after a deselected cycle.
     """
     timing = FAST if mode == "fast" else LOW_POWER
     level = MODES[mode]
     sequence, marks = Sequence(), {}
     sequence.idle(timing, level, 0)
     for code in range(4):
-        value = 1 - code % 2
         if code:
             sequence.idle(timing, level, code - 1)
-        word = 0xFFFFFFFF if value else 0
-        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=word, mode=level, trim=code)
-        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1, data=word ^ 0xFFFFFFFF, mode=level, trim=code)
-        sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)
-        marks[f"code{code}_ns"] = (len(sequence.cycles) - 1, value)
+        for value in (1, 0):
+            word = 0xFFFFFFFF if value else 0
+            sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=word, mode=level, trim=code)
+            sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1, data=word ^ 0xFFFFFFFF, mode=level,
+                         trim=code)
+            sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)
+            marks[f"code{code}_read{value}_ns"] = (len(sequence.cycles) - 1, value)
     return sequence, marks
 
 
 def sweep_figures(table, vdd, sequence, marks, mode):
-    """Split at the tail, latch margin and access of each code's read, as {code: figures or None}.
+    """Least and greatest split at the tail, least latch margin and longest access of each code, as {code: figures or None}.
 
-    A code whose read gives the wrong bit or never resolves is None.
+    A code with a read that gives the wrong bit or never resolves is None.
     """
     results = {}
     for name, mark in marks.items():
-        code = int(name[len("code"):-len("_ns")])
+        code = int(name[len("code")])
+        if code in results and results[code] is None:
+            continue
         try:
             timing = read_timing(table, vdd, sequence, {name: mark}, mode)[name]
             access = measure_reads(table, vdd, sequence, {name: mark})[name]
@@ -564,7 +567,12 @@ def sweep_figures(table, vdd, sequence, marks, mode):
             log(f"{mode} code {code} reads wrong: {error}")
             results[code] = None
             continue
-        results[code] = dict(timing, access=access)
+        seen = results.setdefault(code, {"split": timing["split"], "split_max": timing["split"],
+                                         "latch": timing["latch"], "access": access})
+        seen["split"] = min(seen["split"], timing["split"])
+        seen["split_max"] = max(seen["split_max"], timing["split"])
+        seen["latch"] = min(seen["latch"], timing["latch"])
+        seen["access"] = max(seen["access"], access)
     return results
 
 
@@ -579,12 +587,14 @@ def trim_sweep_bench(mode):
         print(f"read_ok_{code} = {int(figures is not None)}")
         if figures is not None:
             print(f"split_mv_{code} = {figures['split'] * 1e3:.2f}")
+            print(f"split_max_mv_{code} = {figures['split_max'] * 1e3:.2f}")
             print(f"latch_margin_ns_{code} = {figures['latch'] * 1e9:.4f}")
             print(f"access_ns_{code} = {figures['access'] * 1e9:.4f}")
     print(f"trim_code = {chosen}")
     if results[chosen] is None:
         raise BenchError(f"the table's {mode} code {chosen} reads wrong")
     print(f"split_mv = {results[chosen]['split'] * 1e3:.2f}")
+    print(f"split_max_mv = {results[chosen]['split_max'] * 1e3:.2f}")
     print(f"cpu_seconds = {spent:.1f}")
 
 

@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
 # Split at the tail of every trim code at the supply and temperature extremes
-# Runs the trim_sweep bench (fast mode, all four codes in one simulation) at
-# 1.62 V and 1.98 V, -40 C and 85 C for each process, two at a time, and keeps
-# every run in build/trim_sweep/. A process's code from trim.toml holds where
-# its split is from 100 to 250 mV and its read's access is at most 6 ns.
+# Runs the trim_sweep bench (fast mode, a read of 1 and of 0 at each of the
+# four codes in one simulation) at 1.62 V and 1.98 V, -40 C and 85 C for each
+# process, two at a time, and keeps every run in build/trim_sweep/. The
+# summary gives the lesser split of each code. A process's code from trim.toml
+# holds where both of its splits are from 100 to 250 mV and both reads' access
+# is at most 6 ns.
 # With --summary it only judges the runs already in the output folder
 # (TRIM_SWEEP_OUT, default build/trim_sweep).
 
@@ -49,8 +51,8 @@ fi
 
 # summarise the split of every code and judge the table's code
 failed=0
-printf '%-4s %-6s %-6s %8s %8s %8s %8s %5s %9s %6s\n' proc vdd temp code0 code1 code2 code3 code access holds \
-    | tee "$output/summary.txt"
+printf '%-4s %-6s %-6s %8s %8s %8s %8s %5s %9s %9s %9s %6s\n' proc vdd temp code0 code1 code2 code3 code \
+    split split_max access holds | tee "$output/summary.txt"
 for run in "${runs[@]}"; do
     read -r process supply temperature <<< "$run"
     name="${process}_${supply}_${temperature}"
@@ -66,24 +68,27 @@ for run in "${runs[@]}"; do
     done
     chosen=$(figure trim_code)
     split=""
+    split_max=""
     access=""
     if [[ "$chosen" =~ ^[0-3]$ ]]; then
         split=${splits[$chosen]}
+        split_max=$(figure "split_max_mv_$chosen")
         access=$(figure "access_ns_$chosen")
     fi
     if [ -z "$chosen" ] || [ -z "${splits[0]}" ] || [ -z "${splits[1]}" ] || [ -z "${splits[2]}" ] \
             || [ -z "${splits[3]}" ]; then
         holds=error
         failed=1
-    elif [ "$split" != wrong ] && [ -n "$split" ] && [ -n "$access" ] \
-            && awk -v s="$split" -v a="$access" 'BEGIN { exit !(s >= 100 && s <= 250 && a <= 6) }'; then
+    elif [ "$split" != wrong ] && [ -n "$split" ] && [ -n "$split_max" ] && [ -n "$access" ] \
+            && awk -v s="$split" -v m="$split_max" -v a="$access" \
+                'BEGIN { exit !(s >= 100 && m <= 250 && a <= 6) }'; then
         holds=yes
     else
         holds=no
         failed=1
     fi
-    printf '%-4s %-6s %-6s %8s %8s %8s %8s %5s %9s %6s\n' "$process" "$supply" "$temperature" \
+    printf '%-4s %-6s %-6s %8s %8s %8s %8s %5s %9s %9s %9s %6s\n' "$process" "$supply" "$temperature" \
         "${splits[0]:-none}" "${splits[1]:-none}" "${splits[2]:-none}" "${splits[3]:-none}" "${chosen:-none}" \
-        "${access:-none}" "$holds" | tee -a "$output/summary.txt"
+        "${split:-none}" "${split_max:-none}" "${access:-none}" "$holds" | tee -a "$output/summary.txt"
 done
 exit "$failed"

@@ -38,20 +38,20 @@ def judge(output):
 
 
 def test_every_extreme_holds_at_the_table_code(tmp_path):
-    print("20 good sweeps at code 1 (117.27 mV): every row holds")
+    print("20 good sweeps at code 1 (109.40 to 117.27 mV): every row holds")
     fill(tmp_path)
     code, rows = judge(tmp_path)
     assert code == 0 and len(rows) == 20
     for columns in rows.values():
-        assert columns[:4] == ["88.30", "117.27", "161.37", "197.10"]
-        assert columns[4:] == ["1", "3.4989", "yes"]
+        assert columns[:4] == ["80.12", "109.40", "150.02", "185.51"]
+        assert columns[4:] == ["1", "109.40", "117.27", "3.4989", "yes"]
 
 
 @pytest.mark.parametrize("changes", [
-    [("split_mv_1 = 117.27", "split_mv_1 = 99.90")],
-    [("split_mv_1 = 117.27", "split_mv_1 = 250.10")],
+    [("split_mv_1 = 109.40", "split_mv_1 = 99.90")],
+    [("split_max_mv_1 = 117.27", "split_max_mv_1 = 250.10")],
     [("access_ns_1 = 3.4989", "access_ns_1 = 6.0020")],
-    [("read_ok_1 = 1\nsplit_mv_1 = 117.27", "read_ok_1 = 0")],
+    [("read_ok_1 = 1\nsplit_mv_1 = 109.40\nsplit_max_mv_1 = 117.27", "read_ok_1 = 0")],
     [("trim_code = 1", "trim_code = 0")],
 ])
 def test_the_table_code_out_of_range_fails(tmp_path, changes):
@@ -62,7 +62,8 @@ def test_the_table_code_out_of_range_fails(tmp_path, changes):
 
 
 def test_another_code_out_of_range_does_not_fail(tmp_path):
-    fill(tmp_path, {"ff_1.98_-40": [("split_mv_3 = 197.10", "split_mv_3 = 280.00")]})
+    fill(tmp_path, {"ff_1.98_-40": [("split_mv_3 = 185.51", "split_mv_3 = 280.00"),
+                                     ("split_max_mv_3 = 197.10", "split_max_mv_3 = 290.00")]})
     code, rows = judge(tmp_path)
     assert code == 0 and rows["ff_1.98_-40"][3] == "280.00"
 
