@@ -582,7 +582,8 @@ def trim_sweep_bench(mode):
     saves = ["clk", f"dout{CRITICAL_BIT}"]
     table, vdd, spent = simulate(sequence, None, saves, f"trim_sweep_{mode}")
     results = sweep_figures(table, vdd, sequence, marks, mode)
-    chosen = trim_code(mode, os.environ["SIGNOFF_PROCESS"])
+
+    # Print every code before reading the table, so that a bad table loses no figure
     for code, figures in sorted(results.items()):
         print(f"read_ok_{code} = {int(figures is not None)}")
         if figures is not None:
@@ -590,6 +591,7 @@ def trim_sweep_bench(mode):
             print(f"split_max_mv_{code} = {figures['split_max'] * 1e3:.2f}")
             print(f"latch_margin_ns_{code} = {figures['latch'] * 1e9:.4f}")
             print(f"access_ns_{code} = {figures['access'] * 1e9:.4f}")
+    chosen = trim_code(mode, os.environ["SIGNOFF_PROCESS"])
     print(f"trim_code = {chosen}")
     if results[chosen] is None:
         raise BenchError(f"the table's {mode} code {chosen} reads wrong")
