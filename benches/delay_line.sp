@@ -48,7 +48,7 @@ cdses dses vss 20f
 .tran 5p 22.5n
 
 .control
-save xc0.s10 xc0.s12 xc0.s13 clk0 clk1 clk2 clk3 clks d00 dse0 d01 dse1 d02 dse2 d03 dse3 d0s dses core drive vcore#branch vdrive#branch
+save xc0.s4 xc0.s12 xc0.s13 clk0 clk1 clk2 clk3 clks d00 dse0 d01 dse1 d02 dse2 d03 dse3 d0s dses core drive vcore#branch vdrive#branch
 echo "delay_line: transient"
 run
 let half = v(core)[0]/2
@@ -62,7 +62,7 @@ meas tran t2 trig v(clk2) val=$&half rise=1 targ v(dse2) val=$&half rise=1
 meas tran t3 trig v(clk3) val=$&half rise=1 targ v(dse3) val=$&half rise=1
 
 * tracking stage against the plain stage after it
-meas tran track trig v(xc0.s10) val=$&half rise=1 targ v(xc0.s12) val=$&half rise=1
+meas tran track trig v(xc0.s4) val=$&half rise=1 targ v(xc0.s12) val=$&half rise=1
 meas tran plain trig v(xc0.s12) val=$&half rise=1 targ v(xc0.s13) val=$&half rise=1
 
 * falling edges
