@@ -337,14 +337,19 @@ def read_sequence(timing, mode):
     after a read in low-power mode, where the replica's delay depends on
     the cycle before. A read after a deselected cycle is also the first
     access after reset or a mode change. Every timed read moves dout.
+
+    Writes take the fast mode's cycle in either mode, since the mode pin
+    steers only the read's tail. In low-power mode that saves 14 ns a write
+    and leaves every read and deselected cycle at its own timing.
     """
+    write = FAST
     sequence = Sequence()
     sequence.idle(timing, mode)
     marks = {}
 
     # Read 1 after writes of 1 to row 31 and 0 to row 30, and after a read of row 30
-    sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=0xFFFFFFFF, mode=mode)
-    sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1, data=0, mode=mode)
+    sequence.add(write, cs=1, we=1, address=CRITICAL_ROW, data=0xFFFFFFFF, mode=mode)
+    sequence.add(write, cs=1, we=1, address=CRITICAL_ROW - 1, data=0, mode=mode)
     sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
     marks["read1_after_write_ns"] = (len(sequence.cycles) - 1, 1)
     sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW - 1, mode=mode)
@@ -354,8 +359,8 @@ def read_sequence(timing, mode):
     # Read 0 after writes of 0 to row 31 and 1s to row 0, after a deselected cycle, and after a read of row 0
     # Every address bit changes into the write of row 0, so it is the latest
     # decode against d0, and the read that follows shows a disturb of row 31.
-    sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=0, mode=mode)
-    sequence.add(timing, cs=1, we=1, address=0, data=0xFFFFFFFF, mode=mode)
+    sequence.add(write, cs=1, we=1, address=CRITICAL_ROW, data=0, mode=mode)
+    sequence.add(write, cs=1, we=1, address=0, data=0xFFFFFFFF, mode=mode)
     marks["write_after_row31"] = (len(sequence.cycles) - 1, None)
     sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=mode)
     marks["read0_after_write_ns"] = (len(sequence.cycles) - 1, 0)
