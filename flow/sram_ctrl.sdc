@@ -33,7 +33,7 @@ if {$::sram_corner ni {slow fast}} { error "sram_corner must be slow or fast, no
 #   signoff sim signoff/sram.toml read_fast --corner ss --at vdd=1.6 --at temp=100
 #   signoff sim signoff/sram.toml read_fast --corner ff --at vdd=1.95 --at temp=-40
 set analog_edges {
-    slow {d0_rise 1.7082 d0_fall 0.1680 dse_rise 2.3375 decode 0.4249 sa_resolve 5.3136 sa_release 2.1786}
+    slow {d0_rise 0.8451 d0_fall 0.1635 dse_rise 1.5064 decode 0.4249 sa_resolve 4.5605 sa_release 2.7761}
     fast {d0_rise 0.7486 d0_fall 0.0890 dse_rise 1.0087 decode 0.2088 sa_resolve 1.9765 sa_release 1.4484}
 }
 
