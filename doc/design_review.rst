@@ -349,3 +349,149 @@ Findings of the model, logic and flow work
        taps moved to match, or a gate budget shown smaller by simulation.
      - flow bench in CI (-0.247 ns). Open in signoff/pending.
 
+
+Findings of the review of the model, logic and flow work
+--------------------------------------------------------
+
+The landing with the model, the control logic's bench and the flow was
+reviewed by a clean-clone CI run, by reading its netlists, benches, RTL,
+constraints and layout script, by energy runs of both modes and by runs of the
+full 1024-cell netlist. The changes that followed were read again (P1 to P5).
+Each status below comes from the clean-clone CI run named in the README,
+unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - T1
+     - A low-power read cost as much as a fast one (17.7 against 17.4 pJ at
+       tt), because in both modes the read wordline stayed on until the
+       clock fell and precharge then restored one bitline of every column
+       from ground.
+     - defeats the low-power mode
+     - In a read the wordline falls at dse, the tail's own enable: dse
+       clears row_q, the access's wordline enable, beside the access
+       latches. Low-power read energy has its own row.
+     - read_energy and read_energy_lp, with each phase printed, and
+       lowest_bitline_v in read_fast and read_lp. @@T1@@
+   * - T2
+     - The awake macro leaks 67.2 uA at ff and 85 C against the stretch
+       row's 2 uA.
+     - stretch row, idle frames
+     - A sleep pin with headers, not built yet.
+     - standby_leakage, printed as missed: @@T2@@
+   * - T3
+     - flow_setup_slack missed by 0.247 ns (slow) and 0.124 ns (fast):
+       addr_q and din_q left rising-edge registers behind 0.58 ns of routed
+       clock tree, later than a 0.3 ns gate budget before d0.
+     - release gate
+     - cs, we, the address and the write data are held in latches open only
+       while clk, d0, dse and the replica wordline are low, so the decode
+       settles in the low phase. d0 now taps the fourth stage of the delay
+       line, six stages earlier, since it only has to follow the tree to the
+       row gate. Every edge in flow/sram_ctrl.sdc is simulated at its
+       Liberty corner's conditions (doc/flow_attempts.md).
+     - flow bench: @@T3@@. read_fast times a read of 0 after a deselected
+       cycle at every corner.
+   * - T4
+     - At 1.62 V and 85 C the split at the tail fell to 67.6 mV at tt and
+       66.8 mV at ss, and ff was on its last code, because the cell reads
+       a third less there while an inverter stage hardly slows.
+     - technique's margin
+     - A tracking stage between d0's tap and the trim stage discharges
+       through a copy of the cell's read stack. The codes are chosen by the
+       trim sweep at the four extremes of each process (trim.toml).
+     - rows split_at_tail_fast_low_hot, split_at_tail_fast_max_low_hot and
+       fast_access_low_hot at tt, ss and ff. @@T4@@
+   * - T5
+     - The energy bench's lumped columns lacked the drawn column's wiring,
+       so the figure was about 15% low.
+     - row measured the wrong way
+     - Every lumped column carries the drawn column's extracted wiring on
+       each of its nets (layout/column_wiring.tsv, doc/macro_netlists.md).
+     - read_energy on the critical-row netlist, every column simulated.
+       @@T5@@
+   * - T6
+     - The drawn column cannot abut its neighbour (din on met4 crosses the
+       edge).
+     - blocks the array
+     - Not built yet.
+     - Open, with the sleep state's work.
+   * - T7
+     - The wordline, tail and control wire estimates assumed a 120 um row.
+     - stale estimates
+     - Every row wire is the drawn wordline strap over 32 pitches, 115.6 ohm
+       and 59.8 fF, and each wordline carries its columns' own wiring.
+     - scripts/make_netlists.py and tests/test_column_wiring.py. Built.
+   * - T8
+     - A superseded probe run under build/ was tracked.
+     - committed output
+     - build/ is untracked.
+     - The repository. Done.
+   * - T9
+     - This table quoted superseded figures.
+     - record misleads
+     - Every status is retaken from the clean-clone CI run named in the
+       README.
+     - This table. Done.
+   * - T10
+     - CI took 43.5 minutes and 192.8 core-minutes against 45 and 200.
+     - CI at its limit
+     - The read benches' writes in low-power mode take the fast cycle, and
+       the trim sweep, the full netlist and the extremes stay outside CI.
+     - .ci/run's closing line: @@T10@@
+   * - T11
+     - The full netlist read 0.44 ns slower at tt than the critical-row
+       netlist, and at ss dout moved after the clock had fallen.
+     - breaks fast_access on the drawn macro
+     - The lumped columns carry the drawn column's wiring, and the tail
+       drivers are 30/12 um for about 0.5 pF.
+     - full_netlist bench (make full-netlist). @@T11@@
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case in the first draft of the changes
+     - Severity
+     - Fix
+     - Covered by, status
+   * - P1
+     - Latching the address alone and moving d0 earlier would let we_q and
+       cs_q reach their gates after d0.
+     - data
+     - cs, we, the address, the write data and row_q share one capture
+       window, and the gating checks hold every latched enable to clk's
+       rise at its gate.
+     - flow bench (gating checks), logic bench, read_fast's read after a
+       deselected cycle. @@P1@@
+   * - P2
+     - Tracking stages in place of all three stages after d0 would over-
+       correct the split at ss and hot.
+     - over-corrects
+     - One tracking stage in place of two plain stages, 277 ps at ss and
+       -40 C (delay_line bench).
+     - trim sweep at the 20 extremes (trim.toml). @@P2@@
+   * - P3
+     - A cut taken from dlat's level would reset the replica and loop.
+     - saves nothing, and loops
+     - The cut comes from dse, which does not depend on the tails. No read-
+       done latch yet.
+     - read_fast and read_lp latch rows. @@P3@@
+   * - P4
+     - Headering only the wordline drivers misses the 2 uA row.
+     - misses the 2 uA row
+     - Not built yet.
+     - Open, with the sleep state's work.
+   * - P5
+     - A 1 us sleep at every corner in CI would cost about 38 core-minutes.
+     - breaks CI
+     - Not built yet.
+     - Open, with the sleep state's work.
