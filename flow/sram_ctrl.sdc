@@ -24,8 +24,10 @@ if {$::sram_corner ni {slow fast}} { error "sram_corner must be slow or fast, no
 #               rises, latest of the timed reads                read_fast
 #   sa_release  first move of sa_out31 by a tenth of the supply
 #               after clk falls, earliest of the timed reads    read_fast
-# Runs of 2026-12-25 on the circuits of this commit; read_fast's edges come
-# from its waveform table (sa_out31 in the run folder):
+# Runs of 2026-12-26 on the circuits of this commit, with the trim codes of
+# trim.toml (ss 0, ff 2; delay_line's dse_rise is code 0); the row_decoder
+# runs are of 2026-12-25 and its circuit has not changed since. read_fast's
+# edges come from its waveform table (sa_out31 in the run folder):
 #   signoff sim signoff/sram.toml delay_line --corner ss --at vdd=1.6 --at temp=100
 #   signoff sim signoff/sram.toml delay_line --corner ff --at vdd=1.95 --at temp=-40
 #   signoff sim signoff/sram.toml row_decoder --corner ss --at vdd=1.6 --at temp=100
@@ -33,8 +35,8 @@ if {$::sram_corner ni {slow fast}} { error "sram_corner must be slow or fast, no
 #   signoff sim signoff/sram.toml read_fast --corner ss --at vdd=1.6 --at temp=100
 #   signoff sim signoff/sram.toml read_fast --corner ff --at vdd=1.95 --at temp=-40
 set analog_edges {
-    slow {d0_rise 0.8451 d0_fall 0.1635 dse_rise 1.5064 decode 0.4249 sa_resolve 4.5605 sa_release 2.7761}
-    fast {d0_rise 0.7486 d0_fall 0.0890 dse_rise 1.0087 decode 0.2088 sa_resolve 1.9765 sa_release 1.4484}
+    slow {d0_rise 0.8451 d0_fall 0.1635 dse_rise 1.4733 decode 0.4249 sa_resolve 4.5303 sa_release 2.7798}
+    fast {d0_rise 0.3846 d0_fall 0.0869 dse_rise 0.6283 decode 0.2088 sa_resolve 1.6436 sa_release 1.4204}
 }
 
 # Derate
