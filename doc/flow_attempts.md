@@ -21,36 +21,37 @@ Slacks are in ns. Every run was `bash scripts/flow.sh` from the project's root.
 | 5 | Access latches in the capture window, before row_q, with the former 4.4 ns dlat and 0.3 ns gate budgets, in a scratch copy of the tree | 0 | 0.4716 | 0.3779 | 1.2347 | 0.1467 | 2026-12-25 |
 | 6 | Access latches and row_q, every edge simulated; sa_out taken to arrive at dlat's rise, from the delay_line and sense_enable benches | 0 | -0.4791 | 0.5843 | 2.6160 | 0.2128 | 2026-12-25 |
 | 7 | As 6, with sa_out's arrival and release from read_fast at the Liberty corners' conditions | 0 | -0.7265 | 0.6272 | 2.5998 | 0.2272 | 2026-12-25 |
+| 8 | d0 on the fourth stage of the delay line instead of the tenth, the tracking stage and the heavy macro netlists; every edge retaken at the chosen trim codes (doc/failures/flow_dout_at_slow_corner.md) | 0 | 0.1132 | 0.4136 | 2.3991 | 0.1493 | 2026-12-26 |
 
-Attempt 4 kept only the worse of the two corners (build/flow_figures.txt), which the table gives in the slow columns. Attempts 6 and 7 differ only in the SDC. Attempt 7 is the present state.
+Attempt 4 kept only the worse of the two corners (build/flow_figures.txt), which the table gives in the slow columns. Attempts 6 and 7 differ only in the SDC. Attempt 8 is the present state, and it meets setup and hold at both corners.
 
 ## Slack by check
 
-scripts/flow_sta.tcl prints the worst setup slack of each kind of check into build/flow/sta_slow.log and sta_fast.log. For attempt 7:
+scripts/flow_sta.tcl prints the worst setup slack of each kind of check into build/flow/sta_slow.log and sta_fast.log. For attempt 8:
 
 | Check | Slow | Fast |
 |---|---|---|
-| latched enables against the clock gates (inferred gating checks) | 1.5477 | 2.5998 |
-| addr_q and din_q against d0 less the decode | 1.1699 | 2.7554 |
-| fast_en and lp_en against dse at trim code 0 | 2.3491 | 2.9507 |
-| dout against clk's fall | -0.7265 | 3.5517 |
+| latched enables against the clock gates (inferred gating checks) | 1.8514 | 2.6792 |
+| addr_q and din_q against d0 less the decode | 0.3483 | 2.3991 |
+| fast_en and lp_en against dse at trim code 0 | 1.5342 | 2.5898 |
+| dout against clk's fall | 0.1132 | 3.9061 |
 
 The gating checks hold each latched enable to clk's rise at its gate, which comes before d0's rise, so they are stricter than a check against d0.
 
 ## Analog edges
 
-Every edge in flow/sram_ctrl.sdc is a transistor-level figure at its Liberty corner's conditions (slow: ss, 1.60 V, 100 C; fast: ff, 1.95 V, -40 C), in ns from the clk pin's edge. dse's edge is kept in the table so that it can be retaken when the delay line changes.
+Every edge in flow/sram_ctrl.sdc is a transistor-level figure at its Liberty corner's conditions (slow: ss, 1.60 V, 100 C; fast: ff, 1.95 V, -40 C), in ns from the clk pin's edge, at the trim codes of trim.toml (ss 0, ff 2). dse's edge is the earliest code's.
 
 | Edge (ns) | Slow | Fast | Source |
 |---|---|---|---|
-| d0 rise after clk rises | 1.7082 | 0.7486 | delay_line |
-| d0 fall after clk falls | 0.1680 | 0.0890 | delay_line |
-| dse rise, trim code 0 | 2.3375 | 1.0087 | delay_line |
+| d0 rise after clk rises | 0.8451 | 0.3846 | delay_line |
+| d0 fall after clk falls | 0.1635 | 0.0869 | delay_line |
+| dse rise, trim code 0 | 1.4733 | 0.6283 | delay_line |
 | address to decoded row, slowest of four edges | 0.4249 | 0.2088 | row_decoder (up0) |
-| sa_out31 resolved after clk rises, latest read | 5.3136 | 1.9765 | read_fast waveform table |
-| sa_out31 first moves after clk falls, earliest read | 2.1786 | 1.4484 | read_fast waveform table |
+| sa_out31 resolved after clk rises, latest read | 4.5303 | 1.6436 | read_fast waveform table |
+| sa_out31 first moves after clk falls, earliest read | 2.7798 | 1.4204 | read_fast waveform table |
 
-The runs, all of 2026-12-25, were:
+The runs were:
 
 ```
 signoff sim signoff/sram.toml delay_line --corner ss --at vdd=1.6 --at temp=100
@@ -61,21 +62,21 @@ signoff sim signoff/sram.toml read_fast --corner ss --at vdd=1.6 --at temp=100
 signoff sim signoff/sram.toml read_fast --corner ff --at vdd=1.95 --at temp=-40
 ```
 
-The read_fast edges were read from the waveform table of each run (sa_out31, clk), over the six timed reads. The SDC takes each rise and sa_out's release 5% early and each fall and sa_out's resolution 5% late. dse, wl_replica and dlat take no edge: they join only gates whose gating checks against them are cut, and the timer opens the output latches at clk's rise, so dout follows sa_out from its resolution.
+The delay_line and read_fast runs are of 2026-12-26 on the circuits of attempt 8, the row_decoder runs of 2026-12-25 (that block has not changed since). The read_fast edges were read from the waveform table of each run (sa_out31 and clk) over the five timed reads: the last half-supply crossing of sa_out31 while the clock is high, and the first move of sa_out31 by a tenth of the supply after the clock falls, before the next rise. The SDC takes each rise and sa_out's release 5% early and each fall and sa_out's resolution 5% late. dse, wl_replica and dlat take no edge: they join only gates whose gating checks against them are cut, and the timer opens the output latches at clk's rise, so dout follows sa_out from its resolution.
 
-The timer opens the access latches at clk's and d0's fall, not at the replica wordline's, which in a write at the slow conditions falls 1.79 ns after clk (read_fast, same run). The transistor benches measure the decode against d0 directly, with the latches opening as late as they do: d0 rose 2.329 ns after the decode of row 31 to row 0 settled in that run, and 3.232 ns in the fast one.
+The timer opens the access latches at clk's and d0's fall, not at the replica wordline's, which in a write at the slow conditions falls well after clk. The transistor benches measure the decode against d0 directly, with the latches opening as late as they do (d0_after_decode, read_fast at every corner).
 
-The two read_fast runs at the Liberty conditions simulated the routed tree of attempt 6. Attempt 7 changed only the SDC and dropped the flow's dfrtp_1 exclusion, which no longer applies, and its tree differs in one balancing load.
+The read_fast runs at the Liberty conditions simulated the routed tree of attempt 7. Attempt 8's tree has the same cells and sinks, with other wire parasitics (insertion 0.4732 ns slow and 0.1837 ns fast).
 
-## Remaining setup miss
+## Earlier setup miss
 
-Only the dout check misses, at the slow corner. At 1.60 V and 100 C, outside the specification's 1.62 to 1.98 V and -40 to 85 C, the fast read itself takes longer than its 6 ns high phase: in read_fast at those conditions the first timed read resolved sa_out31 5.31 ns after the clock's rise, latch_en rose at 5.57 ns and dout31 reached its value just after the clock fell, so the bench stopped on that read. The output latch still took the right value. The miss comes from the sense path, not from the control logic, and the control logic's own checks (the three rows above dout) meet with more than 1.1 ns at both corners.
+In attempt 7, with every edge simulated at the slow conditions, the dout check missed by 0.7265 ns: d0 tapped the tenth stage of the delay line, and the fast read at 1.60 V and 100 C took longer than its 6 ns high phase. d0 now taps the fourth stage (doc/failures/flow_dout_at_slow_corner.md), and the same read takes 5.30 ns.
 
 ## Clock tree
 
-`python3 scripts/clock_tree.py` writes the routed clock tree to build/flow/sram_clock_tree.spice as the subcircuit `sram_clock_tree`, with ports clk, gates, vdd and vss, and prints the insertion delay and skew of its sinks from OpenSTA without derate. A register clocked straight from the tree stops the script. For attempt 7:
+`python3 scripts/clock_tree.py` writes the routed clock tree to build/flow/sram_clock_tree.spice as the subcircuit `sram_clock_tree`, with ports clk, gates, vdd and vss, and prints the insertion delay and skew of its sinks from OpenSTA without derate. A register clocked straight from the tree stops the script. For attempt 8:
 
 | Corner | Sinks | Insertion, rise (ns) | Skew, rise (ns) | Insertion, fall (ns) | Skew, fall (ns) |
 |---|---|---|---|---|---|
-| slow | 5 | 0.4732 | 0.0004 | 0.5230 | 0.0012 |
-| fast | 5 | 0.1836 | 0.0001 | 0.2035 | 0.0005 |
+| slow | 5 | 0.4732 | 0.0005 | 0.5231 | 0.0009 |
+| fast | 5 | 0.1837 | 0.0002 | 0.2036 | 0.0004 |
