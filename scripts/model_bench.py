@@ -20,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
+import column_wiring  # noqa: E402
 import ngspice_batch  # noqa: E402
 import sram_bench  # noqa: E402
 import sram_model  # noqa: E402
@@ -280,7 +281,8 @@ def stage_delays(mode, code, folder, header, netlist, vdd):
 
     The clock, at the mode's period and high phase, starts the delay line at
     the mode's trim code. Its dse drives the sense enable, whose tails reach
-    32 amplifiers on held bitlines that swap their data at every clock fall,
+    32 amplifiers, and the 32 drawn columns' wiring on each tail and output,
+    on held bitlines that swap their data at every clock fall,
     and whose dlat opens the output latches through the control's gate and
     driver: one whole data bit, its dout into a kit inverter, and the
     latch-enable gate of each of the other 31. The worse of
@@ -301,6 +303,10 @@ def stage_delays(mode, code, folder, header, netlist, vdd):
         level = vdd if cycle % 2 == 0 else 0
         data += [f"{fall:g}n {level}", f"{fall + edge:g}n {vdd - level}"]
     fast_level = vdd if mode == "fast" else 0
+    try:
+        wiring = column_wiring.read_table()["cap"]
+    except column_wiring.WiringError as error:
+        raise BenchError(f"the column's wiring table: {error}") from error
     lines = [f"vsupply vdd 0 {vdd}",
              f"vclock clock_src 0 pwl({' '.join(clock)})",
              "xclock clock_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
@@ -320,7 +326,12 @@ def stage_delays(mode, code, folder, header, netlist, vdd):
     for index in range(32):
         lines += [f"rbl{index} high bl{index} 2k", f"cbl{index} bl{index} 0 40f",
                   f"rblb{index} low blb{index} 2k", f"cblb{index} blb{index} 0 40f",
-                  f"xamp{index} bl{index} blb{index} tail_fast tail_lp sa_out{index} vdd 0 sense_amp"]
+                  f"xamp{index} bl{index} blb{index} tail_fast tail_lp sa_out{index} vdd 0 sense_amp",
+                  f"cwout{index} sa_out{index} 0 {wiring['out']:.3f}f"]
+
+    # Put the 32 drawn columns' wiring on the tails, as the macro netlists do
+    lines += [f"cwtail_fast tail_fast 0 {32 * wiring['tail_fast']:.2f}f",
+              f"cwtail_lp tail_lp 0 {32 * wiring['tail_lp']:.2f}f"]
 
     # Data bit 0 whole, and latch_en's gate in each of the other 31
     lines += ["xbit0 0 rst_n 0 latch_en 0 sa_out0 din_q0 dout0 vdd 0 sram_data_bit",
