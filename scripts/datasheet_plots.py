@@ -2,11 +2,11 @@
 # Datasheet curves
 """Draw the datasheet's curves from finished sign-off runs.
 
-    datasheet_plots.py SPEC_DIR TRIM_DIR OUT_DIR
+    datasheet_plots.py SPEC_DIR SWEEP_DIR OUT_DIR
 
 SPEC_DIR is the spec folder of a whole `signoff run signoff/sram.toml`
-(build/signoff/sram/spec), TRIM_DIR that of `make trim`
-(build/trim_run/spec). Every curve fails loudly when its run is missing.
+(build/signoff/sram/spec), SWEEP_DIR the output folder of `make trim-sweep`
+(build/trim_sweep). Every curve fails loudly when its run is missing.
 """
 import re
 import sys
@@ -52,22 +52,30 @@ def save(figure, out):
     plt.close(figure)
 
 
-def trim_curves(trim_dir, out):
-    """Access time against trim code at every corner, both modes."""
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for axis, mode, title in zip(axes, ("fast", "low_power"), ("fast mode", "low-power mode")):
-        for corner in CORNERS:
-            values = figures(trim_dir / "trim" / corner / "command.log")
-            codes = [code for code in range(4) if f"{mode}_access_ns_{code}" in values]
+EXTREMES = [(1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)]
+
+
+def sweep_curves(sweep_dir, out):
+    """Lesser split at the tail against trim code at the four extremes of every process, fast mode."""
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(11, 2.8), sharey=True)
+    for axis, process in zip(axes, CORNERS):
+        for supply, temperature in EXTREMES:
+            logs = sorted((sweep_dir / f"{process}_{supply}_{temperature}").glob("spec/trim_sweep/*/command.log"))
+            if len(logs) != 1:
+                raise PlotError(f"the trim sweep at {process}, {supply} V, {temperature} C has {len(logs)} logs, not 1")
+            values = figures(logs[0])
+            codes = [code for code in range(4) if f"split_mv_{code}" in values]
             if len(codes) != 4:
-                raise PlotError(f"the trim run at {corner} has {len(codes)} {mode} codes that read, not 4")
-            axis.plot(codes, [values[f"{mode}_access_ns_{code}"] for code in codes], marker="o", label=LABELS[corner])
-        axis.set_title(title, fontsize=9)
+                raise PlotError(f"the trim sweep at {process}, {supply} V, {temperature} C read {len(codes)} codes, not 4")
+            axis.plot(codes, [values[f"split_mv_{code}"] for code in codes], marker="o",
+                      label=f"{supply} V, {temperature} C")
+        axis.axhspan(100, 250, color="green", alpha=0.08)
+        axis.set_title(process, fontsize=9)
         axis.set_xlabel("trim code", fontsize=8)
-        axis.set_ylabel("access time (ns)", fontsize=8)
         axis.set_xticks(range(4))
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
+    axes[0].set_ylabel("split at the tail (mV)", fontsize=8)
     axes[0].legend(fontsize=6)
     save(figure, out)
 
@@ -148,9 +156,9 @@ def split_curve(spec_dir, out):
 def main(argv):
     if len(argv) != 4:
         sys.exit(__doc__)
-    spec_dir, trim_dir, out_dir = Path(argv[1]), Path(argv[2]), Path(argv[3])
+    spec_dir, sweep_dir, out_dir = Path(argv[1]), Path(argv[2]), Path(argv[3])
     out_dir.mkdir(parents=True, exist_ok=True)
-    plots = [(trim_curves, trim_dir, "trim_access.png"), (butterfly, spec_dir, "butterfly.png"),
+    plots = [(sweep_curves, sweep_dir, "trim_split.png"), (butterfly, spec_dir, "butterfly.png"),
              (offset_histogram, spec_dir, "offset_histogram.png"), (split_curve, spec_dir, "bitline_split.png")]
     try:
         for draw, source, name in plots:
