@@ -7,7 +7,8 @@ it is, what was changed, and the run that covers it. The status column says
 whether that run exists in this project yet. Figures quoted here come from
 ``signoff sim signoff/sram.toml BENCH --corner CORNER`` on the schematic, or
 from ``signoff run signoff/sram.toml`` in the clean-clone CI run of
-2026-12-25 where that run is named.
+2026-12-26 at add2e99 where a status says CI run. Every status below is
+retaken from that run unless it names another.
 
 Findings of the plan review
 ---------------------------
@@ -81,11 +82,11 @@ Findings of the plan review
        column, and 64 separately placed cells, and a run with plain models
        prints no failure probability at all. A narrow wordline driver
        planted in row 31 drops the model's split at the tail to 0.03 mV.
-     - model bench (read_failure) in the clean-clone CI run at 45fa2c4:
-       worst sample 6.5e-35 at fs. The planted fault is caught by the
-       split_model_floor row in the same run's faults check, and gave a
-       failure probability of 0.67 and 0.75 in the two samples at tt in a
-       run of the model bench on a patched copy. Run.
+     - model bench (read_failure) in the CI run: worst sample 9.2e-41 at
+       sf. The planted fault is caught by the split_model_floor row in the
+       same run's faults check. It gave a failure probability of 0.67 and
+       0.75 in the two samples at tt in a run of the model bench on a
+       patched copy at 45fa2c4, not repeated since. Run.
    * - DR8
      - The array bench held about 6,500 devices.
      - breaks CI
@@ -100,10 +101,9 @@ Findings of the plan review
      - The model takes each sample's measured offset mean and sigma and the
        split spread from the cells' current spread, and takes the worse of
        the two data values.
-     - model bench in the CI run at 45fa2c4: offset means of -3.6 to
-       -6.7 mV, sigmas of 6.1 to 8.5 mV, split sigmas of 2.4 to 6.0 mV,
-       split at the tail 98.8 mV or more in the model and 84.2 mV or more
-       in the column. Run.
+     - model bench in the CI run: offset means of -3.6 to -6.7 mV, sigmas
+       of 6.1 to 8.5 mV, split at the tail 124.0 mV or more in the model
+       and 105.9 mV or more in the column. Run.
    * - DR10
      - CI came to about 275 core-minutes.
      - breaks CI
@@ -111,13 +111,14 @@ Findings of the plan review
        fast mode alone in its samples, and the circuit fault reruns a
        one-corner split run (model_split) instead of read_failure's ten
        samples, which ran one after another and took 21 minutes.
-     - clean-clone CI at 45fa2c4: 40.0 minutes on 8 cores and 177.8
-       core-minutes, recorded in the README. Run.
+     - CI run: 44.6 minutes on 8 cores and 204.7 core-minutes, over the
+       200 core-minutes of T10 (listed in signoff/pending). Run.
    * - DR11
      - The access budget missed d0, a slow amplifier and the trim step.
      - degrades margin
      - The budget is 2.25 ns typical and 5.0 ns worst.
-     - read_fast at five corners. Worst 5.418 ns at ss (CI run).
+     - read_fast at five corners. Worst 4.787 ns at ss, and 5.145 ns at
+       ss, 1.62 V and 85 C (CI run).
    * - DR12
      - The tail energy counted 3 ns of on-time.
      - degrades margin
@@ -158,9 +159,11 @@ Findings of the second plan review
        time pass at the four supply and temperature extremes of its process.
      - scripts/trim_extremes.sh (make trim-extremes) runs the read benches
        at the four extremes of each process. Run: split and access hold for
-       every code (least split 85.6 mV, datasheet). scripts/model_extremes.sh
-       (make model-extremes) runs the model bench there with two samples a
-       point; its run is recorded in the datasheet.
+       every code at 71cf434 (least split 85.6 mV), not repeated since. The
+       codes are now chosen by the trim sweep at the 20 extremes (T4), whose
+       chosen codes split 117.6 to 225.0 mV. scripts/model_extremes.sh
+       (make model-extremes) ran the model bench there at 45fa2c4, not
+       repeated since.
    * - R2
      - d0 can rise before a registered address has decoded once a routed clock
        tree delays the registers, so the previous row's wordline pulses while
@@ -172,11 +175,10 @@ Findings of the second plan review
      - read benches write row 0 right after an access to row 31, read row 31
        back (disturb_errors) and print d0_margin_ns, the time from the decode
        settling to d0. The macro benches now drive the registers from the
-       routed clock tree of the OpenROAD flow, with its wire loads: least
-       0.174 ns at ff over five corners in the CI run at 45fa2c4, no error in
-       row 31. The flow's own static timing, against one gate budget of
-       0.3 ns before d0, misses setup by 0.247 ns (doc/flow_attempts.md,
-       listed in signoff/pending).
+       routed clock tree of the OpenROAD flow, with its wire loads. The
+       access latches now settle the decode in the low phase (T3): least
+       1.286 ns at ss over five corners in the CI run, no error in row 31.
+       The flow meets setup with 0.113 ns (doc/flow_attempts.md).
 
 Findings of the design work
 ---------------------------
@@ -203,10 +205,9 @@ Findings of the design work
        slower (nfet vth0 lower by 27 mV), the reverse of slow NMOS and fast
        PMOS. rsnm_mismatch therefore runs at fast NMOS and slow PMOS.
      - row at another corner than its reason says
-     - None in the locked limits. That corner gives the lower read margin of
-       the two (306 mV against 384 mV at fs, nominal), so the row is not
-       easier there.
-     - rsnm at sf and fs. Run.
+     - The lock now runs rsnm_mismatch at fs (L6).
+     - rsnm at sf and fs: 447.8 mV at sf and 521.2 mV at fs, and
+       rsnm_mismatch at fs 503.1 mV (CI run). Run.
 
 Findings of the review of the first landing
 -------------------------------------------
@@ -227,8 +228,9 @@ Findings of the review of the first landing
      - The access device is 0.42/0.60 (about 73 uA at tt). dse passes one
        trim stage whose node carries zero to three units of switched gate
        load, about 25 ps a unit at tt.
-     - trim bench at five corners on the extracted column, splits of codes
-       0 to 3 in the README's trim table. Run (trim runs of 2026-12-25 named in the README).
+     - trim sweep at the 20 supply and temperature extremes on the
+       extracted column, splits of codes 0 to 3 in trim.toml and the
+       datasheet (make trim-sweep of 2026-12-26). Run.
    * - L2
      - The split was taken at dse, up to 1.35 ns before the tail reached the
        amplifier.
@@ -292,12 +294,10 @@ Findings of the review of the first landing
        reaches.
      - degrades margin
      - Checked at the crossings.
-     - doc/crossings.md: read_fast and read_lp at ss, 1.62 V and 85 C on
-       the extracted column give 5.690 ns and 11.587 ns, within their
-       limits, but ss's code 0 senses at 89 mV there, above the 81 mV floor
-       and under the 100 mV it was chosen for at -40 C (the codes' check
-       at the extremes is make trim-extremes; its failure-probability part
-       waits for the model). The periphery bench's start-up write of every
+     - read_fast at ss, 1.62 V and 85 C is now a row (T4): 5.145 ns, split
+       137.1 to 152.5 mV (CI run). The crossing runs of doc/crossings.md
+       found ss's code 0 at 89 mV there at 6847497, which was recorded but
+       not kept as a row until T4. The periphery bench's start-up write of every
        row at once failed at the two hot crossings; the bench now writes
        row 31 alone and passes there (doc/failures/periphery_bench_start_up.md).
 
@@ -345,9 +345,9 @@ Findings of the model, logic and flow work
      - The flow's setup slack is negative at both corners: din_q and addr_q
        reach their ports later than one gate budget before d0.
      - binding row missed
-     - Three attempts recorded; the fix is a later d0 tap with the trim
-       taps moved to match, or a gate budget shown smaller by simulation.
-     - flow bench in CI (-0.247 ns). Open in signoff/pending.
+     - Fixed by T3: the access is held in latches that settle the decode
+       in the low phase, and d0 moved six stages earlier.
+     - flow bench in the CI run: setup 0.113 ns, hold 0.149 ns. Closed.
 
 
 Findings of the review of the model, logic and flow work
@@ -379,13 +379,18 @@ unless it names another run.
        clears row_q, the access's wordline enable, beside the access
        latches. Low-power read energy has its own row.
      - read_energy and read_energy_lp, with each phase printed, and
-       lowest_bitline_v in read_fast and read_lp. @@T1@@
+       lowest_bitline_v in read_fast and read_lp. CI run: fast 19.00 pJ
+       (9.49 high, 9.51 low), low power 20.01 pJ (11.11 high, 8.90 low),
+       missed against 8.7 pJ and open in signoff/pending. The cut falls
+       about 0.8 ns after the tail, so a bitline still reaches 0.096 V at
+       ss (row lowest_read_bitline_fast, at least 0.05 V).
    * - T2
      - The awake macro leaks 67.2 uA at ff and 85 C against the stretch
        row's 2 uA.
      - stretch row, idle frames
      - A sleep pin with headers, not built yet.
-     - standby_leakage, printed as missed: @@T2@@
+     - standby_leakage, printed as missed: 69.3 uA at ff
+       (CI run). Open.
    * - T3
      - flow_setup_slack missed by 0.247 ns (slow) and 0.124 ns (fast):
        addr_q and din_q left rising-edge registers behind 0.58 ns of routed
@@ -397,8 +402,9 @@ unless it names another run.
        line, six stages earlier, since it only has to follow the tree to the
        row gate. Every edge in flow/sram_ctrl.sdc is simulated at its
        Liberty corner's conditions (doc/flow_attempts.md).
-     - flow bench: @@T3@@. read_fast times a read of 0 after a deselected
-       cycle at every corner.
+     - flow bench: setup 0.113 ns (slow, the dout check) and hold
+       0.149 ns, no violation (CI run). read_fast times a read of 0 after a
+       deselected cycle at every corner. Closed.
    * - T4
      - At 1.62 V and 85 C the split at the tail fell to 67.6 mV at tt and
        66.8 mV at ss, and ff was on its last code, because the cell reads
@@ -408,7 +414,8 @@ unless it names another run.
        through a copy of the cell's read stack. The codes are chosen by the
        trim sweep at the four extremes of each process (trim.toml).
      - rows split_at_tail_fast_low_hot, split_at_tail_fast_max_low_hot and
-       fast_access_low_hot at tt, ss and ff. @@T4@@
+       fast_access_low_hot at tt, ss and ff: split 125.8 to 152.5 mV,
+       access at most 5.145 ns (CI run). Closed.
    * - T5
      - The energy bench's lumped columns lacked the drawn column's wiring,
        so the figure was about 15% low.
@@ -416,7 +423,7 @@ unless it names another run.
      - Every lumped column carries the drawn column's extracted wiring on
        each of its nets (layout/column_wiring.tsv, doc/macro_netlists.md).
      - read_energy on the critical-row netlist, every column simulated.
-       @@T5@@
+       19.00 pJ at tt (CI run). Closed.
    * - T6
      - The drawn column cannot abut its neighbour (din on met4 crosses the
        edge).
@@ -445,14 +452,16 @@ unless it names another run.
      - CI at its limit
      - The read benches' writes in low-power mode take the fast cycle, and
        the trim sweep, the full netlist and the extremes stay outside CI.
-     - .ci/run's closing line: @@T10@@
+     - .ci/run's closing line: 44.6 minutes and 204.7 core-minutes, over
+       200. Open in signoff/pending.
    * - T11
      - The full netlist read 0.44 ns slower at tt than the critical-row
        netlist, and at ss dout moved after the clock had fallen.
      - breaks fast_access on the drawn macro
      - The lumped columns carry the drawn column's wiring, and the tail
        drivers are 30/12 um for about 0.5 pF.
-     - full_netlist bench (make full-netlist). @@T11@@
+     - full_netlist bench (make full-netlist), doc/macro_netlists.md.
+       @@T11@@
 
 .. list-table::
    :header-rows: 1
@@ -471,20 +480,23 @@ unless it names another run.
        window, and the gating checks hold every latched enable to clk's
        rise at its gate.
      - flow bench (gating checks), logic bench, read_fast's read after a
-       deselected cycle. @@P1@@
+       deselected cycle: every gating check meets by 1.85 ns or more
+       (doc/flow_attempts.md), 0 logic bench failures (CI run). Closed.
    * - P2
      - Tracking stages in place of all three stages after d0 would over-
        correct the split at ss and hot.
      - over-corrects
      - One tracking stage in place of two plain stages, 277 ps at ss and
        -40 C (delay_line bench).
-     - trim sweep at the 20 extremes (trim.toml). @@P2@@
+     - trim sweep at the 20 extremes (trim.toml): chosen codes split
+       117.6 to 225.0 mV. Closed.
    * - P3
      - A cut taken from dlat's level would reset the replica and loop.
      - saves nothing, and loops
      - The cut comes from dse, which does not depend on the tails. No read-
        done latch yet.
-     - read_fast and read_lp latch rows. @@P3@@
+     - read_fast and read_lp latch rows: at least 0.172 ns (fast) and
+       0.447 ns (low power) (CI run). The read-done latch is open.
    * - P4
      - Headering only the wordline drivers misses the 2 uA row.
      - misses the 2 uA row

@@ -139,7 +139,12 @@ def split_curve(spec_dir, out):
         data = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
     except ValueError:
         raise PlotError(f"{path} is not numeric") from None
-    inside = (data[:, 0] > 1.2) & (data[:, 0] < 2.2)
+    # Show one nanosecond from just before the wordline's rise
+    rising = np.nonzero(data[:, 1] > 0.1 * data[:, 1].max())[0]
+    if not rising.size:
+        raise PlotError(f"{path}: the wordline never rises")
+    start = data[rising[0], 0] - 0.1
+    inside = (data[:, 0] > start) & (data[:, 0] < start + 1.0)
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.plot(data[inside, 0], data[inside, 2], label="extracted column")
     axis.plot(data[inside, 0], data[inside, 3], "--", label="model")

@@ -4,7 +4,7 @@ The macro is a 1 Kbit static RAM of 32 words by 32 bits for SKY130 at 1.8 V (1.6
 
 Each bit has its own column of 32 six-transistor cells with a precharge, a write driver and a current-mirror sense amplifier, so a word is one row and there is no column multiplexer. A static 5-to-32 decoder drives the wordlines. An inverter-chain delay line, started by the clock's rising edge, times the wordline (d0), the amplifier's tail (dse, chosen by the trim) and the output latch (dlat, through a replica of the amplifier's output stage). The control logic is synthesised to sky130_fd_sc_hd cells and placed and routed by the stock OpenROAD flow.
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-25 at commit 45fa2c4 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit add2e99 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
 
 ## Pins
 
@@ -12,10 +12,10 @@ Unless a figure names another run, it comes from the clean-clone CI run of 2026-
 |---|---|---|
 | clk | input | a rising edge starts an access, and the low phase precharges |
 | rst_n | input | asynchronous reset, active low, which holds the array idle and clears dout |
-| cs | input | chip select, active high, sampled at the rising edge |
-| we | input | 1 writes din, 0 reads, sampled at the rising edge |
-| addr[4:0] | input | word address, sampled at the rising edge |
-| din[31:0] | input | write data, sampled at the rising edge of a write |
+| cs | input | chip select, active high, held from the rising edge |
+| we | input | 1 writes din, 0 reads, held from the rising edge |
+| addr[4:0] | input | word address, held from the rising edge |
+| din[31:0] | input | write data, held from the rising edge of a write |
 | dout[31:0] | output | read data, valid by the access time and held until the next read |
 | mode | input | 1 fast, 0 low power, static |
 | trim[1:0] | input | sense-enable delay code, static, from the trim table below |
@@ -23,11 +23,11 @@ Unless a figure names another run, it comes from the clean-clone CI run of 2026-
 
 ## Operation
 
-A cycle is the clock's high phase, in which the macro reads or writes, followed by its low phase, in which the bitlines precharge. The address, cs, we and din are registered at the rising edge, so they may change at the falling edge before it. din is loaded only on a write, so the write data register holds still during reads. A deselected cycle (cs low) leaves the array and dout untouched.
+A cycle is the clock's high phase, in which the macro reads or writes, followed by its low phase, in which the bitlines precharge. cs, we, the address and din are held in latches that are open only in the low phase, once the clock, the delay line's taps and a replica wordline are all low, and that close at the rising edge. The inputs may therefore change at the falling edge before the access, the decode settles while precharge is on, and no address moves while a wordline is on. din is loaded only on a write, so the write data latch holds still during reads. A deselected cycle (cs low) leaves the array and dout untouched.
 
-In a read, the wordline rises at d0, once the registered address has decoded. The selected mode's tail turns on at dse, which the trim places where the bitline split has grown to about 100 to 250 mV. The output latches open at dlat, once the replica of the amplifier has resolved, and close when the clock falls, so dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
+In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV. dse also ends the read's wordline, so the amplifier senses the split held on the floating bitlines and no bitline is pulled to ground. The output latches open at dlat, once the replica of the amplifier has resolved, and close when the clock falls, so dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
 
-mode and trim are static. Change them only after cs has been low for a whole cycle, and stop the clock low.
+mode and trim are static. Change them only after cs has been low for a whole cycle, and stop the clock low. A write needs the fast mode's cycle in either mode, since the mode steers only the read's tail.
 
 ## Timing
 
@@ -35,11 +35,13 @@ mode and trim are static. Change them only after cs has been low for a whole cyc
                   fast mode: high >= 6 ns, low >= 4 ns      low-power mode: high >= 20 ns, low >= 4 ns
 clk          ____/''''''''''''''''''''''''''''\________/'''''''''''''''''''''''''''''''''''''''''''\___
 addr cs we   ==X=====================================X==========================================X===
-             (change at the falling edge, registered at the rising edge)
-d0           ______/''''''''''''''''''''''''''''''\_______/'''''''''''''''''''''''''''''''''''''''\____
-wordline     _______/'''''''''''''''''''''''''''''''\_______/'''''''''''''''''''''''''''''''''''''''\___
-wr_en        _______/'''''''''''''''''''''''''''''\______  (write: from d0 until clk falls)
-dse, tail    ________/''''''''''''''''''''''''''''\______________/'''''''''''''''''''''''''''''\____
+             (change at the falling edge, held from the rising edge)
+access latch ''''\____________________________________/'''\_________________________________________/''
+d0           _____/''''''''''''''''''''''''''''''\_________/''''''''''''''''''''''''''''''''''''''\_____
+dse, tail    _______/''''''''''''''''''''''''''''\____________/'''''''''''''''''''''''''''''''''''\____
+read wordline ______/'''\__________________________________/'''\____________________________________
+write wordline _____/'''''''''''''''''''''''''''''''\______  (write: from d0 until clk falls)
+wr_en        ______/''''''''''''''''''''''''''''''\______  (write only)
 dlat, latch  _________________/'''''''''''''''''''\________________________/'''''''''''''''''''\____
 dout         =====old==========X=====new==========================old=====X=======new==============
                                |<- access ->|                             |<------ access ------>|
@@ -50,7 +52,9 @@ pre_n (low = precharge)  ''''''''''''''''''''''''''\____/'''''''''''''''''''''''
 |---|---|---|
 | clock high phase | at least 6 ns | at least 20 ns |
 | clock low phase | at least 4 ns | at least 4 ns |
-| access time, clk rising to dout at 50%, worst corner (ss) | 5.540 ns (limit 6 ns) | 10.793 ns (limit 20 ns) |
+| access time, clk rising to dout at 50%, worst corner (ss) | 4.787 ns (limit 6 ns) | 10.271 ns (limit 20 ns) |
+| access time at 1.62 V and 85 C, worst process (ss) | @@ACC_HOT@@ ns (limit 6 ns) | |
+| write cycle | at least 6 ns high, 4 ns low | same as fast mode |
 | inputs | change at the falling edge before the access | same |
 | mode or trim change | after a whole deselected cycle | same |
 
@@ -58,15 +62,16 @@ At tt the read path's edges fall as below, after the clock's rising edge at the 
 
 | event | fast mode | low-power mode |
 |---|---|---|
-| d0 rises | 1.07 ns | 1.07 ns |
-| dse rises (code 1) | 1.51 ns | 1.51 ns |
-| wordline 31 at its far end, 50% | 1.53 ns | 1.53 ns |
-| tail enable at column 31 | 1.66 ns | 1.66 ns |
-| dlat rises | 2.95 to 3.02 ns | 4.52 to 5.66 ns |
-| latch_en rises | 3.24 to 3.31 ns | 4.81 to 5.95 ns |
-| dout at 50% | 3.48 to 3.59 ns | 5.05 to 6.23 ns |
+| d0 rises | 0.52 ns | 0.52 ns |
+| dse rises (code 1) | 0.96 ns | 0.96 ns |
+| wordline 31 at its far end, 50% | 0.99 ns | 0.99 ns |
+| tail enable at column 31 | 1.16 ns | 1.16 ns |
+| wordline 31 at its far end below 10% (read cut) | 1.93 to 1.94 ns | 1.93 to 1.94 ns |
+| dlat rises | 2.48 to 2.55 ns | 3.98 to 5.36 ns |
+| latch_en rises | 2.77 to 2.85 ns | 4.28 to 5.66 ns |
+| dout at 50% | 3.02 to 3.13 ns | 4.53 to 5.95 ns |
 
-In fast mode a read right after a write is 53 to 166 ps slower than a read after a read, over the five corners. In low-power mode a read after a read is the slower one, by 0.34 to 1.85 ns, because the replica that times dlat starts from the state the previous read left. The read benches time both cases for both data values and report the worst.
+The read's wordline falls about 0.8 ns after the tail turns on, because dse ends it through row_q's latch, the row enable's and3 and buffer, the group enable and the wordline driver. In fast mode a read right after a write is the slowest of the timed reads at every corner. In low-power mode a read after a read is slower, because the replica that times dlat starts from the state the previous read left. The read benches time 1 and 0 right after a write and after a read, and 0 after a deselected cycle, and report the worst.
 
 ## Results
 
@@ -75,35 +80,63 @@ Binding rows of the specification, at every corner (tt 1.8 V 27 C; ss 1.62 V -40
 | row | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse on the critical row and column, both modes | 0 | 0 | 0 | 0 | 0 | 0 | array bench, extracted column |
-| fast-mode access time, address to data | at most 6 ns | 3.591 | 5.540 | 2.669 | 4.622 | 4.624 | read_fast, extracted column |
-| low-power access time | at most 20 ns | 6.223 | 10.793 | 4.166 | 9.285 | 7.941 | read_lp, extracted column |
+| fast-mode access time, address to data | at most 6 ns | 3.134 | 4.787 | 2.341 | 3.993 | 3.994 | read_fast, extracted column |
+| low-power access time | at most 20 ns | 5.949 | 10.271 | 3.989 | 8.974 | 7.643 | read_lp, extracted column |
 | read static noise margin | at least 150 mV | 533.3 | 499.6 | 537.1 | 447.8 | 521.2 | rsnm, schematic cell |
 | read static noise margin, mean minus 3 sigma, 30 samples | at least 50 mV | | | | | 503.1 | rsnm, schematic cell |
 | sense-amplifier offset sigma, 30 samples, untrimmed | at most 12 mV | 6.88 | 7.18 | 6.58 | 7.18 | 6.47 | sa_offset, extracted column |
-| fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 17.37 | | | | | energy, critical-row netlist |
-| fast-mode read-failure probability per bit, worse of two samples | below 1e-6 | 3.7e-44 | 4.6e-43 | 5.9e-57 | 9.0e-45 | 6.5e-35 | model, extracted offset |
-| model access time against the column, worse mode | within 10% | 2.58% | 3.23% | 2.64% | 2.22% | 2.76% | model against extracted column |
-| standby leakage of the whole macro (stretch) | at most 2 uA | | | 67.2, missed | | | leakage, schematic, 85 C |
+| fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 19.00 | | | | | energy, critical-row netlist |
+| fast-mode read-failure probability per bit, worse of two samples | below 1e-6 | 7.6e-87 | 1.5e-66 | 2.5e-91 | 9.2e-41 | 6.8e-62 | model, extracted offset |
+| model access time against the column, worse mode | within 10% | 3.12% | 4.06% | 3.24% | 2.82% | 2.88% | model against extracted column |
+| standby leakage of the whole macro (stretch) | at most 2 uA | | | 69.3, missed | | | leakage, schematic, 85 C |
 
-The energy bench runs on the critical-row netlist, whose column 31 is the extraction and whose other 31 columns are lumped schematic columns, so the figure is that netlist's supply charge over one read cycle and not 32 copies of the extracted column.
+The energy benches run on the critical-row netlist, whose column 31 is the extraction and whose other 31 columns are lumped schematic columns carrying the drawn column's extracted wiring on every net (`doc/macro_netlists.md`). The figure is that netlist's supply charge over one read cycle, all 32 bits simulated, not scaled.
 
 The project's own rows, at the same corners and from the same run:
 
 | row | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
-| d0 after the decode of row 31 to row 0, with the routed clock tree | at least 0.1 ns | 0.270 | 0.409 | 0.174 | 0.361 | 0.355 | read_fast |
+| d0 after the decode of row 31 to row 0 | at least 0.1 ns | 2.366 | 1.286 | 2.787 | 1.866 | 2.049 | read_fast |
 | row 31 kept after a write to row 0 | 0 errors | 0 | 0 | 0 | 0 | 0 | read_fast |
-| split where the tail enable crosses half supply, fast mode, least of four reads | at least 100 mV | 115.6 | 142.1 | 114.2 | 125.9 | 111.3 | read_fast |
-| the same, greatest of four reads | at most 250 mV | 128.3 | 156.9 | 127.3 | 141.8 | 122.4 | read_fast |
-| latch enable after sa_out has switched, fast mode | above 0 ns | 0.266 | 0.553 | 0.179 | 0.339 | 0.216 | read_fast |
-| the same, low-power mode | above 0 ns | 1.059 | 1.966 | 0.493 | 1.489 | 0.761 | read_lp |
-| precharge after the wordline is below 10%, fast mode | above 0 ns | 0.758 | 1.341 | 0.520 | 0.988 | 0.951 | read_fast |
-| the same, low-power mode | above 0 ns | 0.758 | 1.347 | 0.521 | 0.987 | 0.951 | read_lp |
-| model split at the tail, fast read of 0 after a write | at least 81 mV | 141.6 | | | | | model_split, model |
+| split where the tail enable crosses half supply, fast mode, least of five reads | at least 100 mV | 168.1 | 176.5 | 152.2 | 116.7 | 135.8 | read_fast |
+| the same, greatest of five reads | at most 250 mV | 186.0 | 193.7 | 169.4 | 130.4 | 150.5 | read_fast |
+| lowest read bitline, fast mode | at least 0.05 V | 0.392 | 0.096 | 0.577 | 0.365 | 0.575 | read_fast |
+| latch enable after sa_out has switched, fast mode | above 0 ns | 0.257 | 0.553 | 0.175 | 0.326 | 0.172 | read_fast |
+| the same, low-power mode | above 0 ns | 0.904 | 1.880 | 0.472 | 1.291 | 0.447 | read_lp |
+| precharge after the wordline is below 10%, fast mode | above 0 ns | 4.649 | 4.027 | 4.928 | 4.367 | 4.268 | read_fast |
+| the same, low-power mode | above 0 ns | 18.650 | 18.033 | 18.927 | 18.366 | 18.267 | read_lp |
+| low-power read energy, one word at a 24 ns cycle | at most 8.7 pJ | 20.01, missed | | | | | energy_lp, critical-row netlist |
+| model split at the tail, fast read of 0 after a write | at least 81 mV | 198.5 | | | | | model_split, model |
 
-The array bench took 12.8 to 14.2 minutes a corner in that run (the column's run 8.5 to 9.5, the row's 4.3 to 4.8), within its budget of 15. The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction: 139.7 mV at tt, 99.9 mV at ss and 181.8 mV at ff, against at least 81 mV.
+At 1.62 V and 85 C, where the cell reads least, read_fast runs again at tt, ss and ff (sf and fs already run there):
 
-![Read butterfly](butterfly.png)
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| fast-mode access time | at most 6 ns | 3.970 | 5.145 | 3.191 | read_fast |
+| split at the tail, least of five reads | at least 100 mV | 133.8 | 137.1 | 125.8 | read_fast |
+| the same, greatest of five reads | at most 250 mV | 148.9 | 152.5 | 139.3 | read_fast |
+
+The precharge rows are large because a read's wordline now falls soon after the tail turns on, long before the clock falls. The array bench took 12.3 to 14.5 minutes a corner in that run (the column's run 8.3 to 9.8, the row's 4.0 to 4.6). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught.
+
+## Read energy and the floating bitlines
+
+In a read, dse clears row_q and so ends the wordline, and the amplifier senses the split held on the floating bitlines. A bitline then stops well above ground instead of being pulled to 0 V, and precharge restores less charge. The energy benches integrate the supply current over the read cycle of a read of 1s right after writes, and print each phase (CI run):
+
+| mode | cycle | high phase | low phase | read |
+|---|---|---|---|---|
+| fast | 10 ns | 9.49 pJ | 9.51 pJ | 19.00 pJ (limit 30 pJ) |
+| low power | 24 ns | 11.11 pJ | 8.90 pJ | 20.01 pJ (own row, at most 8.7 pJ, missed) |
+
+The low-power read does not yet save energy. The wordline falls about 0.8 ns after the tail turns on (0.97 ns after dse at tt), because the cut runs through row_q's latch, the row enable's gate and buffer, the group enable and the wordline driver, so one bitline of every column still falls to 0.39 V at tt and 0.10 V at ss. In low-power mode the 32 amplifiers' output inverters also draw about 430 uA for about 8 ns while they resolve on the small tail current, and the tails stay on until the clock falls. A faster cut and a read-done latch that closes the tails once the replica has resolved are the next steps. The same read cost 17.4 pJ (fast) and 17.7 pJ (low power) before the cut, on netlists that lacked the drawn column's wiring.
+
+| figure, worst of the five timed reads | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| lowest read bitline, fast mode (V) | 0.392 | 0.096 | 0.577 | 0.365 | 0.575 |
+| lowest read bitline, low-power mode (V) | 0.411 | 0.103 | 0.628 | 0.382 | 0.587 |
+| kick on the floating bitlines, fast mode (mV) | 279 | 188 | 352 | 215 | 138 |
+| kick on the floating bitlines, low-power mode (mV) | 184 | 132 | 239 | 124 | 57 |
+
+The kick is the largest move of either bitline or of the split from the wordline's fall to the clock's. It comes from the input device on the bl side going into triode once the amplifier has resolved to 1, which draws its channel charge from the floating bl (`doc/macro_netlists.md`), so it comes after the decision. The latch rows show that the output latch opens after sa_out has switched at every corner.
 
 ## Read model
 
@@ -123,15 +156,15 @@ The model's parameters and results in the CI run, fast mode. Each corner has one
 
 | corner | C_bl (fF) | I_cell (uA) | split at the tail, model / column (mV) | sample: I_cell sigma (uA), offset mean and sigma (mV), split model / column (mV), failure probability | access, model / column, fast (ns) | low power (ns) |
 |---|---|---|---|---|---|---|
-| tt | 36.65 | 73.2 | 142.7 / 115.1 | 1: 1.67, -3.59, 7.90, 119.6 / 100.6, 3.7e-44; 2: 1.82, -4.41, 6.41, 160.4 / 141.1, 2.4e-95 | 3.429 / 3.520 | 6.151 / 6.224 |
-| ss | 37.33 | 60.5 | 169.3 / 143.1 | 1: 1.67, -5.88, 8.48, 132.6 / 115.7, 4.6e-43; 2: 1.83, -6.68, 6.72, 198.4 / 181.6, 5.2e-101 | 5.285 / 5.461 | 10.651 / 10.799 |
-| ff | 36.19 | 88.7 | 144.6 / 114.5 | 1: 1.73, -3.55, 7.27, 125.2 / 105.0, 5.9e-57; 2: 1.90, -4.28, 6.10, 159.8 / 137.4, 6.1e-110 | 2.547 / 2.616 | 4.118 / 4.166 |
-| sf | 35.98 | 52.9 | 156.3 / 126.7 | 1: 1.27, -4.55, 8.47, 130.8 / 112.9, 9.0e-45; 2: 1.39, -5.34, 6.68, 173.7 / 155.5, 8.8e-97 | 4.431 / 4.531 | 9.212 / 9.284 |
-| fs | 37.70 | 43.3 | 135.6 / 111.9 | 1: 1.17, -5.06, 7.16, 98.8 / 84.2, 6.5e-35; 2: 1.28, -5.46, 6.10, 148.9 / 133.3, 1.1e-81 | 4.334 / 4.457 | 7.843 / 7.939 |
+| tt | 36.65 | 73.2 | 193.4 / 169.0 | 1: 1.67, -3.59, 7.90, 178.7 / 157.8, 7.6e-87; 2: 1.82, -4.41, 6.41, 188.7 / 159.4, 1.2e-119 | 2.962 / 3.057 | 5.859 / 5.950 |
+| ss | 37.33 | 60.5 | 196.9 / 176.6 | 1: 1.67, -5.88, 8.48, 173.5 / 155.1, 1.5e-66; 2: 1.83, -6.68, 6.72, 194.0 / 165.0, 2.1e-98 | 4.515 / 4.706 | 10.101 / 10.274 |
+| ff | 36.19 | 88.7 | 179.2 / 152.0 | 1: 1.73, -3.55, 7.27, 164.3 / 143.5, 2.5e-91; 2: 1.90, -4.28, 6.10, 177.6 / 147.2, 6.3e-129 | 2.213 / 2.287 | 3.926 / 3.988 |
+| sf | 35.98 | 52.9 | 138.4 / 116.7 | 1: 1.27, -4.55, 8.47, 124.0 / 105.9, 9.2e-41; 2: 1.39, -5.34, 6.68, 137.5 / 112.2, 3.2e-68 | 3.786 / 3.896 | 8.879 / 8.975 |
+| fs | 37.70 | 43.3 | 157.7 / 136.2 | 1: 1.17, -5.06, 7.16, 138.9 / 123.5, 6.8e-62; 2: 1.28, -5.46, 6.10, 142.7 / 119.2, 4.3e-77 | 3.711 / 3.821 | 7.542 / 7.641 |
 
-The model's split is 11 to 27% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 15 to 30 mV from the split by the time the tail is on (bitline_split.png). With the column's split in place of the model's, the worst sample (fs, 84.2 mV against an offset of -5.1 mV and 7.2 mV sigma) still fails with a probability near 1e-25, so the row's margin does not rest on that difference. The mismatch samples also show that the split at the tail moves with the delay line's own mismatch: at fs one sample senses at 84 mV against 112 mV with plain models.
+The model's split is 11 to 19% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 15 to 30 mV from the split by the time the tail is on (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 105.9 mV against an offset of -4.6 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference.
 
-The access model sums stage delays from runs of the blocks without the array, and agrees with the column within 2.2 to 3.2% in fast mode and 0.8 to 1.4% in low-power mode. In this design the latch opening, which the replica times, ends the access in both modes while the amplifier resolves first, so the access time does not move with the cell current; the read benches' latch rows check that order at every corner.
+The access model sums stage delays from runs of the blocks without the array, with the 32 drawn columns' wiring on the tails and outputs as in the macro netlists, and agrees with the column within 2.8 to 4.1% in fast mode and 1.1 to 1.7% in low-power mode. The latch opening, which the replica times, ends the access in both modes while the amplifier resolves first, so the access time does not move with the cell current; the read benches' latch rows check that order at every corner.
 
 ![Bitline split, model against the extracted column](bitline_split.png)
 
@@ -144,66 +177,54 @@ The offset histogram below is that of the sa_offset bench's 30 samples at each c
 
 The trim sets the time from the clock edge to sensing, and so the bitline split that the amplifier sees. The codes live in `trim.toml`, one per mode and process corner, and every bench that reads takes its code from there by the corner's process. A corner with no code stops the bench with an error.
 
-To find a code, run the trim bench at that corner:
+Between d0 and the trim stage the delay line has one tracking stage, whose node discharges through a copy of the cell's read stack (the 0.42/0.60 access device in series with the 1.68/0.30 pull-down). Hot and at low supply the cell reads about a third less while a plain inverter stage hardly slows, so a chain of plain stages senses at a smaller split there. The tracking stage slows with the cell (277 ps at ss, 1.62 V, -40 C against 304 ps at 85 C, and 184 ps at tt, 1.8 V, 27 C; delay_line bench, 2026-12-26), which keeps each code's split within a narrower band over supply and temperature.
+
+A code must hold over the whole supply and temperature range of its process. To choose one, run the trim sweep at the four extremes (1.62 and 1.98 V, -40 and 85 C) of that process:
 
 ```
-signoff sim signoff/sram.toml trim --corner tt
+signoff sim signoff/sram.toml trim_sweep --corner tt --at vdd=1.62 --at temp=85
 ```
 
-It reads 1 and 0, right after a write and after a read, at all four codes in both modes on the extracted column, two simulations at a time, and prints for each code the least bitline split where column 31's tail enable crosses half supply (`fast_split_mv_N`, `low_power_split_mv_N`), the access time, the latch margin, and `late_enable_v`, the highest tail or latch enable seen before the next d0. Enter the earliest code whose split is at least 100 mV. `make trim` runs all five corners into `build/trim_run`.
+The sweep reads 1 and 0 on the extracted column at every code in one simulation, each read right after a write of the opposite word to another row, and prints for each code the lesser and greater split where column 31's tail enable crosses half supply (`split_mv_N`, `split_max_mv_N`), the latch margin and the access time. `make trim-sweep` runs all 20 extremes into `build/trim_sweep` and summarises them. Enter the code whose splits stay from 100 to 250 mV at all four extremes of the process, and at tt one with a code free on each side. The low-power codes are the same, since both tails are enabled by the same dse.
 
-The table comes from `make trim`'s command, `signoff sim signoff/sram.toml trim --corner tt,ss,ff,sf,fs -j 2`, run on 2026-12-25 with the circuits of commit 45fa2c4. Every code read correctly at every corner, and at each entered code the access times equal those of the CI run's read_fast and read_lp to the picosecond.
+The table comes from `make trim-sweep` (`TRIM_SWEEP_JOBS=7`), run on 2026-12-26 at commit 761ba3d, whose circuits are those of this release but for the routed clock tree's wire loads. It gives the lesser split of the two reads in mV, codes 0 to 3, and the chosen code.
 
-| corner | fast split, codes 0 to 3 (mV) | fast code | fast access, codes 0 to 3 (ns) | low-power split, codes 0 to 3 (mV) | low-power code | low-power access, codes 0 to 3 (ns) | late enable |
-|---|---|---|---|---|---|---|---|
-| tt | 79, 116, 151, 193 | 1 | 3.566, 3.591, 3.612, 3.636 | 81, 119, 155, 199 | 1 | 6.205, 6.223, 6.242, 6.255 | 0.3 mV |
-| ss | 142, 190, 242, 295 | 0 | 5.540, 5.576, 5.612, 5.646 | 147, 196, 248, 300 | 0 | 10.793, 10.826, 10.843, 10.874 | 0.3 mV |
-| ff | 32, 57, 81, 114 | 3 | 2.616, 2.636, 2.650, 2.668 | 31, 58, 83, 118 | 3 | 4.133, 4.145, 4.154, 4.166 | 0.5 mV |
-| sf | 69, 98, 126, 158 | 2 | 4.571, 4.599, 4.622, 4.648 | 73, 103, 132, 165 | 1 | 9.270, 9.285, 9.303, 9.320 | 0.3 mV |
-| fs | 54, 84, 111, 146 | 2 | 4.569, 4.598, 4.624, 4.659 | 54, 85, 114, 149 | 2 | 7.906, 7.922, 7.941, 7.959 | 0.3 mV |
+| process | 1.62 V, -40 C | 1.62 V, 85 C | 1.98 V, -40 C | 1.98 V, 85 C | code |
+|---|---|---|---|---|---|
+| tt | 136, 177, 220, 263 | 105, 135, 164, 197 | 163, 214, 261, 319 | 124, 161, 193, 236 | 1 |
+| ss | 177, 227, 277, 329 | 138, 176, 213, 254 | 205, 266, 323, 390 | 154, 198, 236, 286 | 0 |
+| ff | 102, 135, 169, 209 | 78, 103, 127, 156 | 119, 160, 199, 247 | 94, 126, 154, 191 | 2 |
+| sf | 155, 199, 237, 278 | 118, 149, 177, 211 | 185, 237, 288, 343 | 141, 179, 213, 256 | 0 |
+| fs | 145, 190, 235, 284 | 105, 137, 165, 201 | 158, 210, 258, 314 | 119, 156, 187, 230 | 1 |
 
-The steps between codes are 24 to 53 mV, and the codes span 31 to 300 mV over the corners, so no single code serves every corner: ss wants code 0 and ff code 3, its last. A later code costs 9 to 36 ps of access time a step.
+At the chosen codes the least split over the 20 extremes is 117.6 mV (sf, 1.62 V, 85 C) and the greatest 225.0 mV (tt, 1.98 V, -40 C, the read of 1). A code step is 25 to 67 mV. Before the tracking stage, the split at tt's code fell to 67.6 mV at 1.62 V and 85 C (design review, T4).
 
-![Access time against trim code](trim_access.png)
-
-A code must hold over the whole supply and temperature range of its process, so it is accepted only if its failure probability, split and access time hold at the four supply and temperature extremes of that process. `make model-extremes` runs the model bench there with two mismatch samples a point and writes `build/model_extremes/summary.txt`. Its run of 2026-12-25 (`MODEL_EXTREMES_JOBS=2 make model-extremes`, circuits of commit 45fa2c4, 60 runs) gave every sample a failure probability below 1e-6 and every plain run an access agreement within 10%:
-
-| process | worst failure probability of eight samples | at | least split at the tail, model / column | access agreement, worst of four points |
-|---|---|---|---|---|
-| tt | 2.1e-22 | 1.62 V, 85 C | 83.8 / 67.6 mV | 3.04% |
-| ss | 2.3e-20 | 1.62 V, 85 C | 83.1 / 66.8 mV | 3.23% |
-| ff | 5.2e-33 | 1.62 V, 85 C | 98.1 / 81.4 mV | 3.09% |
-| sf | 9.0e-45 | 1.62 V, 85 C | 130.8 / 112.9 mV | 2.88% |
-| fs | 6.5e-35 | 1.62 V, 85 C | 98.8 / 84.2 mV | 3.19% |
-
-One sample of that run (ss, 1.98 V, -40 C, sample 1) was killed by the machine's memory limit while this run shared it with the trim run above, and gave no figure. It was run again alone (`signoff sim signoff/sram.toml model --corner ss --at vdd=1.98 --at temp=-40 --samples 2`, same day and circuits) and gave 4.2e-63, with the other sample and the plain run as before.
-
-Hot and at low supply the cell reads about 40 uA at ss against 60 uA at -40 C while the delay line hardly moves, so every code senses nearer the floor. In one sample at ss and one at tt (1.62 V, 85 C) the column's split at the tail is 67 mV, under the 81 mV that the plan's arithmetic asked for; with each sample's own offset and split spread the failure probability on the column's split is 7.8e-14 and 3.0e-15, still below 1e-6. The model's split is higher, as at the locked corners.
-
-The read benches at the same extremes (`make trim-extremes`, run of 2026-12-25 at commit 71cf434, before the write data register held still during reads, before the routed clock tree and before the reads right after a write were timed) gave every code a split of at least 85.6 mV (tt, fast, 1.62 V, 85 C) and a fast access time of at most 5.69 ns (ss, 1.62 V, 85 C). That run has not been repeated with the present circuits.
+![Split at the tail against trim code at the four extremes](trim_split.png)
 
 ## Standby leakage
 
-With the clock stopped low and the macro deselected, the whole macro draws 67.2 uA at ff and 85 C, against the stretch row's 2 uA, which it misses. The leakage bench measures the critical-row netlist and adds the inverters of the 961 cells that it holds only as lumped access devices. Its breakdown puts one copy of each block on its own supply with its inputs at their standby levels and scales it to the macro:
+With the clock stopped low and the macro deselected, the whole macro draws 69.3 uA at ff and 85 C, against the stretch row's 2 uA, which it misses. The leakage bench measures the critical-row netlist and adds the inverters of the 961 cells that it holds only as lumped access devices. Its breakdown puts one copy of each block on its own supply with its inputs at their standby levels and scales it to the macro:
 
 | block | count | standby current at ff, 85 C |
 |---|---|---|
 | sense amplifiers, tails off | 32 | 33.3 uA |
 | row decoder and wordline drivers | 1 | 23.7 uA |
 | write drivers | 32 | 6.1 uA |
-| delay line, sense enable and wordline replica | 1 | 3.6 uA |
-| cells, inverters and bitline side | 1024 | 0.09 uA |
+| delay line, sense enable and wordline replica | 1 | 5.7 uA |
+| cells, inverters and bitline side | 1024 | 0.05 uA |
 | control logic and data bits | 1 | 0.03 uA |
 | clock tree and column-wide drivers | 1 | 0.01 uA |
-| sum | | 66.8 uA |
+| sum | | 68.8 uA |
 
-The sum is within 0.6% of the macro's figure. The cells' 0.42/0.60 access devices and 0.30 um long inverters leave the array at 91 pA a cell; the periphery sets the figure. The amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and hvt devices or a gated supply there would be the place to cut it. The cell's own figure was still settling at the end of the 120 ns run (77 pA against 35 pA after 200 ns in a run of the same bench at ff on 2026-12-25), which moves the macro's figure by under 0.1%.
+The sum is within 0.6% of the macro's figure. The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
 
 ## Control logic
 
-The control logic (`rtl/sram_ctrl.sv`) has a self-checking testbench in Icarus (`tb/sram_ctrl_tb.sv`) with its own reference model of the timing table above. It runs directed cases and 4000 seeded random reads, writes, deselects and mode changes, and checks the registered address and data, the order and gating of row_en, pre_n, wr_en, the tail enables and latch_en against d0, dse and dlat, and the output latches. The reset test (`tb/sram_ctrl_reset_tb.sv`) asserts reset in twelve phases of a read, a write and a deselected cycle from a power-up with every pin unknown, and counts every unknown output. Both ran clean in the CI run (`failures = 0`, `unknown_outputs = 0`), and the planted logic fault (wr_en left ungated by d0) gave 3120 failures there.
+The control logic (`rtl/sram_ctrl.sv`) holds cs, we, the address and row_q, the access's wordline enable, in latches that are open only while `capture = ~(clk | d0 | dse | wl_replica)` is high, and each bit's write data in a latch that also needs we. dse clears row_q in a read, which ends the read's wordline one and3 away from d0. The output latches open at `read & clk & dlat`.
 
-The stock OpenROAD flow places and routes sram_ctrl on sky130hd (`bash scripts/flow.sh`) and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, against the delay line's own edges at each corner. The route has no violation and hold slack is 0.338 ns, but setup slack is -0.247 ns (slow) and -0.124 ns (fast): din_q and addr_q reach their ports, through the routed tree's insertion and their clock-to-output delay alone, later than one gate delay before d0 rises. Three attempts are recorded in `doc/flow_attempts.md`, and the row stays open in `signoff/pending`. The transistor read benches, which simulate the routed clock tree from this flow and the real decoder behind the registers, meet the d0 row (at least 0.174 ns, ff) at every corner. The routed tree's insertion delay is 0.58 to 0.61 ns at the slow corner and 0.22 to 0.24 ns at the fast one, with under 15 ps of skew.
+The self-checking testbench in Icarus (`tb/sram_ctrl_tb.sv`) has its own reference model of the timing table above. It runs directed cases and 4000 seeded random reads, writes, deselects and mode changes, and checks the latched access, the capture window, the wordline cut, the order and gating of row_en, pre_n, wr_en, the tail enables and latch_en against d0, dse and dlat, and the output latches. The reset test (`tb/sram_ctrl_reset_tb.sv`) asserts reset in twelve phases of a read, a write and a deselected cycle from a power-up with every pin unknown, and counts every unknown output. Both ran clean in the CI run (`failures = 0`, `unknown_outputs = 0`), and the planted logic fault (wr_en left ungated by d0) was caught there.
+
+The stock OpenROAD flow places and routes sram_ctrl on sky130hd (`bash scripts/flow.sh`) and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. Every analog edge in its constraints is a transistor run at that Liberty corner's conditions (`doc/flow_attempts.md`). The route has no violation, and setup and hold slack are 0.113 ns and 0.149 ns, the worst of both corners (CI run). The dout check at the slow corner sets the setup slack, since at 1.60 V and 100 C the fast read takes 5.30 ns of its 6 ns high phase. The clock reaches only the five gates that join it with the taps, through the routed tree, whose insertion delay is 0.47 to 0.52 ns at the slow corner and 0.18 to 0.20 ns at the fast one, with under 1 ps of skew.
 
 ## Layout
 

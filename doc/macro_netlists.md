@@ -66,49 +66,10 @@ read_fast and read_lp read 1 and 0 on the critical cell right after a write of t
 | kick_mv | largest move of the split, or of bl31 or blb31, from wordline 31 falling below 10% until the clock falls |
 | kick_split_mv | the same for the split alone |
 
-Both need the read wordline to fall within the high phase, and the bench fails when it does not.
+Both need the read wordline to fall within the high phase, and the bench fails when it does not. The datasheet gives both at every corner, from the CI run.
 
-The figures below come from `signoff sim signoff/sram.toml BENCH --corner CORNER` on 2026-12-25, with the read wordline cut at dse, the columns' wiring and the 30 um tail drivers (commit fadee89).
-
-| figure | read_fast tt | read_fast ss | read_lp tt | read_lp ss |
-|---|---|---|---|---|
-| access (ns) | 3.6993 | 5.7046 | 6.3293 | 10.9624 |
-| slowest read | 1 after a write | 1 after a write | 1 after a read | 1 after a read |
-| split at the tail, least and greatest (mV) | 183.1, 200.7 | 213.8, 231.1 | 183.0, 192.4 | 211.6, 226.6 |
-| latch margin (ns) | 0.2498 | 0.5528 | 0.8350 | 1.8465 |
-| d0 margin (ns) | 0.2754 | 0.4141 | 0.2749 | 0.4157 |
-| precharge margin (ns) | 4.2392 | 3.3450 | 18.2390 | 17.3423 |
-| lowest read bitline (V) | 0.575 | 0.219 | 0.598 | 0.224 |
-| kick, either bitline or the split (mV) | 267.1 | 142.4 | 177.1 | 124.1 |
-| kick of the split (mV) | 232.7 | 132.7 | 162.1 | 115.7 |
-| CPU time (s) | 271.0 | 297.4 | 315.9 | 348.6 |
-
-The same benches at the other three corners, run the same day on the same commit, met every read row:
-
-| figure | read_fast ff | read_fast sf | read_fast fs | read_lp ff | read_lp sf | read_lp fs |
-|---|---|---|---|---|---|---|
-| access (ns) | 2.7601 | 4.7410 | 4.7379 | 4.2414 | 9.4065 | 8.0418 |
-| split at the tail, least and greatest (mV) | 193.6, 214.2 | 186.2, 204.1 | 158.8, 174.2 | 194.2, 204.0 | 155.9, 165.0 | 158.9, 168.3 |
-| latch margin (ns) | 0.1696 | 0.3213 | 0.1614 | 0.4434 | 1.2064 | 0.3594 |
-| d0 margin (ns) | 0.1779 | 0.3641 | 0.3618 | 0.1774 | 0.3641 | 0.3606 |
-| precharge margin (ns) | 4.6255 | 3.7955 | 3.7608 | 18.6265 | 17.8208 | 17.7626 |
-| lowest read bitline (V) | 0.738 | 0.476 | 0.746 | 0.801 | 0.516 | 0.753 |
-| kick, either bitline or the split (mV) | 336.6 | 180.9 | 95.7 | 231.1 | 116.8 | 51.3 |
-| kick of the split (mV) | 260.4 | 162.7 | 88.9 | 207.4 | 108.0 | 49.4 |
-| CPU time (s) | 228.0 | 246.4 | 237.4 | 279.9 | 293.0 | 301.0 |
-
-The wordline falls below 10% 0.64 ns (tt) and 0.97 ns (ss) after column 31's tail enable crosses half supply, so the low bitline is still near 0.6 V (tt) and 0.2 V (ss) when the bitlines start to float. The large kicks are all in reads of 1, and they are a fall of the high bitline, bl. When the amplifier resolves to 1, out1 and the tail node fall to about 20 mV, the bl-side input device goes deep into triode, and the charge of its channel comes from the floating bl. In reads of 0 the high bitline is blb, on the diode side of the mirror, whose node stays near vdd minus the mirror's gate-source voltage, and the kick stays under 20 mV. The kick comes after the amplifier has resolved, and in every timed read of read_fast the split is still at least 0.73 V the right way when the clock falls (0.73 V at fs, 0.83 V at ff, 0.89 V at tt and at sf, and 1.19 V at ss).
+The large kicks are all in reads of 1, and they are a fall of the high bitline, bl. When the amplifier resolves to 1, out1 and the tail node fall to about 20 mV, the bl-side input device goes deep into triode, and the charge of its channel comes from the floating bl. In reads of 0 the high bitline is blb, on the diode side of the mirror, whose node stays near vdd minus the mirror's gate-source voltage, and the kick stays under 20 mV. The kick comes after the amplifier has resolved, so it cannot change the read.
 
 ## Read energy
 
-The energy and energy_lp benches integrate the supply current of the macro over one read cycle of the critical row, a read of 1s right after writes of 1s to row 31 and 0s to row 30, on the critical-row netlist. All 32 columns are simulated (column 31 extracted, the other 31 lumped with the drawn column's wiring), so the figure is the whole word's and is not scaled. Each bench prints the energy of the high phase (clock rise to fall) and of the low phase besides the total. The run of 2026-12-25 (`signoff sim signoff/sram.toml energy --corner tt` and `energy_lp`, commit fadee89) gave:
-
-| figure | fast, 10 ns cycle | low power, 24 ns cycle |
-|---|---|---|
-| high phase (pJ) | 10.587 | 12.302 |
-| low phase (pJ) | 9.333 | 8.747 |
-| read (pJ) | 19.921 | 21.048 |
-| limit (pJ) | at most 30 | at most 8.7 |
-| CPU time (s) | 316.3 | 337.6 |
-
-The low phase still restores a bitline of every column from about 0.6 V, since the read wordline falls 0.64 ns after the tail enable. In low-power mode the supply draws about 430 uA from 2 to 10 ns after the clock's rise, while the 32 amplifiers resolve on their small tail current (about 6 pJ), and about 60 uA for the rest of the 20 ns high phase.
+The energy and energy_lp benches integrate the supply current of the macro over one read cycle of the critical row, a read of 1s right after writes of 1s to row 31 and 0s to row 30, on the critical-row netlist. All 32 columns are simulated (column 31 extracted, the other 31 lumped with the drawn column's wiring), so the figure is the whole word's and is not scaled. Each bench prints the energy of the high phase (clock rise to fall) and of the low phase besides the total. The datasheet gives the figures of the CI run.
