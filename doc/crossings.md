@@ -29,7 +29,7 @@ signoff sim signoff/sram.toml BENCH --corner PROCESS --at vdd=SUPPLY --at temp=T
 
 with 30 mismatch samples for rsnm and none for the other benches. The script empties only the folders of its own runs, so the macro reads stay in build/crossings/ between runs. The whole script took 15 minutes on a machine that was running a full sign-off beside it, and half of that is the sense_enable bench. It is not part of CI.
 
-The tables below come from one run of the script on 2026-12-25 at commit 6847497, with nothing uncommitted under cells, benches or scripts, starting at the UTC times given. Every run passed except periphery at slow and hot and at fast and hot at low supply, whose bench set-up was mended and rerun since (see below). No other block missed a row or stopped working.
+The script was run again on 2026-12-26 at commit 213e7c3 (circuits of the clean-clone CI run at add2e99), with nothing uncommitted, while two full-netlist runs shared the machine. Every bench ran at every crossing and none missed a row. The delay line and the sense enable have changed since the first run, so their tables below are from the second run. The cell, rsnm, sa_offset, periphery and row_decoder tables come from the first run, on 2026-12-25 at commit 6847497, starting at the UTC times given; those blocks have not changed since, and the second run met every row there too. In the first run every run passed except periphery at slow and hot and at fast and hot at low supply, whose bench set-up was mended and rerun (see below).
 
 ## Bit cell (cell)
 
@@ -94,31 +94,33 @@ The extracted column makes the amplifier much slower than the schematic (fast mo
 
 ## Delay line (delay_line)
 
-The delay line takes d0 from stage 10 and dse from the trim stage after stage 13, whose switched gate load sets the four codes.
+The delay line takes d0 from stage 4, then one tracking stage whose node discharges through a copy of the cell's read stack, one plain stage, and the trim stage, whose switched gate load sets the four codes. Run of 2026-12-26 (`make crossings`):
 
-| Crossing | d0 (ns) | dse, code 0 (ns) | dse, code 3 (ns) | Step (ps) | Tap fall (ns) | Energy (pJ) | Late tap (mV) | Run |
+| Crossing | d0 (ns) | Tracking stage (ps) | dse, code 0 (ns) | dse, code 3 (ns) | Step (ps) | Tap fall (ns) | Energy (pJ) | Late tap (mV) |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold | 1.690 | 2.300 | 2.407 | 35.2 to 35.5 | 0.165 | 0.417 | 0.21 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 10:57 |
-| slow and hot | 1.667 | 2.281 | 2.398 | 36.3 to 40.9 | 0.164 | 0.430 | 0.45 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 10:58 |
-| fast and hot at low supply | 1.050 | 1.418 | 1.482 | 19.2 to 22.8 | 0.119 | 0.434 | 0.35 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 10:59 |
-| slow NMOS, fast PMOS, cold | 1.295 | 1.778 | 1.873 | 30.8 to 32.1 | 0.135 | 0.422 | 0.37 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 10:59 |
+| slow and cold | 0.850 | 277.0 | 1.425 | 1.531 | 35.2 to 35.4 | 0.161 | 0.329 | 0.37 |
+| slow and hot | 0.826 | 303.6 | 1.436 | 1.553 | 36.3 to 40.9 | 0.160 | 0.340 | 0.59 |
+| fast and hot at low supply | 0.534 | 188.2 | 0.898 | 0.962 | 19.1 to 22.8 | 0.116 | 0.344 | 0.53 |
+| slow NMOS, fast PMOS, cold | 0.652 | 221.7 | 1.116 | 1.210 | 30.8 to 32.1 | 0.131 | 0.333 | 0.52 |
 
-The line is almost as fast at slow and hot as at slow and cold, while the cell's read current drops by a third. Each code therefore leaves a smaller split on the bitline when hot.
+The tracking stage is 10% slower at slow and hot than at slow and cold, where a plain stage (128 against 130 ps) hardly moves. In the first run, with ten plain stages before d0 and three before the trim stage, dse at code 0 came 0.02 ns earlier at slow and hot than at slow and cold, while the cell's read current drops by a third there.
 
 ## Sense enable (sense_enable)
 
-The bench drives 32 amplifiers at the far end of the tail nets, each reading 1 and then 0 at a 100 or 250 mV split, through the output latches. The tail delay is from dse to the tail at half supply, the worse of the two modes. dlat is timed from dse, and the latch margin is from the last amplifier output crossing half supply to dlat rising.
+The bench drives 32 amplifiers at the far end of the tail nets, each reading 1 and then 0 at a 100 or 250 mV split, through the output latches. The tail delay is from dse to the tail at half supply, the worse of the two modes. dlat is timed from dse, and the latch margin is from the last amplifier output crossing half supply to dlat rising. Run of 2026-12-26 (`make crossings`), with the 30/12 um tail drivers:
 
-| Crossing | Tail (ns) | Amplifier, fast (ns) | Amplifier, low power (ns) | dlat, fast (ns) | dlat, low power (ns) | Latch margin, fast (ns) | Latch margin, low power (ns) | Bits latched wrong | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| slow and cold | 0.204 | 1.190 | 3.319 | 2.193 | 8.055 | 0.793 | 4.449 | 0 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 11:00 |
-| slow and hot | 0.186 | 1.600 | 4.429 | 2.641 | 9.325 | 0.855 | 4.173 | 0 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 11:01 |
-| fast and hot at low supply | 0.141 | 0.923 | 1.764 | 1.535 | 4.809 | 0.472 | 1.723 | 0 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 11:03 |
-| slow NMOS, fast PMOS, cold | 0.158 | 0.949 | 1.846 | 1.694 | 5.075 | 0.587 | 2.815 | 0 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 11:05 |
+| Crossing | Tail (ns) | Amplifier, fast (ns) | Amplifier, low power (ns) | dlat, fast (ns) | dlat, low power (ns) | Latch margin, fast (ns) | Latch margin, low power (ns) | Bits latched wrong |
+|---|---|---|---|---|---|---|---|---|
+| slow and cold | 0.187 | 1.152 | 3.339 | 2.137 | 8.043 | 0.791 | 4.440 | 0 |
+| slow and hot | 0.179 | 1.569 | 4.454 | 2.602 | 9.330 | 0.853 | 4.168 | 0 |
+| fast and hot at low supply | 0.136 | 0.903 | 1.775 | 1.510 | 4.817 | 0.472 | 1.730 | 0 |
+| slow NMOS, fast PMOS, cold | 0.149 | 0.915 | 1.854 | 1.650 | 5.075 | 0.587 | 2.811 | 0 |
 
-In every run the idle tail stays below 55 mV and an amplifier reading 0 below 74 mV. The bench's amplifiers are the schematic, with fixed bitline levels, so its amplifier delays are shorter than those of the periphery bench on the extracted column.
+The bench's amplifiers are the schematic, with fixed bitline levels, so its amplifier delays are shorter than those of the periphery bench on the extracted column.
 
 ## Macro reads at slow and hot
+
+read_fast at ss, 1.62 V and 85 C is now a row of the sign-off, with tt and ff at the same point (split_at_tail_fast_low_hot, split_at_tail_fast_max_low_hot, fast_access_low_hot). In the clean-clone CI run at add2e99 it gave 5.145 ns and a split of 137.1 to 152.5 mV at ss (the datasheet has all three). The first run's reads, below, were on the circuits of 6847497, before the tracking stage.
 
 Both reads ran once at ss, 1.62 V and 85 C on 2026-12-25 at commit 6847497, one after the other, on the critical-column netlist with the extracted column and every other block as schematic. They take the trim code of ss from trim.toml (0 in both modes). Each took 3 to 4 minutes and 1.2 GB:
 
