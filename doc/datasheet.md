@@ -53,7 +53,7 @@ pre_n (low = precharge)  ''''''''''''''''''''''''''\____/'''''''''''''''''''''''
 | clock high phase | at least 6 ns | at least 20 ns |
 | clock low phase | at least 4 ns | at least 4 ns |
 | access time, clk rising to dout at 50%, worst corner (ss) | 4.787 ns (limit 6 ns) | 10.271 ns (limit 20 ns) |
-| access time at 1.62 V and 85 C, worst process (ss) | @@ACC_HOT@@ ns (limit 6 ns) | |
+| access time at 1.62 V and 85 C, worst process (ss) | 5.145 ns (limit 6 ns) | not a row |
 | write cycle | at least 6 ns high, 4 ns low | same as fast mode |
 | inputs | change at the falling edge before the access | same |
 | mode or trim change | after a whole deselected cycle | same |
