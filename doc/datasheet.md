@@ -25,9 +25,9 @@ Unless a figure names another run, it comes from the clean-clone CI run of 2026-
 
 A cycle is the clock's high phase, in which the macro reads or writes, followed by its low phase, in which the bitlines precharge. cs, we, the address and din are held in latches that are open only in the low phase, once the clock, the delay line's taps and a replica wordline are all low, and that close at the rising edge. The inputs may therefore change at the falling edge before the access, the decode settles while precharge is on, and no address moves while a wordline is on. din is loaded only on a write, so the write data latch holds still during reads. A deselected cycle (cs low) leaves the array and dout untouched.
 
-In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV. dse also ends the read's wordline, so the amplifier senses the split held on the floating bitlines and no bitline is pulled to ground. The output latches open at dlat, once the replica of the amplifier has resolved, and close when the clock falls, so dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
+In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV. dse also ends the read's wordline, so the amplifier senses the split held on the floating bitlines and a bitline stops above ground (0.39 V at tt, 0.10 V at ss). The output latches open at dlat, once the replica of the amplifier has resolved, and close when the clock falls, so dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
 
-mode and trim are static. Change them only after cs has been low for a whole cycle, and stop the clock low. A write needs the fast mode's cycle in either mode, since the mode steers only the read's tail.
+mode and trim are static. Change them only after cs has been low for a whole cycle, and stop the clock low. A write needs only the fast mode's cycle (6 ns high, 4 ns low) in either mode, since the mode steers only the read's tail.
 
 ## Timing
 
