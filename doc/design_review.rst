@@ -460,8 +460,10 @@ unless it names another run.
      - breaks fast_access on the drawn macro
      - The lumped columns carry the drawn column's wiring, and the tail
        drivers are 30/12 um for about 0.5 pF.
-     - full_netlist bench (make full-netlist), doc/macro_netlists.md.
-       @@T11@@
+     - full_netlist bench (make full-netlist), doc/macro_netlists.md:
+       the full netlist reads 4 ps (tt) and 23 ps (ss) slower than the
+       critical-column netlist, 0.5% at most (runs of 2026-12-26). ff, sf
+       and fs were not run.
 
 .. list-table::
    :header-rows: 1

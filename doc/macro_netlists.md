@@ -43,18 +43,19 @@ With the columns' wiring, each tail carries about 0.5 pF at its far end (308 fF 
 
 The full netlist is run outside CI by the full_netlist bench, which `make full-netlist` starts at each corner in turn (`FULL_CORNERS=tt` limits it to one). The bench reads 1 and 0 on row 31 right after a write of the opposite word, and 0 after a deselected cycle, in fast mode at a 10 ns cycle, with every bit of the word moving in each timed read. It runs the sequence on the full netlist and then on the critical-column netlist that read_fast uses, and prints the slowest bit of each, the tail enable at column 31 and the difference. The full netlist takes about 8.6 GB and 25 minutes of one core, so run it with no other whole-macro simulation beside it.
 
-It was run once, at tt, on 2026-12-25 (`make full-netlist FULL_CORNERS=tt`, circuits of commit da6160b, before the read wordline was cut at dse). The other four corners were not run.
+It was run on 2026-12-26 at tt and ss, the two runs at once (`signoff sim signoff/sram.toml full_netlist --corner tt --out build/full_netlist/tt`, the same at ss, commit 213e7c3, the circuits of the clean-clone CI run at add2e99 and its trim codes). The ff, sf and fs corners were not run.
 
-| figure | full netlist, slowest of 32 bits | critical-column netlist, bit 31 |
-|---|---|---|
-| read of 1 after a write (ns) | 3.7244 (bit 0) | 3.7174 |
-| read of 0 after a write (ns) | 3.6247 (bit 0) | 3.6246 |
-| read of 0 after a deselected cycle (ns) | 3.6195 (bit 0) | 3.6195 |
-| access, worst of the three reads (ns) | 3.7244 | 3.7174 |
-| tail enable at column 31, after the clock edge (ns) | 1.931 | 1.932 |
-| CPU time (s) | 1448.5 | 181.0 |
+| figure | tt, full netlist (slowest of 32 bits) | tt, critical-column netlist (bit 31) | ss, full netlist | ss, critical-column netlist |
+|---|---|---|---|---|
+| read of 1 after a write (ns) | 3.1376 (bit 3) | 3.1337 | 4.8098 (bit 1) | 4.7872 |
+| read of 0 after a write (ns) | 3.0378 (bit 4) | 3.0379 | 4.6439 (bit 0) | 4.6434 |
+| read of 0 after a deselected cycle (ns) | 3.0319 (bit 1) | 3.0318 | 4.6331 (bit 0) | 4.6366 |
+| access, worst of the three reads (ns) | 3.1376 | 3.1337 | 4.8098 | 4.7872 |
+| full netlist minus critical-column netlist (ns) | 0.0039 (0.1%) | | 0.0225 (0.5%) | |
+| tail enable at column 31, read of 1 after a write (ns) | 1.319 | 1.321 | 2.007 | 2.005 |
+| CPU time (s) | 1560.8 | 175.6 | 1710.3 | 181.6 |
 
-The full netlist reads 7 ps slower than the critical-column netlist, against 0.44 ns before the lumped columns carried the drawn column's wiring. Its slowest bit is bit 0, whose data bit sits on another branch of the routed clock tree; the critical-column netlist holds bit 31 alone. On the full netlist wordline 31 reaches half supply about 10 ps earlier than on the critical-column netlist, since the netlists put the strap's resistance in front of all 32 columns.
+The full netlist reads 4 ps (tt) and 23 ps (ss) slower than the critical-column netlist that read_fast uses, within 0.5%, against 0.44 ns before the lumped columns carried the drawn column's wiring. The critical-column access equals read_fast's in the CI run (3.1337 and 4.7872 ns). The slowest bit of the full netlist is a low-numbered one, nearest the row decoder and the control, while the critical-column netlist holds bit 31 alone. An earlier run at tt on 2026-12-25 (commit da6160b, before the read wordline was cut at dse and before the access latches) gave 3.7244 against 3.7174 ns.
 
 ## Read figures on the heavy netlists
 
