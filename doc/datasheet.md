@@ -116,7 +116,7 @@ At 1.62 V and 85 C, where the cell reads least, read_fast runs again at tt, ss a
 | split at the tail, least of five reads | at least 100 mV | 133.8 | 137.1 | 125.8 | read_fast |
 | the same, greatest of five reads | at most 250 mV | 148.9 | 152.5 | 139.3 | read_fast |
 
-The precharge rows are large because a read's wordline now falls soon after the tail turns on, long before the clock falls. The array bench took 12.3 to 14.5 minutes a corner in that run (the column's run 8.3 to 9.8, the row's 4.0 to 4.6). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught.
+The precharge rows are large because a read's wordline now falls soon after the tail turns on, long before the clock falls. The array bench took 12.3 to 14.5 minutes a corner in that run (the column's run 8.3 to 9.8, the row's 4.0 to 4.6). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 4 ps (tt) and 23 ps (ss) slower than the critical-column netlist that read_fast uses (runs of 2026-12-26, `doc/macro_netlists.md`); ff, sf and fs were not run.
 
 ## Read energy and the floating bitlines
 
