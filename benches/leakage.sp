@@ -35,12 +35,12 @@ vwrite vdd_write 0 {vdd}
 vwrite_bitline write_bl 0 {vdd}
 xwrite vss vss write_bl write_bl vdd_write vss write_driver
 vdecoder vdd_decoder 0 {vdd}
-xdecoder vss vss vss vss vss vss
+xdecoder vss vss vss vss vss vss vdd_decoder
 + dwl31 dwl30 dwl29 dwl28 dwl27 dwl26 dwl25 dwl24 dwl23 dwl22 dwl21 dwl20 dwl19 dwl18 dwl17 dwl16
 + dwl15 dwl14 dwl13 dwl12 dwl11 dwl10 dwl9 dwl8 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0 vdd_decoder vss row_decoder
 vtiming vdd_timing 0 {vdd}
 xdelay vss vss vss td0 tdse vdd_timing vss delay_line
-xsense vss vss vss ttail_fast ttail_lp tdlat vdd_timing vss sense_enable
+xsense vss vss vss ttail_fast ttail_lp tdlat tcut_n vdd_timing vss sense_enable
 xreplica vss twl_replica vdd_timing vss wordline_replica
 vcontrol vdd_control 0 {vdd}
 xcore vss vdd_control vss vss vss vss vss vss vss vss vss vss vss vss

@@ -35,7 +35,8 @@ ca1 addr1 vss 10f
 ca0 addr0 vss 10f
 cen row_en vss 10f
 
-xdut addr4 addr3 addr2 addr1 addr0 row_en wl31 wl30 wl29 wl28 wl27 wl26 wl25 wl24 wl23 wl22 wl21 wl20 wl19 wl18 wl17 wl16 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 core vss row_decoder
+* cut_n sits at the supply, as through a write or before a read's tail turns on
+xdut addr4 addr3 addr2 addr1 addr0 row_en core wl31 wl30 wl29 wl28 wl27 wl26 wl25 wl24 wl23 wl22 wl21 wl20 wl19 wl18 wl17 wl16 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 core vss row_decoder
 
 * wordline 31 with its 32 cells along 100 um of metal1
 * The wire is estimated at 0.2 fF/um and 0.9 ohm/um (0.14 um wide), split into one segment per cell.

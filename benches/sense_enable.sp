@@ -23,7 +23,8 @@ xblpen lp_en_src 0 0 vdd vdd lp_en sky130_fd_sc_hd__buf_2
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xbdse dse_src 0 0 vdd vdd dse sky130_fd_sc_hd__buf_2
 
-xdut dse fast_en lp_en tail_fast tail_lp dlat vdd 0 sense_enable
+xdut dse fast_en lp_en tail_fast tail_lp dlat cut_n vdd 0 sense_enable
+ccut cut_n 0 30f
 
 * open the output latches as the logic will
 xand dlat read clk 0 0 vdd vdd latch_open sky130_fd_sc_hd__and3_1

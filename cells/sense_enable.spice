@@ -1,5 +1,5 @@
 * Sense enable and latch timing replica
-.subckt sense_enable dse fast_en lp_en tail_fast tail_lp dlat vdd vss
+.subckt sense_enable dse fast_en lp_en tail_fast tail_lp dlat cut_n vdd vss
 
 * fast tail driver
 * dse sits on the nfet next to the output, so the static enable keeps the
@@ -20,6 +20,18 @@ xlnu1 lp_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 xlnu2 lp_n lp_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnu2
 xlp tail_lp_drive lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xfp
 xln tail_lp_drive lp_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xfn
+
+* wordline cut of a read
+* cut_n falls as soon as either tail driver's nand turns its tail on, and the
+* row decoder's group enables end the read's wordline from it. The drivers'
+* nands are low only in a read, so a write keeps its wordline.
+xcutp1 cut fast_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one falling input lifts cut, small beside the 42 um gate load on fast_n
+xcutp2 cut lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xcutp1
+xcutn1 cut fast_n cut_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ resets cut when both tails are off
+xcutn2 cut_stack lp_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xcutn1
+xcutop cut_n cut vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores cut_n after the read
+xcuton cut_n cut vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the falling edge that ends the wordline: four 3.36 um nfets, four 2.1 um pfets and 20 um of wire
+ccutwire cut_n vss 3f
 
 * tail buses along the 32 columns, estimate
 * The ports are the far end of the bus, where the replica sits beside the

@@ -230,7 +230,7 @@ def top(name, bits, columns, wiring):
              "xdelay clk trim1 trim0 d0 dse vdd vss delay_line",
              f"xctrl clk_ctrl rst_n cs we {addr} mode d0 dse wl_replica dlat {addr_q} "
              "row_en_int pre_n_int wr_en_int fast_en lp_en latch_en_int capture_int vdd vss sram_ctrl_core",
-             "xsense dse fast_en lp_en tail_fast tail_lp dlat vdd vss sense_enable",
+             "xsense dse fast_en lp_en tail_fast tail_lp dlat cut_n vdd vss sense_enable",
              "xreplica row_en wl_replica vdd vss wordline_replica",
              "",
              "* column-wide drivers",
@@ -249,7 +249,7 @@ def top(name, bits, columns, wiring):
                for bit in bits],
              "",
              "* row decoder and wordline straps",
-             f"xrows {addr_q} row_en {wl_near} vdd vss row_decoder",
+             f"xrows {addr_q} row_en cut_n {wl_near} vdd vss row_decoder",
              *[line for row in range(WORDS) for line in pi_wire(f"wwl{row}", f"wl_near{row}", f"wl{row}", wordline_wire)],
              ""]
     lines += columns
