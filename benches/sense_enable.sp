@@ -8,6 +8,8 @@ vread read 0 {vdd}
 * schedule, in ns, one mode a run
 *   enable 0.5-28.5, clk 1-13 and 15-27, dse 3-13.2 and 17-27.2
 *   bitlines swap their values at 14, so each amplifier reads 1 and 0
+* The read-done latch ends dlat after its pulse and then turns the tail off,
+* well before dse falls; the outputs are checked after each clock's fall.
 vfasten fast_en_src 0 pwl(0 0 0.5n 0 0.6n {vdd*(1-lowpower)} 28.5n {vdd*(1-lowpower)} 28.6n 0)
 vlpen lp_en_src 0 pwl(0 0 0.5n 0 0.6n {vdd*lowpower} 28.5n {vdd*lowpower} 28.6n 0)
 vclk clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 13n {vdd} 13.1n 0 15n 0 15.1n {vdd} 27n {vdd} 27.1n 0)
@@ -244,8 +246,10 @@ meas tran tail1 trig v(dse) val=$&half rise=1 targ v(tail_fast) val=$&half rise=
 meas tran tail2 trig v(dse) val=$&half rise=2 targ v(tail_fast) val=$&half rise=2
 meas tran dlat1 trig v(dse) val=$&half rise=1 targ v(dlat) val=$&half rise=1
 meas tran dlat2 trig v(dse) val=$&half rise=2 targ v(dlat) val=$&half rise=2
-meas tran release1 trig v(dse) val=$&half fall=1 targ v(dlat) val=$&half fall=1
-meas tran release2 trig v(dse) val=$&half fall=2 targ v(dlat) val=$&half fall=2
+meas tran pulse1 trig v(dlat) val=$&half rise=1 targ v(dlat) val=$&half fall=1
+meas tran pulse2 trig v(dlat) val=$&half rise=2 targ v(dlat) val=$&half fall=2
+meas tran off1 trig v(dlat) val=$&half fall=1 targ v(tail_fast) val=$&half fall=1
+meas tran off2 trig v(dlat) val=$&half fall=2 targ v(tail_fast) val=$&half fall=2
 meas tran open1 trig v(dlat) val=$&half rise=1 targ v(latch_en) val=$&half rise=1
 meas tran open2 trig v(dlat) val=$&half rise=2 targ v(latch_en) val=$&half rise=2
 meas tran t_dlat1 when v(dlat)=$&half rise=1
@@ -301,7 +305,8 @@ let tail_delay_fast_ns = max(tail1, tail2)*1e9
 let sa_delay_fast_ns = max(late1 - t_tail1, late2 - t_tail2)*1e9
 let dlat_delay_fast_ns = max(dlat1, dlat2)*1e9
 let latch_margin_fast_ns = min(t_dlat1 - late1, t_dlat2 - late2)*1e9
-let dlat_release_fast_ns = max(release1, release2)*1e9
+let dlat_pulse_fast_ns = min(pulse1, pulse2)*1e9
+let tail_off_fast_ns = max(off1, off2)*1e9
 let latch_open_fast_ns = max(open1, open2)*1e9
 let split_fast_mv = 1000*min(s100_first, s100_second)
 let split_wide_fast_mv = 1000*min(s250_first, s250_second)
@@ -309,7 +314,7 @@ let zero_peak_fast_v = zero_peak
 let idle_tail_fast_v = idle_tail
 let latch_errors_fast = errors
 print tail_delay_fast_ns sa_delay_fast_ns dlat_delay_fast_ns latch_margin_fast_ns
-print dlat_release_fast_ns latch_open_fast_ns split_fast_mv split_wide_fast_mv
+print dlat_pulse_fast_ns tail_off_fast_ns latch_open_fast_ns split_fast_mv split_wide_fast_mv
 print zero_peak_fast_v idle_tail_fast_v latch_errors_fast
 set tail_fast = "$&tail_delay_fast_ns"
 
@@ -326,8 +331,10 @@ meas tran tail1 trig v(dse) val=$&half rise=1 targ v(tail_lp) val=$&half rise=1
 meas tran tail2 trig v(dse) val=$&half rise=2 targ v(tail_lp) val=$&half rise=2
 meas tran dlat1 trig v(dse) val=$&half rise=1 targ v(dlat) val=$&half rise=1
 meas tran dlat2 trig v(dse) val=$&half rise=2 targ v(dlat) val=$&half rise=2
-meas tran release1 trig v(dse) val=$&half fall=1 targ v(dlat) val=$&half fall=1
-meas tran release2 trig v(dse) val=$&half fall=2 targ v(dlat) val=$&half fall=2
+meas tran pulse1 trig v(dlat) val=$&half rise=1 targ v(dlat) val=$&half fall=1
+meas tran pulse2 trig v(dlat) val=$&half rise=2 targ v(dlat) val=$&half fall=2
+meas tran off1 trig v(dlat) val=$&half fall=1 targ v(tail_lp) val=$&half fall=1
+meas tran off2 trig v(dlat) val=$&half fall=2 targ v(tail_lp) val=$&half fall=2
 meas tran open1 trig v(dlat) val=$&half rise=1 targ v(latch_en) val=$&half rise=1
 meas tran open2 trig v(dlat) val=$&half rise=2 targ v(latch_en) val=$&half rise=2
 meas tran t_dlat1 when v(dlat)=$&half rise=1
@@ -383,7 +390,8 @@ let tail_delay_lp_ns = max(tail1, tail2)*1e9
 let sa_delay_lp_ns = max(late1 - t_tail1, late2 - t_tail2)*1e9
 let dlat_delay_lp_ns = max(dlat1, dlat2)*1e9
 let latch_margin_lp_ns = min(t_dlat1 - late1, t_dlat2 - late2)*1e9
-let dlat_release_lp_ns = max(release1, release2)*1e9
+let dlat_pulse_lp_ns = min(pulse1, pulse2)*1e9
+let tail_off_lp_ns = max(off1, off2)*1e9
 let latch_open_lp_ns = max(open1, open2)*1e9
 let split_lp_mv = 1000*min(s100_first, s100_second)
 let split_wide_lp_mv = 1000*min(s250_first, s250_second)
@@ -391,7 +399,7 @@ let zero_peak_lp_v = zero_peak
 let idle_tail_lp_v = idle_tail
 let latch_errors_lp = errors
 print tail_delay_lp_ns sa_delay_lp_ns dlat_delay_lp_ns latch_margin_lp_ns
-print dlat_release_lp_ns latch_open_lp_ns split_lp_mv split_wide_lp_mv
+print dlat_pulse_lp_ns tail_off_lp_ns latch_open_lp_ns split_lp_mv split_wide_lp_mv
 print zero_peak_lp_v idle_tail_lp_v latch_errors_lp
 set tail_lp = "$&tail_delay_lp_ns"
 

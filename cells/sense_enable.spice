@@ -7,19 +7,64 @@
 * Each tail carries 32 columns of drawn wiring (9.6 fF each), 32 amplifiers'
 * and the replica's gates and the row bus, about 0.5 pF at the far end.
 xfnd1 fast_n dse fast_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xfnd2 pulls the 42 um output gate down, and keeps dse's load near what it was
-xfnd2 fast_stack fast_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ static enable, twice xfnd1 to take the stack's resistance off dse's edge at no cost to dse
+xfnd2 fast_stack fast_on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ static enable, twice xfnd1 to take the stack's resistance off dse's edge at no cost to dse
 xfnu1 fast_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ turns the tail off when dse falls, for the 42 um output gate; wider would load dse more
-xfnu2 fast_n fast_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xfnu1
+xfnu2 fast_n fast_on vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xfnu1
 xfp tail_fast_drive fast_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ five times the 6 um that drove 0.13 pF, for about 0.5 pF behind 116 ohm of bus; wider gains little, as the bus's RC remains
 xfn tail_fast_drive fast_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as strong as xfp, releases the tail as fast as it was set
 
 * low-power tail driver, sized as the fast one
 xlnd1 lp_n dse lp_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xfnd1
-xlnd2 lp_stack lp_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xfnd2
+xlnd2 lp_stack lp_on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xfnd2
 xlnu1 lp_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnu1
-xlnu2 lp_n lp_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnu2
+xlnu2 lp_n lp_on vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xfnu2
 xlp tail_lp_drive lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xfp
 xln tail_lp_drive lp_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xfn
+
+* read-done latch
+* The replica's resolution (dlat) sets done after a delay that sets the
+* output latches' open time; dse's fall clears it, after the clock's. done
+* first ends dlat, which closes the output latches through the control
+* logic, and then takes the static enables off the tail drivers, so the
+* amplifiers reset only once dout is held. Without it the tails stay on to the
+* clock's fall: 15 ns more of the low-power tail, and 32 output stages drawing
+* through the trip while out1 drifts.
+xsd1 set_d1 dlat vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay chain from dlat, minimum devices
+xsd1n set_d1 dlat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsd2 set_d2 set_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsd2n set_d2 set_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsd3 set_n set_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsd3n set_n set_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcsd1 vss set_d1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=0.5 as=0.5 pd=4.4 ps=4.4 $ gate load, about 30 fF; with xcsd2 it holds latch_en open at least 0.6 ns at every corner, the output latch's minimum pulse and setup at ss and 100 C with margin
+xcsd2 vss set_d2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=0.5 as=0.5 pd=4.4 ps=4.4 $ as xcsd1
+* cross-coupled nands: done = nand(set_n, done_n), done_n = nand(dse, done)
+xdqp1 done set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sets done
+xdqp2 done done_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds done
+xdqn1 done set_n done_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdqn2 done_stack done_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdbp1 done_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the latch while dse is low; minimum, as dse's load sets the tail's time
+xdbp2 done_n done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdbn1 done_n done done_n_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ done_n falls once done is set
+xdbn2 done_n_stack dse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as xdbp1
+* tails off two stages after dlat falls
+xtod1 off_d1 done_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay after done, so the output latches close first
+xtod1n off_d1 done_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtod2 tails_on off_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the two enable nands
+xtod2n tails_on off_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+ctod1 off_d1 vss 5f
+* fast_on = fast_en and tails_on; lp_on likewise
+xfap1 fast_on_n fast_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the static enable and tails_on
+xfap2 fast_on_n tails_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfan1 fast_on_n tails_on fast_on_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfan2 fast_on_stack fast_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfaip fast_on fast_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives xfnd2 and xfnu2, 11 um of gate
+xfain fast_on fast_on_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as strong as the pfet: its fall ends the tail
+xlap1 lp_on_n lp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xfap1
+xlap2 lp_on_n tails_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlan1 lp_on_n tails_on lp_on_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlan2 lp_on_stack lp_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlaip lp_on lp_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfaip
+xlain lp_on lp_on_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfain
 
 * wordline cut of a read
 * cut_n falls as soon as either tail driver's nand turns its tail on, and the
@@ -106,7 +151,9 @@ xron2 rep_out rep_out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.
 * rep_out sits next to the output as the late input. dse releases dlat at
 * once, without waiting for the replica's slow idle reset.
 xdnd1 dlat_n rep_out dlat_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ with xdnu1, twice the load of a latch D pin, as on two amplifiers
-xdnd2 dlat_stack dse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xdnd1
+xdnd2 dlat_stack dse dlat_stack2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ kept at its old width, as dse's load sets the tail's time; dlat comes a few ps later
+xdnd3 dlat_stack2 done_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ static high until the read is done, wide so the third device costs little
+xdnu3 dlat_n done_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ done ends dlat, which closes the output latches
 xdnu1 dlat_n rep_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ with xdnd1, twice the load of a latch D pin
 xdnu2 dlat_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ fast release of dlat
 xdp dlat dlat_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ one logic input and a short wire

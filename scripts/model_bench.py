@@ -195,7 +195,8 @@ def read_sequence(modes, codes, both_values):
     other value: 0 from row 31 after 1 from row 30, then 1 from row 30 again.
     Otherwise one read of 0 from row 31 right after a write of 1s to row 30,
     the read whose bitlines start from a write. A mode change follows a
-    deselected cycle.
+    deselected cycle. Writes take the fast mode's cycle in either mode, as in
+    sram_bench's read_sequence, since the mode pin steers only a read's tail.
     """
     sequence, marks = sram_bench.Sequence(), {}
     for number, mode in enumerate(modes):
@@ -204,8 +205,8 @@ def read_sequence(modes, codes, both_values):
             previous = modes[number - 1]
             sequence.idle(FAST if previous == "fast" else LOW_POWER, MODES[previous], codes[previous])
         sequence.idle(timing, level, code)
-        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=0, mode=level, trim=code)
-        sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1, data=0xFFFFFFFF, mode=level, trim=code)
+        sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0, mode=level, trim=code)
+        sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1, data=0xFFFFFFFF, mode=level, trim=code)
         if both_values:
             sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW - 1, mode=level, trim=code)
         sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)

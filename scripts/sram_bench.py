@@ -266,7 +266,9 @@ def row_sequence(codes):
     """Checkerboard and inverse on the critical row in all 32 columns, fast mode then low power.
 
     Each read follows a write of the neighbouring row. Mode and trim change
-    only after cs has been low for a whole cycle, as the pins require.
+    only after cs has been low for a whole cycle, as the pins require. Writes
+    take the fast mode's cycle in either mode, as in read_sequence, since the
+    mode pin steers only a read's tail; each read keeps its own mode's cycle.
     """
     sequence, reads = Sequence(), {"fast": [], "low_power": []}
     sequence.idle(FAST, MODES["fast"], codes["fast"])
@@ -276,9 +278,9 @@ def row_sequence(codes):
             sequence.idle(FAST, MODES["fast"], codes["fast"])
             sequence.idle(timing, level, code)
         for inverse in (False, True):
-            sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW, data=checkerboard(CRITICAL_ROW, inverse),
+            sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=checkerboard(CRITICAL_ROW, inverse),
                          mode=level, trim=code)
-            sequence.add(timing, cs=1, we=1, address=CRITICAL_ROW - 1,
+            sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1,
                          data=checkerboard(CRITICAL_ROW - 1, inverse), mode=level, trim=code)
             sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)
             reads[mode].append((len(sequence.cycles) - 1, CRITICAL_ROW, checkerboard(CRITICAL_ROW, inverse)))
@@ -399,13 +401,19 @@ def decode_margin(table, vdd, sequence, marks):
 
 
 def read_timing(table, vdd, sequence, marks, mode):
-    """Split at the amplifier's tail, latch margin and precharge margin of each timed read.
+    """Split at the amplifier's tail, and the latch and precharge margins of each timed read.
 
     The split is the bitline difference at column 31 when its tail enable crosses half
     supply. The latch margin is latch_en's rise at the far end minus the last
-    half-supply crossing of sa_out31 after the tail turned on (the tail time
-    itself when sa_out31 stays on its idle side). The precharge margin is
-    pre_n's fall through 90% minus the fall of wordline 31 through 10%.
+    half-supply crossing of sa_out31 after the tail turned on and before the
+    output latches close (the tail time itself when sa_out31 stays on its
+    idle side). The latch closes when the read-done latch ends dlat, or at the
+    clock's fall if that comes first. The open time is latch_en's fall minus
+    its rise, both at half supply at the far end. The hold is the first move
+    of sa_out31 by a tenth of the supply from its level at the close, after
+    the tails have turned off, minus the close; a read whose sa_out31 does not
+    move before the next rising edge holds for that whole time. The precharge
+    margin is pre_n's fall through 90% minus the fall of wordline 31 through 10%.
     """
     rises, _ = sequence.starts()
     time, tail = table["time"], TAILS[mode]
@@ -421,12 +429,17 @@ def read_timing(table, vdd, sequence, marks, mode):
             raise waveform.WaveformError(f"{name}: the split at the tail is {split * 1e3:.1f} mV, "
                                          f"the wrong sign for reading {value}")
         latch = first_crossing(table, "xmac.latch_en", vdd / 2, True, start)
+        close = first_crossing(table, "xmac.latch_en", vdd / 2, False, latch)
         clock_fall = first_crossing(table, "clk", vdd / 2, False, start)
-        resolved = [t for t in waveform.crossings(time, table[f"xmac.sa_out{CRITICAL_BIT}"], vdd / 2)
-                    if enable < t < clock_fall]
+        amplifier = table[f"xmac.sa_out{CRITICAL_BIT}"]
+        resolved = [t for t in waveform.crossings(time, amplifier, vdd / 2) if enable < t < min(close, clock_fall)]
+        held_level = waveform.value_at(time, amplifier, close)
+        following = rises[cycle + 1] if cycle + 1 < len(rises) else time[-1]
+        moved = [t for t, level in zip(time, amplifier) if close < t < following and abs(level - held_level) > 0.1 * vdd]
         wordline_off = first_crossing(table, f"xmac.wl{CRITICAL_ROW}", 0.1 * vdd, False, start)
         precharge = first_crossing(table, "xmac.pre_n", 0.9 * vdd, False, clock_fall - 0.5e-9)
         figures[name] = {"split": abs(split), "latch": latch - (resolved[-1] if resolved else enable),
+                         "open": close - latch, "held": (moved[0] if moved else following) - close,
                          "precharge": precharge - wordline_off}
     return figures
 
@@ -505,6 +518,8 @@ def read_bench(mode):
     print(f"split_mv = {min(splits) * 1e3:.2f}")
     print(f"split_max_mv = {max(splits) * 1e3:.2f}")
     print(f"latch_margin_ns = {min(f['latch'] for f in timing_figures.values()) * 1e9:.4f}")
+    print(f"latch_open_ns = {min(f['open'] for f in timing_figures.values()) * 1e9:.4f}")
+    print(f"output_held_ns = {min(f['held'] for f in timing_figures.values()) * 1e9:.4f}")
     print(f"precharge_margin_ns = {min(f['precharge'] for f in timing_figures.values()) * 1e9:.4f}")
     name, worst = waveform.worse_access(times)
     log(f"worse read is {name}")

@@ -36,6 +36,18 @@ def test_row_run_reads_both_checkerboards_in_both_modes():
             assert cycle["trim"] == codes[mode]
 
 
+def test_row_run_writes_at_the_fast_cycle_and_reads_at_each_modes_own():
+    print("array row run: writes take the fast cycle in both modes, reads their mode's cycle")
+    sequence, reads = sram_bench.row_sequence({"fast": 2, "low_power": 1})
+    for cycle in sequence.cycles:
+        if cycle["cs"] and cycle["we"]:
+            assert cycle["period"] == sram_bench.FAST["period"] and cycle["high"] == sram_bench.FAST["high"]
+    for mode, timing in (("fast", sram_bench.FAST), ("low_power", sram_bench.LOW_POWER)):
+        for index, _, _ in reads[mode]:
+            assert sequence.cycles[index]["period"] == timing["period"]
+            assert sequence.cycles[index]["high"] == timing["high"]
+
+
 def test_mode_and_trim_change_only_after_a_whole_deselected_cycle():
     sequence, _ = sram_bench.row_sequence({"fast": 3, "low_power": 0})
     cycles = sequence.cycles

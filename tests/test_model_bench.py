@@ -95,6 +95,15 @@ def test_read_sequence_changes_mode_after_a_deselected_cycle():
     assert cycles[marks[("fast", 0)]]["address"] == sram_bench.CRITICAL_ROW
 
 
+def test_read_sequence_writes_at_the_fast_cycle_in_both_modes():
+    print("model bench: writes take the fast cycle, each timed read its own mode's")
+    sequence, marks = model_bench.read_sequence(["fast", "low_power"], {"fast": 1, "low_power": 2}, both_values=False)
+    writes = [cycle for cycle in sequence.cycles if cycle["cs"] and cycle["we"]]
+    assert writes and all(cycle["period"] == sram_bench.FAST["period"] for cycle in writes)
+    assert sequence.cycles[marks[("low_power", 0)]]["period"] == sram_bench.LOW_POWER["period"]
+    assert sequence.cycles[marks[("fast", 0)]]["period"] == sram_bench.FAST["period"]
+
+
 def test_read_sequence_of_a_sample_reads_0_right_after_the_opposite_write():
     sequence, marks = model_bench.read_sequence(["fast"], {"fast": 0, "low_power": 0}, both_values=False)
     assert list(marks) == [("fast", 0)]
