@@ -35,8 +35,8 @@ xsd2 set_d2 set_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xsd2n set_d2 set_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsd3 set_n set_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsd3n set_n set_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcsd1 vss set_d1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=0.5 as=0.5 pd=4.4 ps=4.4 $ gate load, about 30 fF; with xcsd2 it holds latch_en open at least 0.6 ns at every corner, the output latch's minimum pulse and setup at ss and 100 C with margin
-xcsd2 vss set_d2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=0.5 as=0.5 pd=4.4 ps=4.4 $ as xcsd1
+xcsd1 vss set_d1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=0.5 as=0.5 pd=4.4 ps=4.4 $ gate load, about 40 fF; with xcsd2 it holds latch_en open at least 0.6 ns at every corner, the output latch's minimum pulse and setup at ss and 100 C with margin
+xcsd2 vss set_d2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=0.5 as=0.5 pd=4.4 ps=4.4 $ as xcsd1
 * cross-coupled nands: done = nand(set_n, done_n), done_n = nand(dse, done)
 xdqp1 done set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sets done
 xdqp2 done done_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds done
