@@ -21,13 +21,14 @@ if {$::sram_corner ni {slow fast}} { error "sram_corner must be slow or fast, no
 #   dse_rise    dse after clk rises, trim code 0, the earliest  delay_line
 #   decode      address to decoded row, slowest of four edges   row_decoder
 #   sa_resolve  last half-supply crossing of sa_out31 after clk
-#               rises, latest of the timed reads                read_fast
-#   sa_release  first move of sa_out31 by a tenth of the supply
-#               after clk falls, earliest of the timed reads    read_fast
-# Runs of 2026-12-26 on the circuits of this commit, with the trim codes of
-# trim.toml (ss 0, ff 2; delay_line's dse_rise is code 0); the row_decoder
-# runs are of 2026-12-25 and its circuit has not changed since. read_fast's
-# edges come from its waveform table (sa_out31 in the run folder):
+#               rises and before the output latches close,
+#               latest of the timed reads                       read_fast
+# Runs of 2026-12-26, with the trim codes of trim.toml (ss 0, ff 2;
+# delay_line's dse_rise is code 0). The delay_line runs are on the circuits of
+# flow attempt 8 (doc/flow_attempts.md); the delay line has not changed since.
+# The row_decoder and read_fast runs are on commit 53c919a, with the wordline
+# cut at the group enables and the read-done latch. read_fast's edges come
+# from its waveform table (sa_out31 and latch_en in the run folder):
 #   signoff sim signoff/sram.toml delay_line --corner ss --at vdd=1.6 --at temp=100
 #   signoff sim signoff/sram.toml delay_line --corner ff --at vdd=1.95 --at temp=-40
 #   signoff sim signoff/sram.toml row_decoder --corner ss --at vdd=1.6 --at temp=100
@@ -35,8 +36,8 @@ if {$::sram_corner ni {slow fast}} { error "sram_corner must be slow or fast, no
 #   signoff sim signoff/sram.toml read_fast --corner ss --at vdd=1.6 --at temp=100
 #   signoff sim signoff/sram.toml read_fast --corner ff --at vdd=1.95 --at temp=-40
 set analog_edges {
-    slow {d0_rise 0.8451 d0_fall 0.1635 dse_rise 1.4733 decode 0.4249 sa_resolve 4.5303 sa_release 2.7798}
-    fast {d0_rise 0.3846 d0_fall 0.0869 dse_rise 0.6283 decode 0.2088 sa_resolve 1.6436 sa_release 1.4204}
+    slow {d0_rise 0.8451 d0_fall 0.1635 dse_rise 1.4733 decode 0.4347 sa_resolve 4.5861}
+    fast {d0_rise 0.3846 d0_fall 0.0869 dse_rise 0.6283 decode 0.2147 sa_resolve 1.6619}
 }
 
 # Derate
@@ -123,10 +124,17 @@ set_output_delay -clock d0 -min 0.0 [get_ports {fast_en lp_en}]
 
 # Sense amplifier outputs
 # The timer opens the output latches at clk's rise, so dout follows sa_out from
-# its resolution. sa_out holds until the amplifier resets, after dse's fall has
-# turned the tail off, so the latch must close before then.
+# its resolution. The latches really close when sense_enable's read-done latch
+# ends dlat, in the high phase, and sa_out moves only after that latch has
+# also turned the tails off. dlat's gating is cut above, so the timer would
+# close the latches at clk's fall instead, and a hold check of sa_out against
+# that edge would time an edge that no longer closes them. The hold is timed at
+# transistor level instead, at every corner: output_held_fast and
+# output_held_lp (sa_out31's first move after latch_en has fallen) and
+# latch_open_fast and latch_open_lp (the open time against the latch's minimum
+# pulse and setup), in read_fast and read_lp.
 set_input_delay -clock clk -max [late sa_resolve] [get_ports {sa_out[*]}]
-set_input_delay -clock clk -clock_fall -min [early sa_release] -add_delay [get_ports {sa_out[*]}]
+set_false_path -hold -from [get_ports {sa_out[*]}]
 
 # Data out
 # dout must be valid before clk falls, where the access ends.

@@ -22,19 +22,22 @@ Slacks are in ns. Every run was `bash scripts/flow.sh` from the project's root.
 | 6 | Access latches and row_q, every edge simulated; sa_out taken to arrive at dlat's rise, from the delay_line and sense_enable benches | 0 | -0.4791 | 0.5843 | 2.6160 | 0.2128 | 2026-12-25 |
 | 7 | As 6, with sa_out's arrival and release from read_fast at the Liberty corners' conditions | 0 | -0.7265 | 0.6272 | 2.5998 | 0.2272 | 2026-12-25 |
 | 8 | d0 on the fourth stage of the delay line instead of the tenth, the tracking stage and the heavy macro netlists; every edge retaken at the chosen trim codes (doc/failures/flow_dout_at_slow_corner.md) | 0 | 0.1132 | 0.4136 | 2.3991 | 0.1493 | 2026-12-26 |
+| 9 | Read wordline cut at the row decoder's group enables, read-done latch in sense_enable, quarter-scale replica wordline (53c919a): decode and sa_out's resolution retaken; sa_out's hold against clk's fall cut, as the output latches now close on dlat's fall (see below) | 0 | 0.0546 | 0.4140 | 2.3929 | 0.1493 | 2026-12-26 |
 
-Attempt 4 kept only the worse of the two corners (build/flow_figures.txt), which the table gives in the slow columns. Attempts 6 and 7 differ only in the SDC. Attempt 8 is the present state, and it meets setup and hold at both corners.
+Attempt 4 kept only the worse of the two corners (build/flow_figures.txt), which the table gives in the slow columns. Attempts 6 and 7 differ only in the SDC. Attempt 9 is the present state, and it meets setup and hold at both corners; the control logic and its routed tree are those of attempt 8.
 
 ## Slack by check
 
-scripts/flow_sta.tcl prints the worst setup slack of each kind of check into build/flow/sta_slow.log and sta_fast.log. For attempt 8:
+scripts/flow_sta.tcl prints the worst setup slack of each kind of check into build/flow/sta_slow.log and sta_fast.log. For attempt 9:
 
 | Check | Slow | Fast |
 |---|---|---|
 | latched enables against the clock gates (inferred gating checks) | 1.8514 | 2.6792 |
-| addr_q and din_q against d0 less the decode | 0.3483 | 2.3991 |
+| addr_q and din_q against d0 less the decode | 0.3380 | 2.3929 |
 | fast_en and lp_en against dse at trim code 0 | 1.5342 | 2.5898 |
-| dout against clk's fall | 0.1132 | 3.9061 |
+| dout against clk's fall | 0.0546 | 3.8869 |
+
+The dout check lost 0.059 ns from attempt 8: the read-done latch's nand puts a third device in dlat's path and a little more gate on dse, so sa_out31 resolves 56 ps later at the slow conditions (4.5861 against 4.5303 ns).
 
 The gating checks hold each latched enable to clk's rise at its gate, which comes before d0's rise, so they are stricter than a check against d0.
 
@@ -47,9 +50,8 @@ Every edge in flow/sram_ctrl.sdc is a transistor-level figure at its Liberty cor
 | d0 rise after clk rises | 0.8451 | 0.3846 | delay_line |
 | d0 fall after clk falls | 0.1635 | 0.0869 | delay_line |
 | dse rise, trim code 0 | 1.4733 | 0.6283 | delay_line |
-| address to decoded row, slowest of four edges | 0.4249 | 0.2088 | row_decoder (up0) |
-| sa_out31 resolved after clk rises, latest read | 4.5303 | 1.6436 | read_fast waveform table |
-| sa_out31 first moves after clk falls, earliest read | 2.7798 | 1.4204 | read_fast waveform table |
+| address to decoded row, slowest of four edges | 0.4347 | 0.2147 | row_decoder (up0) |
+| sa_out31 resolved after clk rises, before the output latches close, latest read | 4.5861 | 1.6619 | read_fast waveform table |
 
 The runs were:
 
@@ -62,7 +64,9 @@ signoff sim signoff/sram.toml read_fast --corner ss --at vdd=1.6 --at temp=100
 signoff sim signoff/sram.toml read_fast --corner ff --at vdd=1.95 --at temp=-40
 ```
 
-The delay_line and read_fast runs are of 2026-12-26 on the circuits of attempt 8, the row_decoder runs of 2026-12-25 (that block has not changed since). The read_fast edges were read from the waveform table of each run (sa_out31 and clk) over the five timed reads: the last half-supply crossing of sa_out31 while the clock is high, and the first move of sa_out31 by a tenth of the supply after the clock falls, before the next rise. The SDC takes each rise and sa_out's release 5% early and each fall and sa_out's resolution 5% late. dse, wl_replica and dlat take no edge: they join only gates whose gating checks against them are cut, and the timer opens the output latches at clk's rise, so dout follows sa_out from its resolution.
+The delay_line runs are of 2026-12-26 on the circuits of attempt 8 (the delay line has not changed since); the row_decoder and read_fast runs are of 2026-12-26 on commit 53c919a. The read_fast edges were read from the waveform table of each run (sa_out31, latch_en and clk) over the five timed reads: the last half-supply crossing of sa_out31 after the clock rises and before latch_en falls at the far end. The SDC takes each rise 5% early and each fall and sa_out's resolution 5% late. dse, wl_replica and dlat take no edge: they join only gates whose gating checks against them are cut, and the timer opens the output latches at clk's rise, so dout follows sa_out from its resolution.
+
+Up to attempt 8 the SDC also held sa_out to the output latches until after clk's fall, with sa_out's first move after that fall from read_fast (2.7798 ns slow, 1.4204 ns fast). From attempt 9 the read-done latch ends dlat in the high phase, which closes the output latches, and only then turns the tails off, so sa_out moves before clk falls (at ss, 1.60 V and 100 C the latches stay open until clk's fall, which then closes them). The timer cannot see that closing edge, as dlat's gating is cut, so flow/sram_ctrl.sdc cuts the hold check from sa_out, and the transistor benches time it at every corner instead: output_held_fast and output_held_lp (sa_out31's first move after latch_en has fallen at the far end, at least 0) and latch_open_fast and latch_open_lp (the open time, at least 0.6 ns against dlxtp_1's minimum pulse and setup at the slow Liberty corner). The hold slack above is that of the remaining checks.
 
 The timer opens the access latches at clk's and d0's fall, not at the replica wordline's, which in a write at the slow conditions falls well after clk. The transistor benches measure the decode against d0 directly, with the latches opening as late as they do (d0_after_decode, read_fast at every corner).
 
