@@ -29,11 +29,12 @@ procedure and the standby leakage.
 ```
  clk -+-> delay_line --d0----------------+------------------+
       |    trim[1:0]  --dse--> sense_enable --tail_fast, tail_lp-------+
-      |                          ^ fast_en, lp_en   |                  |
-      |                          |                  +--dlat--+         v
-      +-> routed clock tree --> sram_ctrl_core <-------------+    32 x sram_column
- addr, cs, we, mode, rst_n --^  |  ^ wl_replica                  (32 cells, precharge,
-                                |  +------ wordline_replica <--+  write driver, amplifier)
+      |                          ^ fast_en, lp_en   |   |              |
+      |                          |                  |   +--dlat--+     v
+      +-> routed clock tree --> sram_ctrl_core <-----------------+  32 x sram_column
+ addr, cs, we, mode, rst_n --^  |  ^ wl_replica     | cut_n        (32 cells, precharge,
+                                |  +------ wordline_replica <--+   write driver, amplifier)
+                                |                   v
                                 +--addr_q, row_en--> row_decoder --wl[31:0]--> ^
                                 +--pre_n, wr_en, latch_en ---------------------^
  din[31:0] --> 32 x sram_data_bit --din_q--> write drivers

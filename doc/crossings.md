@@ -29,7 +29,7 @@ signoff sim signoff/sram.toml BENCH --corner PROCESS --at vdd=SUPPLY --at temp=T
 
 with 30 mismatch samples for rsnm and none for the other benches. The script empties only the folders of its own runs, so the macro reads stay in build/crossings/ between runs. The whole script took 15 minutes on a machine that was running a full sign-off beside it, and half of that is the sense_enable bench. It is not part of CI.
 
-The script was run again on 2026-12-26 at commit 213e7c3 (circuits of the clean-clone CI run at add2e99), with nothing uncommitted, while two full-netlist runs shared the machine. Every bench ran at every crossing and none missed a row. The delay line and the sense enable have changed since the first run, so their tables below are from the second run. The cell, rsnm, sa_offset, periphery and row_decoder tables come from the first run, on 2026-12-25 at commit 6847497, starting at the UTC times given; those blocks have not changed since, and the second run met every row there too. In the first run every run passed except periphery at slow and hot and at fast and hot at low supply, whose bench set-up was mended and rerun (see below).
+The script was run again on 2026-12-26 at commit 213e7c3 (circuits of the clean-clone CI run at add2e99), with nothing uncommitted, while two full-netlist runs shared the machine, and a third time on 2026-12-26 at commit 53c919a (the wordline cut at the group enables, the read-done latch and the quarter-scale replica), beside the trim sweep. Every bench ran at every crossing and none missed a row in either run. The delay line's table is from the second run (it has not changed since); the row decoder's and the sense enable's are from the third. The cell, rsnm, sa_offset and periphery tables come from the first run, on 2026-12-25 at commit 6847497, starting at the UTC times given; those blocks have not changed since, and the second and third runs met every row there too. In the first run every run passed except periphery at slow and hot and at fast and hot at low supply, whose bench set-up was mended and rerun (see below).
 
 ## Bit cell (cell)
 
@@ -85,12 +85,16 @@ The extracted column makes the amplifier much slower than the schematic (fast mo
 
 ## Row decoder (row_decoder)
 
+Run of 2026-12-26 (`make crossings`) on commit 53c919a, with cut_n on the group enables' three-high stacks; the bench holds cut_n at the supply, as through a write.
+
 | Crossing | Decode (ns) | Wordline rise (ns) | Wordline fall (ns) | Highest unselected wordline (mV) | Access energy (pJ) | Run |
 |---|---|---|---|---|---|---|
-| slow and cold | 0.423 | 0.445 | 0.513 | 0.43 | 1.022 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 10:55 |
-| slow and hot | 0.415 | 0.439 | 0.500 | 0.64 | 1.072 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 10:56 |
-| fast and hot at low supply | 0.295 | 0.331 | 0.383 | 0.86 | 1.190 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 10:56 |
-| slow NMOS, fast PMOS, cold | 0.338 | 0.365 | 0.414 | 0.51 | 1.041 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 10:57 |
+| slow and cold | 0.434 | 0.450 | 0.520 | 0.43 | 1.034 | `--corner ss --at vdd=1.62 --at temp=-40 --samples 0`, 05:19 |
+| slow and hot | 0.425 | 0.443 | 0.507 | 0.62 | 1.085 | `--corner ss --at vdd=1.62 --at temp=85 --samples 0`, 05:19 |
+| fast and hot at low supply | 0.303 | 0.334 | 0.388 | 0.85 | 1.203 | `--corner ff --at vdd=1.62 --at temp=85 --samples 0`, 05:20 |
+| slow NMOS, fast PMOS, cold | 0.345 | 0.369 | 0.419 | 0.50 | 1.052 | `--corner fs --at vdd=1.62 --at temp=-40 --samples 0`, 05:20 |
+
+The decode is 7 to 11 ps slower than in the first run (0.415 to 0.423 ns at ss then), since each predecoded group line now drives a 3.36 um device in place of 1.68 um, and the wordline rise 3 to 5 ps slower.
 
 ## Delay line (delay_line)
 
@@ -107,16 +111,16 @@ The tracking stage is 10% slower at slow and hot than at slow and cold, where a 
 
 ## Sense enable (sense_enable)
 
-The bench drives 32 amplifiers at the far end of the tail nets, each reading 1 and then 0 at a 100 or 250 mV split, through the output latches. The tail delay is from dse to the tail at half supply, the worse of the two modes. dlat is timed from dse, and the latch margin is from the last amplifier output crossing half supply to dlat rising. Run of 2026-12-26 (`make crossings`), with the 30/12 um tail drivers:
+The bench drives 32 amplifiers at the far end of the tail nets, each reading 1 and then 0 at a 100 or 250 mV split, through the output latches. The tail delay is from dse to the tail at half supply, the worse of the two modes. dlat is timed from dse, and the latch margin is from the last amplifier output crossing half supply to dlat rising. The read-done latch ends dlat after its pulse and turns the tail off; the pulse and the tail's fall after dlat's are the shorter and the longer of the two reads, and the bits are checked after each clock's fall. Run of 2026-12-26 (`make crossings`) on commit 53c919a:
 
-| Crossing | Tail (ns) | Amplifier, fast (ns) | Amplifier, low power (ns) | dlat, fast (ns) | dlat, low power (ns) | Latch margin, fast (ns) | Latch margin, low power (ns) | Bits latched wrong |
-|---|---|---|---|---|---|---|---|---|
-| slow and cold | 0.187 | 1.152 | 3.339 | 2.137 | 8.043 | 0.791 | 4.440 | 0 |
-| slow and hot | 0.179 | 1.569 | 4.454 | 2.602 | 9.330 | 0.853 | 4.168 | 0 |
-| fast and hot at low supply | 0.136 | 0.903 | 1.775 | 1.510 | 4.817 | 0.472 | 1.730 | 0 |
-| slow NMOS, fast PMOS, cold | 0.149 | 0.915 | 1.854 | 1.650 | 5.075 | 0.587 | 2.811 | 0 |
+| Crossing | Tail (ns) | Amplifier, fast (ns) | Amplifier, low power (ns) | dlat, fast (ns) | dlat, low power (ns) | Latch margin, fast (ns) | Latch margin, low power (ns) | dlat pulse, fast / low power (ns) | Tail off after dlat (ns) | Bits latched wrong |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | 0.193 | 1.152 | 2.997 | 2.167 | 7.866 | 0.823 | 4.481 | 1.696 / 1.701 | 0.702 | 0 |
+| slow and hot | 0.185 | 1.569 | 3.638 | 2.639 | 8.697 | 0.886 | 4.226 | 1.618 / 1.616 | 0.639 | 0 |
+| fast and hot at low supply | 0.140 | 0.903 | 0.715 | 1.537 | 2.879 | 0.495 | 1.781 | 0.957 / 0.966 | 0.439 | 0 |
+| slow NMOS, fast PMOS, cold | 0.154 | 0.915 | 1.315 | 1.675 | 4.315 | 0.607 | 2.848 | 1.283 / 1.291 | 0.518 | 0 |
 
-The bench's amplifiers are the schematic, with fixed bitline levels, so its amplifier delays are shorter than those of the periphery bench on the extracted column.
+The bench's amplifiers are the schematic, with fixed bitline levels, so its amplifier delays are shorter than those of the periphery bench on the extracted column. The tail delay is 4 to 6 ps longer than in the first run (0.179 to 0.187 ns), from the read-done latch's gates on dse and the static enables' new nand. The low-power amplifier and dlat come earlier than in the first run, because the tails now turn off after each read and the amplifiers start every read from their idle reset.
 
 ## Macro reads at slow and hot
 

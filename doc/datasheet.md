@@ -2,7 +2,7 @@
 
 The macro is a 1 Kbit static RAM of 32 words by 32 bits for SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). It holds the defect map and per-row calibration of an image sensor's readout chip. A static pin selects one of two read modes: fast mode for line-rate calibration and low-power mode for idle frames. The mode switches the sense amplifier's tail current, and a 2-bit trim sets when sensing starts against the bitline split.
 
-Each bit has its own column of 32 six-transistor cells with a precharge, a write driver and a current-mirror sense amplifier, so a word is one row and there is no column multiplexer. A static 5-to-32 decoder drives the wordlines. An inverter-chain delay line, started by the clock's rising edge, times the wordline (d0), the amplifier's tail (dse, chosen by the trim) and the output latch (dlat, through a replica of the amplifier's output stage). The control logic is synthesised to sky130_fd_sc_hd cells and placed and routed by the stock OpenROAD flow.
+Each bit has its own column of 32 six-transistor cells with a precharge, a write driver and a current-mirror sense amplifier, so a word is one row and there is no column multiplexer. A static 5-to-32 decoder drives the wordlines. An inverter-chain delay line, started by the clock's rising edge, times the wordline (d0) and the amplifier's tail (dse, chosen by the trim); a replica of the amplifier times the output latch (dlat), and a read-done latch then turns the tails off. The control logic is synthesised to sky130_fd_sc_hd cells and placed and routed by the stock OpenROAD flow.
 
 Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit add2e99 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
 
@@ -25,7 +25,7 @@ Unless a figure names another run, it comes from the clean-clone CI run of 2026-
 
 A cycle is the clock's high phase, in which the macro reads or writes, followed by its low phase, in which the bitlines precharge. cs, we, the address and din are held in latches that are open only in the low phase, once the clock, the delay line's taps and a replica wordline are all low, and that close at the rising edge. The inputs may therefore change at the falling edge before the access, the decode settles while precharge is on, and no address moves while a wordline is on. din is loaded only on a write, so the write data latch holds still during reads. A deselected cycle (cs low) leaves the array and dout untouched.
 
-In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV. dse also ends the read's wordline, so the amplifier senses the split held on the floating bitlines and a bitline stops above ground (0.39 V at tt, 0.10 V at ss). The output latches open at dlat, once the replica of the amplifier has resolved, and close when the clock falls, so dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
+In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV. The tail driver's nand also pulls cut_n low, which ends the read's wordline at the row decoder's group enables, so the amplifier senses the split held on the floating bitlines and a bitline stops well above ground (LOWEST_BL). The output latches open at dlat, once the replica of the amplifier has resolved. dlat also sets a read-done latch in sense_enable, which after a short delay ends dlat, so the output latches close, and then turns the tails off, so the amplifiers reset and stop drawing long before the clock falls. dout must be valid within the high phase and then holds until the next read. If the clock falls before the read-done latch acts, as at ss, 1.60 V and 100 C, the clock's fall closes the latches instead, and the tails turn off when dse falls. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
 
 mode and trim are static. Change them only after cs has been low for a whole cycle, and stop the clock low. A write needs only the fast mode's cycle (6 ns high, 4 ns low) in either mode, since the mode steers only the read's tail.
 
@@ -38,11 +38,13 @@ addr cs we   ==X=====================================X==========================
              (change at the falling edge, held from the rising edge)
 access latch ''''\____________________________________/'''\_________________________________________/''
 d0           _____/''''''''''''''''''''''''''''''\_________/''''''''''''''''''''''''''''''''''''''\_____
-dse, tail    _______/''''''''''''''''''''''''''''\____________/'''''''''''''''''''''''''''''''''''\____
+dse          _______/''''''''''''''''''''''''''''\____________/'''''''''''''''''''''''''''''''''''\____
+tail (read)  ________/'''''''''''''''\__________________________/'''''''''''''''''''''''''''\__________
 read wordline ______/'''\__________________________________/'''\____________________________________
 write wordline _____/'''''''''''''''''''''''''''''''\______  (write: from d0 until clk falls)
 wr_en        ______/''''''''''''''''''''''''''''''\______  (write only)
-dlat, latch  _________________/'''''''''''''''''''\________________________/'''''''''''''''''''\____
+dlat, latch  _________________/''''\_____________________________________/''''\____________________
+             (the read-done latch ends dlat, then turns the tail off about 0.4 ns later)
 dout         =====old==========X=====new==========================old=====X=======new==============
                                |<- access ->|                             |<------ access ------>|
 pre_n (low = precharge)  ''''''''''''''''''''''''''\____/''''''''''''''''''''''''''''''''''''''\____
