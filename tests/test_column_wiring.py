@@ -68,7 +68,7 @@ def value(text, name):
 
 
 def test_hand_written_estimates_follow_the_table():
-    print("the tail buses and the wordline replica take 32 pitches of the committed strap")
+    print("the tail buses take 32 pitches of the committed strap, the quarter-scale wordline replica four times its resistance and a quarter of its capacitance")
     table = column_wiring.read_table()
     ohms = 32 * table["strap_ohm"]
     strap = sum(table["cap"][f"wl{row}"] for row in range(32))
@@ -77,5 +77,5 @@ def test_hand_written_estimates_follow_the_table():
         assert value(sense, f"r{prefix}wire") == pytest.approx(ohms, rel=0.01)
         assert value(sense, f"c{prefix}near") + value(sense, f"c{prefix}far") == pytest.approx(strap, rel=0.01)
     replica = (ROOT / "cells/wordline_replica.spice").read_text()
-    assert value(replica, "rw") == pytest.approx(ohms, rel=0.01)
-    assert value(replica, "cwf") == pytest.approx(strap, rel=0.01)
+    assert value(replica, "rw") == pytest.approx(4 * ohms, rel=0.01)
+    assert value(replica, "cwf") == pytest.approx(strap / 4, rel=0.01)
