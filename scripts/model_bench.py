@@ -230,13 +230,17 @@ def read_events(table, vdd, sequence, marks, with_access, curve=None, capacitanc
         start = rises[cycle] - 1e-9
         row = sequence.cycles[cycle]["address"]
         clock = sram_bench.first_crossing(table, "clk", vdd / 2, True, start)
-        wordline = sram_bench.first_crossing(table, f"xmac.wl{row}", vdd / 2, True, start)
+        clock_fall = sram_bench.first_crossing(table, "clk", vdd / 2, False, clock)
+        # A wordline too weak to reach half supply before the read's cut has no arrival
+        risen = [t for t in waveform.crossings(time, table[f"xmac.wl{row}"], vdd / 2, True) if start < t < clock_fall]
+        wordline = risen[0] if risen else None
         tail = sram_bench.first_crossing(table, sram_bench.TAILS[mode], vdd / 2, True, start)
         split = (waveform.value_at(time, table[f"xmac.blb{CRITICAL_BIT}"], tail)
                  - waveform.value_at(time, table[f"xmac.bl{CRITICAL_BIT}"], tail))
         if value == 1:
             split = -split
-        events[(mode, value)] = {"wordline": wordline - clock, "tail": tail - clock, "split": split}
+        events[(mode, value)] = {"wordline": None if wordline is None else wordline - clock,
+                                 "tail": tail - clock, "split": split}
         if curve is not None:
             _, model = model_split_along(table, row, clock, tail, curve, capacitance)
             events[(mode, value)]["model_split"] = float(model[-1])
@@ -403,7 +407,12 @@ def main(argv):
         # Split at the tail, model against the column
         fast = [event for (mode, _), event in events.items() if mode == "fast"]
         split = min(event["model_split"] for event in fast)
-        print(f"wordline_to_tail_ns = {min(event['tail'] - event['wordline'] for event in fast) * 1e9:.4f}")
+        if all(event["wordline"] is not None for event in fast):
+            print(f"wordline_to_tail_ns = {min(event['tail'] - event['wordline'] for event in fast) * 1e9:.4f}")
+        else:
+            # The split below is still the model's along the wordline as simulated
+            log(f"wordline {CRITICAL_ROW} stays below half supply through a timed fast read's high phase, "
+                "so no wordline_to_tail_ns is given")
         print(f"split_model_mv = {split * 1e3:.2f}")
         print(f"split_column_mv = {min(event['split'] for event in fast) * 1e3:.2f}")
         write_split_curve(folder / "split_curve.csv", table, sequence, marks[("fast", 0)], curve, capacitance, vdd)
