@@ -218,10 +218,15 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
     path.write_text("\n".join(lines))
 
 
-def simulate(sequence, trim, saves, name, netlist="column", settings=TIMING):
+def simulate(sequence, trim, saves, name, netlist="column", settings=TIMING, stop=None):
+    """Simulate the sequence, to its end or to an earlier stop; the pins keep every cycle's edges."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, stop = sequence.starts()
+    _, end = sequence.starts()
+    if stop is None:
+        stop = end
+    elif not 0 < stop <= end:
+        raise BenchError(f"{name}: the stop at {stop * 1e9:.3f} ns is outside the sequence's {end * 1e9:.3f} ns")
     per_cycle = any(cycle["trim"] is not None for cycle in sequence.cycles)
     if (trim is None) != per_cycle:
         raise BenchError(f"{name}: give the trim code either as a static code or in every cycle, not both or neither")
@@ -546,12 +551,15 @@ def energy_bench(mode):
     timing = FAST if mode == "fast" else LOW_POWER
     sequence, marks = read_sequence(timing, MODES[mode])
 
-    # Stop one cycle after the measured read, which is all the whole-row netlist needs
+    # Keep the cycle after the measured read, whose inputs change at the read's
+    # falling edge and so load the read's low phase, but stop the simulation
+    # 0.1 ns after the read cycle ends: the whole-row netlist is costly.
     cycle = marks["read1_after_write_ns"][0]
     sequence.cycles = sequence.cycles[:cycle + 2]
-    table, vdd, spent = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}", "i(vmacro)"], f"energy_{mode}", "row")
     rises, _ = sequence.starts()
     start = rises[cycle]
+    table, vdd, spent = simulate(sequence, code, ["clk", f"dout{CRITICAL_BIT}", "i(vmacro)"], f"energy_{mode}", "row",
+                                 stop=start + timing["period"] + 0.1e-9)
     phases = {"high": (start, start + timing["high"]), "low": (start + timing["high"], start + timing["period"])}
     energies = {}
     for phase, (begin, end) in phases.items():

@@ -185,3 +185,15 @@ def test_full_sequence_moves_every_bit_in_each_timed_read():
                 assert word == (0xFFFFFFFF if value else 0), name
                 assert dout is None or dout == word ^ 0xFFFFFFFF, name
             dout = word
+
+
+def test_a_stop_past_the_sequence_stops_the_bench(tmp_path, monkeypatch):
+    print("simulate: a stop after the sequence's end is an error, before any deck is written")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    sequence = sram_bench.Sequence()
+    sequence.idle(sram_bench.FAST, 1, 1)
+    _, end = sequence.starts()
+    with pytest.raises(sram_bench.BenchError, match="outside the sequence"):
+        sram_bench.simulate(sequence, None, ["clk"], "late", stop=end + 1e-9)
+    assert not list(tmp_path.iterdir())
