@@ -57,3 +57,16 @@ The model bench's read on the critical column runs at the timing benches' settin
 | fail_probability, sample 1 | 6.8e-83 | 6.1e-82 | |
 
 Faster sweeps move the offsets by little. At tt, sample 1, the ensemble gave a mean and sigma of -3.542 and 7.894 mV swept 300 mV each way in 600 ns at a 2 ns step, -3.552 and 7.892 mV at 200 mV in 350 ns, and -3.594 and 7.895 mV at 200 mV in 250 ns. At ss, sample 1, 160 mV in 200 ns gave -5.882 and 8.484 mV against -5.902 and 8.484 mV at 200 mV in 250 ns (runs of 2026-12-25).
+
+## The leakage bench's settling
+
+The leakage bench averages the macro's supply current over the end of a transient with every input at its standby level. A run at ff (85 C) on 2026-12-26 at commit 53c919a's circuits, with three more averaging windows added to a copy of `benches/leakage.sp` (`signoff sim signoff/sram.toml leakage --corner ff`, 120 ns, 5.7 minutes), gave:
+
+| window (ns) | macro current (uA) |
+|---|---|
+| 30 to 45 | 70.1412 |
+| 40 to 60 | 70.1413 |
+| 60 to 90 | 70.1453 |
+| 90 to 120 | 70.1439 |
+
+The four agree within 0.01%, so the bench now stops at 60 ns and averages from 40 to 60 ns, in place of 120 ns and 90 to 120 ns, which saves CI about half the bench's time.
