@@ -27,6 +27,9 @@ import sram_model  # noqa: E402
 import waveform  # noqa: E402
 from sram_bench import BenchError, CRITICAL_BIT, CRITICAL_ROW, FAST, LOW_POWER, MODES  # noqa: E402
 
+# Length of the split curve after the read's clock edge
+SPLIT_WINDOW = 3e-9
+
 AMPLIFIERS = 16
 CELLS = 64
 SWEEP_MV = 80
@@ -230,7 +233,9 @@ def read_events(table, vdd, sequence, marks, with_access, curve=None, capacitanc
         start = rises[cycle] - 1e-9
         row = sequence.cycles[cycle]["address"]
         clock = sram_bench.first_crossing(table, "clk", vdd / 2, True, start)
-        clock_fall = sram_bench.first_crossing(table, "clk", vdd / 2, False, clock)
+        # A split-only run may stop before the clock falls
+        falls = [t for t in waveform.crossings(time, table["clk"], vdd / 2, False) if t > clock]
+        clock_fall = falls[0] if falls else time[-1]
         # A wordline too weak to reach half supply before the read's cut has no arrival
         risen = [t for t in waveform.crossings(time, table[f"xmac.wl{row}"], vdd / 2, True) if start < t < clock_fall]
         wordline = risen[0] if risen else None
@@ -271,7 +276,7 @@ def write_split_curve(path, table, sequence, cycle, curve, capacitance, vdd):
     rises, _ = sequence.starts()
     clock = sram_bench.first_crossing(table, "clk", vdd / 2, True, rises[cycle] - 1e-9)
     time = table["time"]
-    window, model = model_split_along(table, CRITICAL_ROW, clock, clock + 3e-9, curve, capacitance,
+    window, model = model_split_along(table, CRITICAL_ROW, clock, clock + SPLIT_WINDOW, curve, capacitance,
                                       end_point=False)
     rows = ["time_ns,wordline_v,column_mv,model_mv"]
     for index, split in zip(window, model):
@@ -400,7 +405,12 @@ def main(argv):
         sequence, marks = read_sequence(modes, codes, both_values=not one_read)
         saves = ["clk", f"dout{CRITICAL_BIT}", f"xmac.bl{CRITICAL_BIT}", f"xmac.blb{CRITICAL_BIT}",
                  f"xmac.wl{CRITICAL_ROW}", f"xmac.wl{CRITICAL_ROW - 1}", "xmac.tail_fast", "xmac.tail_lp"]
-        table, _, spent = sram_bench.simulate(sequence, None, saves, "model_read")
+        # A split alone needs the read only until the split curve's 3 ns after its clock edge
+        stop = None
+        if one_read:
+            rises, _ = sequence.starts()
+            stop = rises[marks[("fast", 0)]] + SPLIT_WINDOW + 0.5e-9
+        table, _, spent = sram_bench.simulate(sequence, None, saves, "model_read", stop=stop)
         events = read_events(table, vdd, sequence, marks, not one_read, curve, capacitance)
         log(f"read took {spent:.0f} s")
 
