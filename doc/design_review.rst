@@ -375,15 +375,20 @@ unless it names another run.
        clock fell and precharge then restored one bitline of every column
        from ground.
      - defeats the low-power mode
-     - In a read the wordline falls at dse, the tail's own enable: dse
-       clears row_q, the access's wordline enable, beside the access
-       latches. Low-power read energy has its own row.
+     - In a read the wordline falls when the tail turns on: the tail
+       drivers' nands pull cut_n low, which ends it at the row decoder's
+       group enables, about 0.45 ns after the tail at tt (dse also clears
+       row_q). A read-done latch in sense_enable closes the output latches
+       and then turns the tails off once the replica has resolved. The
+       replica wordline is a quarter-scale copy. Low-power read energy has
+       its own row (doc/energy_attempts.md).
      - read_energy and read_energy_lp, with each phase printed, and
-       lowest_bitline_v in read_fast and read_lp. CI run: fast 19.00 pJ
-       (9.49 high, 9.51 low), low power 20.01 pJ (11.11 high, 8.90 low),
-       missed against 8.7 pJ and open in signoff/pending. The cut falls
-       about 0.8 ns after the tail, so a bitline still reaches 0.096 V at
-       ss (row lowest_read_bitline_fast, at least 0.05 V).
+       lowest_bitline_v in read_fast and read_lp. CI run: fast 16.71 pJ
+       (12.01 high, 4.70 low), low power 15.95 pJ (12.57 high, 3.38 low),
+       against 19.00 and 20.01 pJ before. The low-power row (8.7 pJ) is
+       missed after three recorded attempts and stays in signoff/pending
+       as out of reach with the drawn amplifier. Lowest read bitline 0.622
+       V at ss (row lowest_read_bitline_fast, at least 0.05 V).
    * - T2
      - The awake macro leaks 67.2 uA at ff and 85 C against the stretch
        row's 2 uA.
@@ -402,9 +407,11 @@ unless it names another run.
        line, six stages earlier, since it only has to follow the tree to the
        row gate. Every edge in flow/sram_ctrl.sdc is simulated at its
        Liberty corner's conditions (doc/flow_attempts.md).
-     - flow bench: setup 0.113 ns (slow, the dout check) and hold
-       0.149 ns, no violation (CI run). read_fast times a read of 0 after a
-       deselected cycle at every corner. Closed.
+     - flow bench: setup 0.055 ns (slow, the dout check) and hold
+       0.149 ns, no violation (CI run; flow attempt 9 with the read-done
+       latch, whose output-latch hold is timed at transistor level by
+       output_held_fast and output_held_lp). read_fast times a read of 0
+       after a deselected cycle at every corner. Closed.
    * - T4
      - At 1.62 V and 85 C the split at the tail fell to 67.6 mV at tt and
        66.8 mV at ss, and ff was on its last code, because the cell reads
@@ -414,8 +421,8 @@ unless it names another run.
        through a copy of the cell's read stack. The codes are chosen by the
        trim sweep at the four extremes of each process (trim.toml).
      - rows split_at_tail_fast_low_hot, split_at_tail_fast_max_low_hot and
-       fast_access_low_hot at tt, ss and ff: split 125.8 to 152.5 mV,
-       access at most 5.145 ns (CI run). Closed.
+       fast_access_low_hot at tt, ss and ff: split 133.3 to 158.5 mV,
+       access at most 5.186 ns (CI run). Closed.
    * - T5
      - The energy bench's lumped columns lacked the drawn column's wiring,
        so the figure was about 15% low.
@@ -423,7 +430,7 @@ unless it names another run.
      - Every lumped column carries the drawn column's extracted wiring on
        each of its nets (layout/column_wiring.tsv, doc/macro_netlists.md).
      - read_energy on the critical-row netlist, every column simulated.
-       19.00 pJ at tt (CI run). Closed.
+       16.71 pJ at tt (CI run). Closed.
    * - T6
      - The drawn column cannot abut its neighbour (din on met4 crosses the
        edge).
@@ -461,9 +468,11 @@ unless it names another run.
      - The lumped columns carry the drawn column's wiring, and the tail
        drivers are 30/12 um for about 0.5 pF.
      - full_netlist bench (make full-netlist), doc/macro_netlists.md:
-       the full netlist reads 4 ps (tt) and 23 ps (ss) slower than the
-       critical-column netlist, 0.5% at most (runs of 2026-12-26). ff, sf
-       and fs were not run.
+       on the final circuits the full netlist reads 12 ps (ss) and 3 ps
+       (ff) slower than the critical-column netlist, 0.3% at most (runs of
+       2026-12-26 at 8a687f5); on the earlier circuits 4 ps (tt) and 23 ps
+       (ss). tt, sf and fs were not run on the final circuits; listed in
+       signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -490,15 +499,19 @@ unless it names another run.
      - over-corrects
      - One tracking stage in place of two plain stages, 277 ps at ss and
        -40 C (delay_line bench).
-     - trim sweep at the 20 extremes (trim.toml): chosen codes split
-       117.6 to 225.0 mV. Closed.
+     - trim sweep at the 20 extremes on the final circuits (trim.toml,
+       commit 53c919a): chosen codes split 123.6 to 235.3 mV. Closed.
    * - P3
      - A cut taken from dlat's level would reset the replica and loop.
      - saves nothing, and loops
-     - The cut comes from dse, which does not depend on the tails. No read-
-       done latch yet.
-     - read_fast and read_lp latch rows: at least 0.172 ns (fast) and
-       0.447 ns (low power) (CI run). The read-done latch is open.
+     - The cut comes from the tail drivers' nands, which follow dse and
+       not the tails' level. The read-done latch is set by dlat and
+       cleared by dse's fall, and it ends dlat itself, so nothing is taken
+       from dlat's level after the latch is set.
+     - read_fast and read_lp latch rows at every corner (CI run): latch
+       after sense at least 0.170 ns (fast) and 0.289 ns (low power),
+       latches open at least 0.708 ns, sa_out held at least 1.543 ns
+       (fast) and 0.727 ns (low power) after they close. Closed.
    * - P4
      - Headering only the wordline drivers misses the 2 uA row.
      - misses the 2 uA row

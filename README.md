@@ -47,13 +47,14 @@ The project's sign-off is the `signoff` command. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which CI prints.
 
-In the clean-clone CI run of 2026-12-26 at commit add2e99, `signoff run
+In the clean-clone CI run of 2026-12-26 at commit CI2, `signoff run
 signoff/sram_column.toml` ended in `SIGNOFF PASS` and `signoff run
-signoff/sram.toml` in `SIGNOFF OPEN`, with 28 of its 29 rows met, its
+signoff/sram.toml` in `SIGNOFF OPEN`, with 32 of its 33 rows met, its
 rebuilt netlists equal to fresh ones and its three planted faults caught. The
-one open row is the project's own low-power read energy row (20.0 pJ against
-8.7 pJ), which waits for a read-done latch and a faster wordline cut. The
-standby leakage stretch row is missed and printed; it gates nothing.
+one open row is the project's own low-power read energy row (15.95 pJ against
+8.7 pJ), which three recorded attempts brought down from 20.01 pJ and which
+is out of reach with the drawn column's amplifier (`doc/energy_attempts.md`).
+The standby leakage stretch row is missed and printed; it gates nothing.
 `signoff/pending` lists both with their best figures.
 
 ## Results
@@ -65,21 +66,22 @@ and the runs outside CI.
 | row | limit | worst figure | at | source |
 |---|---|---|---|---|
 | function, read errors of the critical row and column, both modes | 0 | 0 at every corner | | array bench, extracted column |
-| fast-mode access time, address to data | at most 6 ns | 4.787 ns | ss | read_fast, extracted column |
-| the same at 1.62 V and 85 C (own row) | at most 6 ns | 5.145 ns | ss | read_fast, extracted column |
-| low-power access time | at most 20 ns | 10.271 ns | ss | read_lp, extracted column |
+| fast-mode access time, address to data | at most 6 ns | 4.830 ns | ss | read_fast, extracted column |
+| the same at 1.62 V and 85 C (own row) | at most 6 ns | 5.186 ns | ss | read_fast, extracted column |
+| low-power access time | at most 20 ns | 9.749 ns | ss | read_lp, extracted column |
 | read static noise margin | at least 150 mV | 447.8 mV | sf | rsnm, schematic cell |
 | read static noise margin, mean minus 3 sigma | at least 50 mV | 503.1 mV | fs | rsnm, schematic cell |
 | sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.18 mV | ss | sa_offset, extracted column |
-| fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 19.00 pJ | tt | energy, critical-row netlist with the drawn column's wiring |
-| low-power read energy, one word at a 24 ns cycle (own row) | at most 8.7 pJ | 20.01 pJ, missed | tt | energy_lp, same netlist |
-| fast-mode read-failure probability per bit | below 1e-6 | 9.2e-41 | sf | model, extracted offset |
-| model access time against the extracted column | within 10% | 4.06% | ss | model |
-| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 116.7 to 193.7 mV at the corners, 125.8 to 152.5 mV at 1.62 V and 85 C | | read_fast |
-| lowest read bitline, fast mode (own row) | at least 0.05 V | 0.096 V | ss | read_fast |
-| standby leakage, whole macro (stretch) | at most 2 uA | 69.3 uA, missed | ff, 85 C | leakage, schematic |
+| fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 16.71 pJ | tt | energy, critical-row netlist with the drawn column's wiring |
+| low-power read energy, one word at a 24 ns cycle (own row) | at most 8.7 pJ | 15.95 pJ, missed after three attempts | tt | energy_lp, same netlist |
+| fast-mode read-failure probability per bit | below 1e-6 | 7.5e-44 | sf | model, extracted offset |
+| model access time against the extracted column | within 10% | 3.85% | ss | model |
+| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 123.0 to 203.7 mV at the corners, 133.3 to 158.5 mV at 1.62 V and 85 C | | read_fast |
+| lowest read bitline, fast mode (own row) | at least 0.05 V | 0.622 V | ss | read_fast |
+| output latches open, and sa_out held after they close (own rows) | at least 0.6 ns, at least 0 ns | 0.708 ns, 0.727 ns | ff | read_fast, read_lp |
+| standby leakage, whole macro (stretch) | at most 2 uA | 70.2 uA, missed | ff, 85 C | leakage, schematic |
 | control logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
-| flow: routing violations, setup and hold slack | 0, at least 0 | 0, 0.113 ns, 0.149 ns | | OpenROAD flow |
+| flow: routing violations, setup and hold slack | 0, at least 0 | 0, 0.055 ns, 0.149 ns | | OpenROAD flow |
 
 ## Using the project
 

@@ -33,17 +33,31 @@ Over 31 lumped columns this adds 299 fF to tail_fast, 288 fF to tail_lp and 53 f
 
 32 columns at the 8.16 um pitch make a row 261 um wide. Each wordline is the drawn met1 strap, 0.28 um wide across the pitch, which at the kit's nominal 0.124 ohm per square is 3.61 ohm a pitch and 115.6 ohm over the row. Its capacitance is already in the columns' wiring, so the netlists give each wordline the strap's resistance alone, between the driver and the columns. The resistance lies in front of all 32 columns, which makes the far end later than a distributed line would, by up to half the product of the resistance and the row's load (about 10 ps on a wordline).
 
-The buses along the row (tail_fast and tail_lp in `cells/sense_enable.spice`, and pre_n, wr_en and latch_en in the netlists) are not drawn yet. Each is taken as the same strap over 32 pitches: 115.6 ohm with the mean wordline capacitance of 32 pitches, 59.8 fF, split into a pi section. The wordline replica (`cells/wordline_replica.spice`) carries 115.6 ohm and 59.8 fF at its far end, as a macro wordline does. `tests/test_column_wiring.py` checks these hand-written figures against the committed table.
+The buses along the row (tail_fast and tail_lp in `cells/sense_enable.spice`, and pre_n, wr_en and latch_en in the netlists) are not drawn yet. Each is taken as the same strap over 32 pitches: 115.6 ohm with the mean wordline capacitance of 32 pitches, 59.8 fF, split into a pi section. The wordline replica (`cells/wordline_replica.spice`) is a quarter-scale copy of a macro wordline from the group enable on: 462.4 ohm and 14.95 fF at its far end, a quarter of the access gates and of every driver, so its stage delays and its strap's RC are a real wordline's for a quarter of the charge. `tests/test_column_wiring.py` checks these hand-written figures against the committed table.
 
 ## Tail drivers
 
-With the columns' wiring, each tail carries about 0.5 pF at its far end (308 fF of column wiring, 60 fF of bus and the gates of 32 amplifiers and the replica), about 3.5 times the load that the 6 um driver was sized for. The output stage of each tail driver is now 30 um (pfet) and 12 um (nfet), and its NAND has a 4 um nfet on dse over an 8 um nfet on the static enable, so dse's load grows by 2 um of gate a driver.
+With the columns' wiring, each tail carries about 0.5 pF at its far end (308 fF of column wiring, 60 fF of bus and the gates of 32 amplifiers and the replica), about 3.5 times the load that the 6 um driver was sized for. The output stage of each tail driver is now 30 um (pfet) and 12 um (nfet), and its NAND has a 4 um nfet on dse over an 8 um nfet on the static enable, so dse's load grows by 2 um of gate a driver. The read-done latch adds 0.84 um of gate on dse (its minimum clear devices), and its enables reach the drivers' 8 um nfets through their own nand and inverter.
 
 ## Full netlist against the critical-column netlist
 
 The full netlist is run outside CI by the full_netlist bench, which `make full-netlist` starts at each corner in turn (`FULL_CORNERS=tt` limits it to one). The bench reads 1 and 0 on row 31 right after a write of the opposite word, and 0 after a deselected cycle, in fast mode at a 10 ns cycle, with every bit of the word moving in each timed read. It runs the sequence on the full netlist and then on the critical-column netlist that read_fast uses, and prints the slowest bit of each, the tail enable at column 31 and the difference. The full netlist takes about 8.6 GB and 25 minutes of one core, so run it with no other whole-macro simulation beside it.
 
-It was run on 2026-12-26 at tt and ss, the two runs at once (`signoff sim signoff/sram.toml full_netlist --corner tt --out build/full_netlist/tt`, the same at ss, commit 213e7c3, the circuits of the clean-clone CI run at add2e99 and its trim codes). The ff, sf and fs corners were not run.
+It was run on 2026-12-26 at ss and ff on the circuits of this release (commit 8a687f5: the wordline cut at the group enables, the read-done latch and the quarter-scale replica; trim codes of trim.toml), the two runs at once (`signoff sim signoff/sram.toml full_netlist --corner ss --out /tmp/full_ss`, the same at ff). A first ss run beside the ff one was killed by the kernel for memory while a model bench ran too, and was run again. tt, sf and fs were not run on these circuits. An earlier pair at tt and ss, on commit 213e7c3 (the circuits of the clean-clone CI run at add2e99, before the cut moved and before the read-done latch), is kept below it.
+
+| figure | ss, full netlist (slowest of 32 bits) | ss, critical-column netlist (bit 31) | ff, full netlist | ff, critical-column netlist |
+|---|---|---|---|---|
+| read of 1 after a write (ns) | 4.8419 (bit 0) | 4.8302 | 2.3663 (bit 6) | 2.3638 |
+| read of 0 after a write (ns) | 4.6808 (bit 0) | 4.6765 | 2.3087 (bit 1) | 2.3077 |
+| read of 0 after a deselected cycle (ns) | 4.6717 (bit 0) | 4.6713 | 2.3037 (bit 1) | 2.3033 |
+| access, worst of the three reads (ns) | 4.8419 | 4.8302 | 2.3663 | 2.3638 |
+| full netlist minus critical-column netlist (ns) | 0.0117 (0.2%) | | 0.0025 (0.1%) | |
+| tail enable at column 31, read of 1 after a write (ns) | 2.014 | 2.020 | 1.026 | 1.028 |
+| CPU time (s) | 1566.3 | 188.1 | 1504.4 | 156.1 |
+
+The full netlist reads 12 ps (ss) and 3 ps (ff) slower than the critical-column netlist that read_fast uses, within 0.3%. The critical-column access equals read_fast's in the CI runs (4.8302 and 2.3638 ns).
+
+On commit 213e7c3:
 
 | figure | tt, full netlist (slowest of 32 bits) | tt, critical-column netlist (bit 31) | ss, full netlist | ss, critical-column netlist |
 |---|---|---|---|---|
@@ -55,7 +69,7 @@ It was run on 2026-12-26 at tt and ss, the two runs at once (`signoff sim signof
 | tail enable at column 31, read of 1 after a write (ns) | 1.319 | 1.321 | 2.007 | 2.005 |
 | CPU time (s) | 1560.8 | 175.6 | 1710.3 | 181.6 |
 
-The full netlist reads 4 ps (tt) and 23 ps (ss) slower than the critical-column netlist that read_fast uses, within 0.5%, against 0.44 ns before the lumped columns carried the drawn column's wiring. The critical-column access equals read_fast's in the CI run (3.1337 and 4.7872 ns). The slowest bit of the full netlist is a low-numbered one, nearest the row decoder and the control, while the critical-column netlist holds bit 31 alone. An earlier run at tt on 2026-12-25 (commit da6160b, before the read wordline was cut at dse and before the access latches) gave 3.7244 against 3.7174 ns.
+There the full netlist read 4 ps (tt) and 23 ps (ss) slower, against 0.44 ns before the lumped columns carried the drawn column's wiring. The slowest bit of the full netlist is a low-numbered one, nearest the row decoder and the control, while the critical-column netlist holds bit 31 alone. An earlier run at tt on 2026-12-25 (commit da6160b, before the read wordline was cut at dse and before the access latches) gave 3.7244 against 3.7174 ns.
 
 ## Read figures on the heavy netlists
 
