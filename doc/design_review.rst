@@ -7,7 +7,7 @@ it is, what was changed, and the run that covers it. The status column says
 whether that run exists in this project yet. Figures quoted here come from
 ``signoff sim signoff/sram.toml BENCH --corner CORNER`` on the schematic, or
 from ``signoff run signoff/sram.toml`` in the clean-clone CI run of
-2026-12-26 at add2e99 where a status says CI run. Every status below is
+2026-12-26 at d183ed4 where a status says CI run. Every status below is
 retaken from that run unless it names another.
 
 Findings of the plan review
@@ -82,7 +82,7 @@ Findings of the plan review
        column, and 64 separately placed cells, and a run with plain models
        prints no failure probability at all. A narrow wordline driver
        planted in row 31 drops the model's split at the tail to 0.03 mV.
-     - model bench (read_failure) in the CI run: worst sample 9.2e-41 at
+     - model bench (read_failure) in the CI run: worst sample 7.5e-44 at
        sf. The planted fault is caught by the split_model_floor row in the
        same run's faults check. It gave a failure probability of 0.67 and
        0.75 in the two samples at tt in a run of the model bench on a
@@ -102,8 +102,8 @@ Findings of the plan review
        split spread from the cells' current spread, and takes the worse of
        the two data values.
      - model bench in the CI run: offset means of -3.6 to -6.7 mV, sigmas
-       of 6.1 to 8.5 mV, split at the tail 124.0 mV or more in the model
-       and 105.9 mV or more in the column. Run.
+       of 6.1 to 8.5 mV, split at the tail 129.3 mV or more in the model
+       and 119.0 mV or more in the column. Run.
    * - DR10
      - CI came to about 275 core-minutes.
      - breaks CI
@@ -111,13 +111,14 @@ Findings of the plan review
        fast mode alone in its samples, and the circuit fault reruns a
        one-corner split run (model_split) instead of read_failure's ten
        samples, which ran one after another and took 21 minutes.
-     - CI run: 44.6 minutes on 8 cores and 204.7 core-minutes, over the
-       200 core-minutes of T10 (listed in signoff/pending). Run.
+     - CI run: 46.0 minutes on 8 cores and 217.3 core-minutes, over
+       the 45 minutes and 200 core-minutes of T10 (listed in
+       signoff/pending). Run.
    * - DR11
      - The access budget missed d0, a slow amplifier and the trim step.
      - degrades margin
      - The budget is 2.25 ns typical and 5.0 ns worst.
-     - read_fast at five corners. Worst 4.787 ns at ss, and 5.145 ns at
+     - read_fast at five corners. Worst 4.830 ns at ss, and 5.186 ns at
        ss, 1.62 V and 85 C (CI run).
    * - DR12
      - The tail energy counted 3 ns of on-time.
@@ -159,9 +160,11 @@ Findings of the second plan review
        time pass at the four supply and temperature extremes of its process.
      - scripts/trim_extremes.sh (make trim-extremes) runs the read benches
        at the four extremes of each process. Run: split and access hold for
-       every code at 71cf434 (least split 85.6 mV), not repeated since. The
-       codes are now chosen by the trim sweep at the 20 extremes (T4), whose
-       chosen codes split 117.6 to 225.0 mV. scripts/model_extremes.sh
+       every code at 71cf434 (least split 85.6 mV). The codes are now
+       chosen by the trim sweep at the 20 extremes (T4), whose chosen codes
+       split 123.6 to 235.3 mV on the final circuits, and read_lp ran again
+       at the 20 extremes at b05144e: every low-power code holds (the
+       datasheet's trim procedure). scripts/model_extremes.sh
        (make model-extremes) ran the model bench there at 45fa2c4, not
        repeated since.
    * - R2
@@ -177,8 +180,8 @@ Findings of the second plan review
        settling to d0. The macro benches now drive the registers from the
        routed clock tree of the OpenROAD flow, with its wire loads. The
        access latches now settle the decode in the low phase (T3): least
-       1.286 ns at ss over five corners in the CI run, no error in row 31.
-       The flow meets setup with 0.113 ns (doc/flow_attempts.md).
+       1.200 ns at ss over five corners in the CI run, no error in row 31.
+       The flow meets setup with 0.055 ns (doc/flow_attempts.md).
 
 Findings of the design work
 ---------------------------
@@ -198,8 +201,8 @@ Findings of the design work
        while the wordline is still partly on.
      - degrades margin
      - pre_n now waits for a replica wordline (L7).
-     - precharge_after_wordline rows at five corners, least 0.521 ns at ff
-       (CI run).
+     - precharge_after_wordline rows at five corners, least 4.582 ns
+       (fast) and 18.561 ns (low power), both at ss (CI run).
    * - D2
      - The kit's sf parameter file makes nfet_01v8 faster and pfet_01v8
        slower (nfet vth0 lower by 27 mV), the reverse of slow NMOS and fast
@@ -294,8 +297,8 @@ Findings of the review of the first landing
        reaches.
      - degrades margin
      - Checked at the crossings.
-     - read_fast at ss, 1.62 V and 85 C is now a row (T4): 5.145 ns, split
-       137.1 to 152.5 mV (CI run). The crossing runs of doc/crossings.md
+     - read_fast at ss, 1.62 V and 85 C is now a row (T4): 5.186 ns, split
+       142.9 to 158.5 mV (CI run). The crossing runs of doc/crossings.md
        found ss's code 0 at 89 mV there at 6847497, which was recorded but
        not kept as a row until T4. The periphery bench's start-up write of every
        row at once failed at the two hot crossings; the bench now writes
@@ -347,7 +350,7 @@ Findings of the model, logic and flow work
      - binding row missed
      - Fixed by T3: the access is held in latches that settle the decode
        in the low phase, and d0 moved six stages earlier.
-     - flow bench in the CI run: setup 0.113 ns, hold 0.149 ns. Closed.
+     - flow bench in the CI run: setup 0.055 ns, hold 0.149 ns. Closed.
 
 
 Findings of the review of the model, logic and flow work
@@ -394,7 +397,7 @@ unless it names another run.
        row's 2 uA.
      - stretch row, idle frames
      - A sleep pin with headers, not built yet.
-     - standby_leakage, printed as missed: 69.3 uA at ff
+     - standby_leakage, printed as missed: 70.2 uA at ff
        (CI run). Open.
    * - T3
      - flow_setup_slack missed by 0.247 ns (slow) and 0.124 ns (fast):
@@ -459,8 +462,14 @@ unless it names another run.
      - CI at its limit
      - The read benches' writes in low-power mode take the fast cycle, and
        the trim sweep, the full netlist and the extremes stay outside CI.
-     - .ci/run's closing line: 44.6 minutes and 204.7 core-minutes, over
-       200. Open in signoff/pending.
+       The array's row run and the model's plain run write at the fast
+       cycle in both modes, the energy benches stop after the measured
+       cycle, the model's split-only reads stop after the split curve, and
+       the leakage bench stops at 60 ns (doc/convergence.md).
+     - .ci/run's closing line: 46.0 minutes and 217.3 core-minutes, over
+       both. A run at baa2598 on the same circuits, before the last three
+       cuts, took 43.5 minutes and 201.8 core-minutes; every bench ran
+       slower in the later run. Open in signoff/pending.
    * - T11
      - The full netlist read 0.44 ns slower at tt than the critical-row
        netlist, and at ss dout moved after the clock had fallen.

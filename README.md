@@ -47,7 +47,7 @@ The project's sign-off is the `signoff` command. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which CI prints.
 
-In the clean-clone CI run of 2026-12-26 at commit CI2, `signoff run
+In the clean-clone CI run of 2026-12-26 at commit d183ed4, `signoff run
 signoff/sram_column.toml` ended in `SIGNOFF PASS` and `signoff run
 signoff/sram.toml` in `SIGNOFF OPEN`, with 32 of its 33 rows met, its
 rebuilt netlists equal to fresh ones and its three planted faults caught. The
@@ -106,14 +106,17 @@ tree, draws the column into `build/layout/`, runs the tests, and runs
 `netlists/` again after a block changes; signoff compares them with a fresh
 copy on every run.
 
-That clean-clone `.ci/run` took 44.6 minutes on 8 cores and 204.7
-core-minutes, which `.ci/run` prints at its end, with nothing else running
-on the machine. That is within the 45 minutes but over the 200 core-minutes
-that keep a 2-core machine within CI's 120 minutes (about 102 minutes there).
-The three read_fast runs at 1.62 V and 85 C, the fifth timed read of the read
-benches and the low-power energy bench are new since the run at 45fa2c4,
-which took 177.8 core-minutes. The core-minute miss is listed in
-`signoff/pending`.
+That clean-clone `.ci/run` took 46.0 minutes on 8 cores and 217.3
+core-minutes, which `.ci/run` prints at its end. Both are over CI's budget
+of 45 minutes and 200 core-minutes (200 keep a 2-core machine within CI's
+120 minutes). The run before it, at baa2598, on the same circuits, took 43.5
+minutes and 201.8 core-minutes; between the two, the energy benches, the
+model's split-only reads and the leakage bench were shortened with the same
+figures, and yet every bench ran 5 to 30% slower in the second run (read_lp
+27.2 against 20.5 core-minutes), so the machine's speed varies by more than
+the cuts saved. The miss is listed in `signoff/pending`; the read-done latch
+and the wordline cut added events to every read, which the array's column
+run shows (9.2 to 10.5 minutes a corner, against 8.3 to 9.8 at add2e99).
 
 These targets run outside CI, and their results are recorded in `doc/`:
 

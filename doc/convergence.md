@@ -69,4 +69,4 @@ The leakage bench averages the macro's supply current over the end of a transien
 | 60 to 90 | 70.1453 |
 | 90 to 120 | 70.1439 |
 
-The four agree within 0.01%, so the bench now stops at 60 ns and averages from 40 to 60 ns, in place of 120 ns and 90 to 120 ns, which saves CI about half the bench's time.
+The four agree within 0.01%, so the bench now stops at 60 ns and averages from 40 to 60 ns, in place of 120 ns and 90 to 120 ns. The single cell's own current, which the bench scales by 961, was not compared by window: in the clean-clone CI run at d183ed4 the cells' share came out 0.04 uA against 0.07 uA at baa2598 (120 ns), and the macro's standby figure 70.17 against 70.24 uA, 0.1% apart. The bench took 4.7 minutes in that run against 5.3 minutes at baa2598, on a machine that ran every other bench slower than at baa2598.

@@ -4,7 +4,7 @@ The macro is a 1 Kbit static RAM of 32 words by 32 bits for SKY130 at 1.8 V (1.6
 
 Each bit has its own column of 32 six-transistor cells with a precharge, a write driver and a current-mirror sense amplifier, so a word is one row and there is no column multiplexer. A static 5-to-32 decoder drives the wordlines. An inverter-chain delay line, started by the clock's rising edge, times the wordline (d0) and the amplifier's tail (dse, chosen by the trim); a replica of the amplifier times the output latch (dlat), and a read-done latch then turns the tails off. The control logic is synthesised to sky130_fd_sc_hd cells and placed and routed by the stock OpenROAD flow.
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit CI2 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit d183ed4 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
 
 ## Pins
 
@@ -124,7 +124,7 @@ At 1.62 V and 85 C, where the cell reads least, read_fast runs again at tt, ss a
 | split at the tail, least of five reads | at least 100 mV | 140.8 | 142.9 | 133.3 | read_fast |
 | the same, greatest of five reads | at most 250 mV | 155.3 | 158.5 | 146.2 | read_fast |
 
-The precharge rows are large because a read's wordline falls soon after the tail turns on, long before the clock falls. The array bench took 12.7 to 14.1 minutes a corner in that run (the column's run 9.3 to 10.4, the row's 3.4 to 3.8). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 12 ps (ss) and 3 ps (ff) slower than the critical-column netlist that read_fast uses, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); tt, sf and fs were not run on them.
+The precharge rows are large because a read's wordline falls soon after the tail turns on, long before the clock falls. The array bench took 13.0 to 15.1 minutes a corner in that run (the column's run 9.2 to 10.5, the row's 3.8 to 4.6). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 12 ps (ss) and 3 ps (ff) slower than the critical-column netlist that read_fast uses, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); tt, sf and fs were not run on them.
 
 ## Read energy and the floating bitlines
 
@@ -209,22 +209,34 @@ At the chosen codes the least split over the 20 extremes is 123.6 mV (sf, 1.62 V
 
 ![Split at the tail against trim code at the four extremes](trim_split.png)
 
+The low-power codes were checked at the same 20 extremes with read_lp, the read_lp half of `make trim-extremes` (the same `signoff sim signoff/sram.toml read_lp --corner P --at vdd=V --at temp=T --out build/trim_extremes/...` runs, 2026-12-26 at commit b05144e, the circuits of this release; the read_fast half is the trim sweep above). Each cell gives the access time, the latch margin (latch_en after sa_out31 has switched), the output latches' open time and how long sa_out31 holds after they close, in ns, worst of the five timed reads:
+
+| process | 1.62 V, -40 C | 1.62 V, 85 C | 1.98 V, -40 C | 1.98 V, 85 C | code |
+|---|---|---|---|---|---|
+| tt | 6.92, 1.24, 1.22, 1.33 | 6.16, 0.56, 1.19, 1.05 | 3.95, 0.84, 0.84, 0.86 | 3.72, 0.56, 0.90, 0.83 | 1 |
+| ss | 9.75, 1.72, 1.63, 1.74 | 8.98, 0.77, 1.57, 1.25 | 5.31, 1.11, 1.06, 1.04 | 5.19, 0.74, 1.14, 0.95 | 0 |
+| ff | 5.01, 0.90, 0.92, 0.99 | 4.31, 0.50, 0.91, 0.90 | 3.00, 0.64, 0.66, 0.70 | 2.75, 0.44, 0.71, 0.73 | 2 |
+| sf | 7.68, 1.68, 1.32, 1.86 | 7.07, 1.11, 1.18, 1.24 | 4.42, 1.09, 0.86, 1.04 | 4.32, 0.92, 0.89, 0.93 | 0 |
+| fs | 6.37, 0.78, 1.23, 1.01 | 5.60, 0.29, 1.24, 1.07 | 3.58, 0.59, 0.85, 0.76 | 3.25, 0.33, 0.93, 0.83 | 1 |
+
+Every low-power code holds at every extreme: access at most 9.75 ns against 20 ns, the latch opening at least 0.29 ns after the amplifier has switched, open at least 0.66 ns against 0.6 ns, and sa_out31 held at least 0.70 ns after the close.
+
 ## Standby leakage
 
-With the clock stopped low and the macro deselected, the whole macro draws 69.3 uA at ff and 85 C, against the stretch row's 2 uA, which it misses. The leakage bench measures the critical-row netlist and adds the inverters of the 961 cells that it holds only as lumped access devices. Its breakdown puts one copy of each block on its own supply with its inputs at their standby levels and scales it to the macro:
+With the clock stopped low and the macro deselected, the whole macro draws 70.2 uA at ff and 85 C, against the stretch row's 2 uA, which it misses. The leakage bench measures the critical-row netlist and adds the inverters of the 961 cells that it holds only as lumped access devices. Its breakdown puts one copy of each block on its own supply with its inputs at their standby levels and scales it to the macro:
 
 | block | count | standby current at ff, 85 C |
 |---|---|---|
 | sense amplifiers, tails off | 32 | 33.3 uA |
 | row decoder and wordline drivers | 1 | 23.7 uA |
 | write drivers | 32 | 6.1 uA |
-| delay line, sense enable and wordline replica | 1 | 5.7 uA |
-| cells, inverters and bitline side | 1024 | 0.05 uA |
-| control logic and data bits | 1 | 0.03 uA |
+| delay line, sense enable and wordline replica | 1 | 5.5 uA |
+| cells, inverters and bitline side | 1024 | 0.04 uA |
+| control logic and data bits | 1 | 0.04 uA |
 | clock tree and column-wide drivers | 1 | 0.01 uA |
-| sum | | 68.8 uA |
+| sum | | 68.6 uA |
 
-The sum is within 0.6% of the macro's figure. The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
+The sum is 2.2% under the macro's figure, against 0.6% before this release's changes to sense_enable, the row decoder and the replica; where the extra 1 uA of the macro sits was not traced. The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. The bench averages from 40 to 60 ns of its transient (doc/convergence.md). A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
 
 ## Control logic
 
