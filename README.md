@@ -55,7 +55,9 @@ one open row is the project's own low-power read energy row (15.95 pJ against
 8.7 pJ), which three recorded attempts brought down from 20.01 pJ and which
 is out of reach with the drawn column's amplifier (`doc/energy_attempts.md`).
 The standby leakage stretch row is missed and printed; it gates nothing.
-`signoff/pending` lists both with their best figures.
+`signoff/pending` lists both with their best figures, and also the CI
+budget that this run missed (below) and the full-netlist corners not yet run
+on these circuits (`doc/macro_netlists.md`).
 
 ## Results
 
