@@ -477,10 +477,10 @@ unless it names another run.
      - The lumped columns carry the drawn column's wiring, and the tail
        drivers are 30/12 um for about 0.5 pF.
      - full_netlist bench (make full-netlist), doc/macro_netlists.md:
-       on the final circuits the full netlist reads 12 ps (ss) and 3 ps
-       (ff) slower than the critical-column netlist, 0.3% at most (runs of
-       2026-12-26 at 8a687f5); on the earlier circuits 4 ps (tt) and 23 ps
-       (ss). tt, sf and fs were not run on the final circuits; listed in
+       on the final circuits the full netlist reads 3 to 12 ps slower
+       than the critical-column netlist at ss, ff, sf and fs, 0.3% at most
+       (runs of 2026-12-26 at 8a687f5); on the earlier circuits 4 ps (tt)
+       and 23 ps (ss). tt was not run on the final circuits; listed in
        signoff/pending.
 
 .. list-table::

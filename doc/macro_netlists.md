@@ -43,7 +43,7 @@ With the columns' wiring, each tail carries about 0.5 pF at its far end (308 fF 
 
 The full netlist is run outside CI by the full_netlist bench, which `make full-netlist` starts at each corner in turn (`FULL_CORNERS=tt` limits it to one). The bench reads 1 and 0 on row 31 right after a write of the opposite word, and 0 after a deselected cycle, in fast mode at a 10 ns cycle, with every bit of the word moving in each timed read. It runs the sequence on the full netlist and then on the critical-column netlist that read_fast uses, and prints the slowest bit of each, the tail enable at column 31 and the difference. The full netlist takes about 8.6 GB and 25 minutes of one core, so run it with no other whole-macro simulation beside it.
 
-It was run on 2026-12-26 at ss and ff on the circuits of this release (commit 8a687f5: the wordline cut at the group enables, the read-done latch and the quarter-scale replica; trim codes of trim.toml), the two runs at once (`signoff sim signoff/sram.toml full_netlist --corner ss --out /tmp/full_ss`, the same at ff). A first ss run beside the ff one was killed by the kernel for memory while a model bench ran too, and was run again. tt, sf and fs were not run on these circuits. An earlier pair at tt and ss, on commit 213e7c3 (the circuits of the clean-clone CI run at add2e99, before the cut moved and before the read-done latch), is kept below it.
+It was run on 2026-12-26 at ss and ff on the circuits of this release (commit 8a687f5: the wordline cut at the group enables, the read-done latch and the quarter-scale replica; trim codes of trim.toml), the two runs at once (`signoff sim signoff/sram.toml full_netlist --corner ss --out /tmp/full_ss`, the same at ff). A first ss run beside the ff one was killed by the kernel for memory while a model bench ran too, and was run again. tt was not run on these circuits; sf and fs are below. An earlier pair at tt and ss, on commit 213e7c3 (the circuits of the clean-clone CI run at add2e99, before the cut moved and before the read-done latch), is kept below it.
 
 | figure | ss, full netlist (slowest of 32 bits) | ss, critical-column netlist (bit 31) | ff, full netlist | ff, critical-column netlist |
 |---|---|---|---|---|
@@ -56,6 +56,18 @@ It was run on 2026-12-26 at ss and ff on the circuits of this release (commit 8a
 | CPU time (s) | 1566.3 | 188.1 | 1504.4 | 156.1 |
 
 The full netlist reads 12 ps (ss) and 3 ps (ff) slower than the critical-column netlist that read_fast uses, within 0.3%. The critical-column access equals read_fast's in the CI runs (4.8302 and 2.3638 ns).
+
+At sf and fs, run the same way at once after the CI run at d183ed4 (commit 8a687f5's circuits):
+
+| figure | sf, full netlist (slowest of 32 bits) | sf, critical-column netlist (bit 31) | fs, full netlist | fs, critical-column netlist |
+|---|---|---|---|---|
+| read of 1 after a write (ns) | 4.0362 (bit 1) | 4.0308 | 4.0379 (bit 0) | 4.0343 |
+| read of 0 after a write (ns) | 3.8822 (bit 6) | 3.8829 | 3.9095 (bit 1) | 3.9079 |
+| read of 0 after a deselected cycle (ns) | 3.8746 (bit 2) | 3.8746 | 3.8928 (bit 2) | 3.8925 |
+| access, worst of the three reads (ns) | 4.0362 | 4.0308 | 4.0379 | 4.0343 |
+| full netlist minus critical-column netlist (ns) | 0.0054 (0.1%) | | 0.0036 (0.1%) | |
+| CPU time (s) | 1538.9 | 168.4 | 1487.5 | 165.9 |
+
 
 On commit 213e7c3:
 
