@@ -46,7 +46,9 @@ xdbp1 done_n dse vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xdbp2 done_n done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdbn1 done_n done done_n_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ done_n falls once done is set
 xdbn2 done_n_stack dse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as xdbp1
-* tails off two stages after dlat falls
+* tails off: tails_on falls two stages after done_n, as dlat does, and the
+* enable nand, its inverter and the tail driver's nand follow, so the tails
+* turn off after the output latches have closed (output_held rows)
 xtod1 off_d1 done_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay after done, so the output latches close first
 xtod1n off_d1 done_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtod2 tails_on off_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the two enable nands

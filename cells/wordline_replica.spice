@@ -1,6 +1,7 @@
 * Replica wordline
-* A quarter-scale copy of row 31's path from the group enable on: every
-* device width and capacitance a quarter, the strap's resistance four times,
+* A quarter-scale copy of row 31's path from the group driver on (the group
+* enable's nand stays full size for row_en's load): every device width and
+* capacitance a quarter, the strap's resistance four times,
 * so each stage's delay and the strap's RC stay those of a real wordline
 * while the copy draws a quarter of the charge every cycle. The full-size
 * copy drew about 0.9 pJ a cycle at tt, in every read and write.
