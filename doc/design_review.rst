@@ -478,10 +478,9 @@ unless it names another run.
        drivers are 30/12 um for about 0.5 pF.
      - full_netlist bench (make full-netlist), doc/macro_netlists.md:
        on the final circuits the full netlist reads 3 to 12 ps slower
-       than the critical-column netlist at ss, ff, sf and fs, 0.3% at most
-       (runs of 2026-12-26 at 8a687f5); on the earlier circuits 4 ps (tt)
-       and 23 ps (ss). tt was not run on the final circuits; listed in
-       signoff/pending.
+       than the critical-column netlist at all five corners, 0.3% at most
+       (runs of 2026-12-26 at 8a687f5, and at 0b59036 for tt); on the
+       earlier circuits 4 ps (tt) and 23 ps (ss).
 
 .. list-table::
    :header-rows: 1

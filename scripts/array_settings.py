@@ -29,25 +29,34 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build/array_settings"
 SIGNALS = ["dout31", "xmac.d0", "xmac.dse", "xmac.dlat", "xmac.pre_n", "xmac.tail_fast", "xmac.sa_out31",
            "xmac.latch_en", "xmac.wr_en", "xmac.row_en"]
-# (name, options): the first is the reference
+# (name, options, maximum step or None for the deck's own): the first is the reference
 SETTINGS = [
-    ("timing", "reltol=1e-4"),
-    ("reltol 1e-3", "reltol=1e-3"),
-    ("reltol 1e-3, bypass", "reltol=1e-3 bypass=1"),
-    ("reltol 1e-3, trtol 15", "reltol=1e-3 trtol=15"),
-    ("reltol 1e-3, trtol 15, bypass (array)", "reltol=1e-3 trtol=15 bypass=1"),
+    ("timing", "reltol=1e-4", None),
+    ("reltol 1e-3", "reltol=1e-3", None),
+    ("reltol 1e-3, bypass", "reltol=1e-3 bypass=1", None),
+    ("reltol 1e-3, trtol 15", "reltol=1e-3 trtol=15", None),
+    ("reltol 1e-3, trtol 15, bypass (array)", "reltol=1e-3 trtol=15 bypass=1", None),
+    ("the same at a 200 ps step", "reltol=1e-3 trtol=15 bypass=1", "200p"),
+    ("the same at a 400 ps step", "reltol=1e-3 trtol=15 bypass=1", "400p"),
+    ("the same at a 50 ps step", "reltol=1e-3 trtol=15 bypass=1", "50p"),
+    ("the same with chgtol 1e-13", "reltol=1e-3 trtol=15 bypass=1 chgtol=1e-13", None),
+    ("the same with reltol 2e-3", "reltol=2e-3 trtol=15 bypass=1", None),
+    ("the same with trtol 30", "reltol=1e-3 trtol=30 bypass=1", None),
 ]
 STATISTICS = {"iterations": "Transient iterations", "points": "Accepted timepoints",
               "seconds": "Transient analysis time"}
 
 
-def deck_variant(text, options, stop_ns, waves):
-    """The deck with its options, stop time and output file replaced."""
-    line = f".options {options} chgtol={sram_bench.CHGTOL:g} klu method={sram_bench.METHOD}"
+def deck_variant(text, options, step, stop_ns, waves):
+    """The deck with its options, stop time, maximum step (unless None) and output file replaced."""
+    # A setting that names its own chgtol keeps it; the others take the benches' default
+    chgtol = "" if "chgtol=" in options else f" chgtol={sram_bench.CHGTOL:g}"
+    line = f".options {options}{chgtol} klu method={sram_bench.METHOD}"
     text, count = re.subn(r"^\.options .*$", line, text, flags=re.M)
     if count != 1:
         raise SystemExit("array_settings: the deck has no single .options line")
-    text, count = re.subn(r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \1 {stop_ns}n 0 \2", text, flags=re.M)
+    tail = step if step is not None else r"\2"
+    text, count = re.subn(r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \1 {stop_ns}n 0 {tail}", text, flags=re.M)
     if count != 1:
         raise SystemExit("array_settings: the deck has no single tran line")
     saves = " ".join(SIGNALS)
@@ -57,12 +66,12 @@ def deck_variant(text, options, stop_ns, waves):
     return re.sub(r"^save .*$", f"save {saves}", text, flags=re.M)
 
 
-def run(index, options, deck_text, stop_ns):
+def run(index, options, step, deck_text, stop_ns):
     folder = OUTPUT / f"setting{index}"
     folder.mkdir(parents=True, exist_ok=True)
     waves = folder / "waves.txt"
     deck = folder / "array_column.sp"
-    deck.write_text(deck_variant(deck_text, options, stop_ns, waves))
+    deck.write_text(deck_variant(deck_text, options, step, stop_ns, waves))
     (folder / ".spiceinit").write_text(sram_bench.SPICEINIT)
     log = folder / "ngspice.log"
     with open(log, "w") as handle:
@@ -91,10 +100,10 @@ def main(argv):
         sys.exit(f"array_settings: {deck} has no vmacro supply line")
     level = float(supply.group(1)) / 2
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(lambda item: run(item[0], item[1][1], text, stop_ns), enumerate(SETTINGS)))
+        results = list(pool.map(lambda item: run(item[0], item[1][1], item[1][2], text, stop_ns), enumerate(SETTINGS)))
     reference = waveform.read_table(results[0][1])
     print(f"{'setting':40s} {'iterations':>10s} {'points':>7s} {'seconds':>8s} {'largest shift (ps)':>19s}")
-    for (name, _), (stats, waves) in zip(SETTINGS, results):
+    for (name, _, _), (stats, waves) in zip(SETTINGS, results):
         table = waveform.read_table(waves)
         shifts, note = [], ""
         for signal in SIGNALS:

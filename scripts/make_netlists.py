@@ -2,8 +2,8 @@
 # Macro netlist generator
 """Type out the macro netlists from the blocks in cells/ and the synthesised logic.
 
-    make_netlists.py OUTDIR    write sram_macro_critical.spice, sram_macro_column.spice
-                               and sram_macro.spice in OUTDIR
+    make_netlists.py OUTDIR    write sram_macro_critical.spice, sram_macro_column.spice,
+                               sram_macro_reads.spice and sram_macro.spice in OUTDIR
 
 The critical-path netlist keeps the critical row (row 31, the far end of every
 bitline) in all 32 columns and every cell of the critical column (column 31,
@@ -17,6 +17,16 @@ data bit. The other 31 columns and data bits are loads only: their gates on
 the wordlines, the column-wide control nets, the capture window, the reset,
 the write enable and the latch enable, each lumped into one kit device of the
 summed gate width.
+
+The read netlist is the critical-column netlist for benches that address only
+the rows of the decoder's groups 0 and 3 (rows 0 to 7 and 24 to 31). The
+decoders of groups 1 and 2 keep their address buffers, and the gates that
+those buffers and the group's enable drive are lumped into one kit device a
+net; the sixteen wordline drivers of rows 8 to 23 are left out, and their
+wordlines are held at ground through the on-resistance of the driver's
+pull-down. A group that is never selected switches none of those gates, so
+the read path and the shared nets carry the same devices and loads as in the
+critical-column netlist, with 280 fewer devices to evaluate.
 """
 import os
 import re
@@ -42,6 +52,18 @@ DATA_BIT_INPUTS = ["capture", "rst_n", "we", "latch_en"]
 COLUMN_BLOCKS = {"xcell31": "sram_cell", "xwd": "write_driver", "xsa": "sense_amp"}
 COLUMN_PORTS = ["pre_n", "wr_en", "din", "tail_fast", "tail_lp", "out", "bl", "blb"]
 SHARED_NETS = ["pre_n", "wr_en", "tail_fast", "tail_lp"]
+
+
+# The read netlist's decoder groups, each eight rows, and the resistance that
+# holds the other rows' wordlines low: the held-on 6/0.15 pull-down of a
+# wordline driver measured 131 ohm at tt, 1.8 V and 50 mV.
+READ_GROUPS = (0, 3)
+READ_ROWS = tuple(row for group in READ_GROUPS for row in range(8 * group, 8 * group + 8))
+HELD_OHMS = 131
+# Devices of a wordline driver in cells/row_decoder.spice, by row
+DRIVER_DEVICE = re.compile(r"^x(?:w(\d+)(?:n0|n1|p0|p1)|d(\d+)[pn])$", re.IGNORECASE)
+# The address buffers of cells/decoder_3to8.spice, kept in an unselected group
+DECODER_BUFFERS = re.compile(r"^xc[0-2][pn]$|^xt[0-2][pn]$", re.IGNORECASE)
 
 
 def row_wires(wiring):
@@ -213,7 +235,7 @@ def ports(bits):
     return ["clk", "rst_n", "cs", "we", *addr, *din, "mode", "trim1", "trim0", *dout, "vdd", "vss"]
 
 
-def top(name, bits, columns, wiring):
+def top(name, bits, columns, wiring, decoder="row_decoder"):
     wl_near = " ".join(f"wl_near{i}" for i in reversed(range(WORDS)))
     addr_q = " ".join(f"addr_q{i}" for i in reversed(range(5)))
     addr = " ".join(f"addr{i}" for i in reversed(range(5)))
@@ -249,12 +271,76 @@ def top(name, bits, columns, wiring):
                for bit in bits],
              "",
              "* row decoder and wordline straps",
-             f"xrows {addr_q} row_en cut_n {wl_near} vdd vss row_decoder",
+             f"xrows {addr_q} row_en cut_n {wl_near} vdd vss {decoder}",
              *[line for row in range(WORDS) for line in pi_wire(f"wwl{row}", f"wl_near{row}", f"wl{row}", wordline_wire)],
              ""]
     lines += columns
     lines += [f".ends {name}", ""]
     return lines
+
+
+def unselected_decoder(decoder_text):
+    """decoder_3to8 for a group that is never selected: its address buffers, and lumped gates on their outputs and en."""
+    ports, body = subckt_body(decoder_text, "decoder_3to8")
+    if ports[:4] != ["a2", "a1", "a0", "en"]:
+        raise ValueError(f"decoder_3to8 ports {ports} do not start with a2 a1 a0 en")
+    kept, rest = [], []
+    for line in body:
+        device = device_fields(line)
+        if device is None:
+            continue
+        (kept if DECODER_BUFFERS.match(device[0]) else rest).append(line)
+    if len(kept) != 12:
+        raise ValueError(f"decoder_3to8 has {len(kept)} address buffer devices, not 12")
+    buffered = sorted({device_fields(line)[1][0] for line in kept})
+    lines = [".subckt decoder_3to8_unselected a2 a1 a0 en vdd vss",
+             "* the address buffers of decoder_3to8 (cells/decoder_3to8.spice)",
+             *[line.split("$")[0].rstrip() for line in kept],
+             "* the gates that the buffers and en drive, lumped; en stays low, so none switches an output"]
+    for net in buffered + ["en"]:
+        widths = gates_on(rest, net)
+        if not widths:
+            raise ValueError(f"decoder_3to8 has no gate on {net}")
+        lines += load_devices(f"load_{net}_", net, widths, 1)
+    return lines + [".ends decoder_3to8_unselected", ""]
+
+
+def read_decoder(decoder_text):
+    """row_decoder with the groups outside READ_GROUPS reduced as unselected_decoder, and their drivers left out."""
+    ports, body = subckt_body(decoder_text, "row_decoder")
+    dropped_rows = [row for row in range(WORDS) if row not in READ_ROWS]
+    lines = [f".subckt row_decoder_reads {' '.join(ports)}"]
+    dropped = 0
+    for line in body:
+        fields = line.split("$")[0].split()
+        name = fields[0].lower() if fields else ""
+        match = DRIVER_DEVICE.match(name)
+        if match and int(match.group(1) or match.group(2)) in dropped_rows:
+            dropped += 1
+            continue
+        group = re.match(r"^xdec(\d+)$", name)
+        if group and int(group.group(1)) not in READ_GROUPS:
+            if fields[-1] != "decoder_3to8":
+                raise ValueError(f"{fields[0]} is not a decoder_3to8")
+            lines.append(f"{fields[0]} {' '.join(fields[1:5])} {fields[-3]} {fields[-2]} decoder_3to8_unselected")
+            continue
+        lines.append(line)
+    if dropped != 6 * len(dropped_rows):
+        raise ValueError(f"found {dropped} wordline driver devices of rows {dropped_rows[0]} to {dropped_rows[-1]}, "
+                         f"not {6 * len(dropped_rows)}")
+    lines += ["* wordlines of the rows left out, held low as their drivers' pull-downs would",
+              *[f"rhold{row} wl{row} vss {HELD_OHMS}" for row in dropped_rows],
+              ".ends row_decoder_reads", ""]
+    return lines
+
+
+def read_decoder_text(root=ROOT):
+    """row_decoder_reads and decoder_3to8_unselected from the blocks in root/cells, as one file's text."""
+    lines = ["* Row decoder of the read netlist, typed out by scripts/make_netlists.py (read_decoder_text)",
+             "* from cells/row_decoder.spice and cells/decoder_3to8.spice. Do not edit.", ""]
+    lines += unselected_decoder((root / "cells/decoder_3to8.spice").read_text())
+    lines += read_decoder((root / "cells/row_decoder.spice").read_text())
+    return "\n".join(lines)
 
 
 def column_instance(bit, kind="sram_column", rows=None):
@@ -282,8 +368,14 @@ def critical_netlist(model, size, wiring):
     return "\n".join(lines)
 
 
-def column_netlist(model, size, ctrl_text, kit_text, wiring):
-    lines = header("SRAM 32x32 critical-column netlist")
+def column_netlist(model, size, ctrl_text, kit_text, wiring, reads=False):
+    if reads:
+        lines = header("SRAM 32x32 read netlist: the critical-column netlist with the decoder of rows 0 to 7 "
+                       "and 24 to 31 only")
+        lines += ["* row_decoder_reads and decoder_3to8_unselected are typed out from cells/ for each",
+                  "* simulation (read_decoder_text), so that a change to a block reaches them at once.", ""]
+    else:
+        lines = header("SRAM 32x32 critical-column netlist")
     lines += gate_load(model, size)
     others = BITS - 1
     columns = ["* column 31, at the far end of the wordlines", column_instance(CRITICAL_COLUMN), "",
@@ -302,7 +394,10 @@ def column_netlist(model, size, ctrl_text, kit_text, wiring):
     columns += ["", f"* gates of the other {others} data bits"]
     for net, widths in data_bit_gates(ctrl_text, kit_text).items():
         columns += load_devices(f"load_{net}_", net, widths, others)
-    lines += top("sram_macro_column", [CRITICAL_COLUMN], columns, wiring)
+    if reads:
+        lines += top("sram_macro_reads", [CRITICAL_COLUMN], columns, wiring, "row_decoder_reads")
+    else:
+        lines += top("sram_macro_column", [CRITICAL_COLUMN], columns, wiring)
     return "\n".join(lines)
 
 
@@ -330,6 +425,8 @@ def main(argv):
     texts = {"sram_macro_critical.spice": critical_netlist(model, size, wiring),
              "sram_macro_column.spice": column_netlist(model, size, ctrl_path.read_text(), KIT_SPICE.read_text(),
                                                        wiring),
+             "sram_macro_reads.spice": column_netlist(model, size, ctrl_path.read_text(), KIT_SPICE.read_text(),
+                                                      wiring, reads=True),
              "sram_macro.spice": full_netlist(wiring)}
     outdir.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():

@@ -152,7 +152,10 @@ def amplifier_offsets(folder, header, netlist, vdd, count):
     """
     step = SWEEP_MV * 1e-3
     start, turn, stop = 20e-9, 20e-9 + SWEEP_TIME, 20e-9 + 2 * SWEEP_TIME
-    lines = [f"vsupply vdd 0 {vdd}",
+    # Device bypass skips the 512 cells, which hold still with their wordlines
+    # low; at tt it moved no offset by more than 3 uV (doc/convergence.md).
+    lines = [".options bypass=1",
+             f"vsupply vdd 0 {vdd}",
              f"vfast fast_src 0 pwl(0 0 5n 0 5.1n {vdd})",
              "rfast fast_src tail_fast 1k",
              f"vbl bl_src 0 {vdd}",

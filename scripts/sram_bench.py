@@ -18,6 +18,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import make_netlists  # noqa: E402
 import ngspice_batch  # noqa: E402
 import waveform  # noqa: E402
 
@@ -59,9 +60,12 @@ ARRAY = {"reltol": 1e-3, "trtol": 15, "bypass": 1}
 # Expand the kit's per-instance models in HSPICE mode, which is ten times faster for 4,000 devices
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
-# Macro netlists: the critical column alone, or the critical row in all 32 columns
-NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "row": ("sram_macro_critical", list(range(BITS))),
-            "full": ("sram_macro", list(range(BITS)))}
+# Macro netlists: the critical column alone, the same with the decoder of the
+# read benches' rows only (make_netlists.READ_ROWS), the critical row in all
+# 32 columns, or every cell. The read netlist evaluates 280 fewer devices;
+# doc/macro_netlists.md compares it with the critical-column netlist.
+NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "reads": ("sram_macro_reads", [CRITICAL_BIT]),
+            "row": ("sram_macro_critical", list(range(BITS))), "full": ("sram_macro", list(range(BITS)))}
 
 
 class BenchError(RuntimeError):
@@ -164,6 +168,8 @@ def pwl(points, high):
 
 def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
     subckt, bits = NETLISTS[netlist]
+    if netlist == "reads":
+        (path.parent / "row_decoder_reads.spice").write_text(make_netlists.read_decoder_text(ROOT))
     waves, _ = sequence.pins(bits)
     options = " ".join(f"{name}={value:g}" for name, value in settings.items())
     din = " ".join(f"din{i}" for i in reversed(bits))
@@ -174,6 +180,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
              f".options {options} chgtol={CHGTOL:g} klu method={METHOD}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/row_decoder.spice",
+             *([f".include {path.parent / 'row_decoder_reads.spice'}"] if netlist == "reads" else []),
              f".include {ROOT}/netlists/sram_clock_tree.spice",
              f".include {ROOT}/netlists/{subckt}.spice",
              "",
@@ -218,8 +225,12 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
     path.write_text("\n".join(lines))
 
 
-def simulate(sequence, trim, saves, name, netlist="column", settings=TIMING, stop=None):
-    """Simulate the sequence, to its end or to an earlier stop; the pins keep every cycle's edges."""
+def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop=None):
+    """Simulate the sequence, to its end or to an earlier stop; the pins keep every cycle's edges.
+
+    The read netlist holds the wordline drivers of make_netlists.READ_ROWS
+    only, so a sequence that selects another row must take the column netlist.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     _, end = sequence.starts()
@@ -227,6 +238,11 @@ def simulate(sequence, trim, saves, name, netlist="column", settings=TIMING, sto
         stop = end
     elif not 0 < stop <= end:
         raise BenchError(f"{name}: the stop at {stop * 1e9:.3f} ns is outside the sequence's {end * 1e9:.3f} ns")
+    if netlist == "reads":
+        outside = sorted({cycle["address"] for cycle in sequence.cycles if cycle["cs"]} - set(make_netlists.READ_ROWS))
+        if outside:
+            raise BenchError(f"{name}: the read netlist has no wordline driver for row {outside[0]}; "
+                             "use the column netlist")
     per_cycle = any(cycle["trim"] is not None for cycle in sequence.cycles)
     if (trim is None) != per_cycle:
         raise BenchError(f"{name}: give the trim code either as a static code or in every cycle, not both or neither")
@@ -315,8 +331,8 @@ def array_bench(settings):
 
     # Critical column, every row
     sequence, reads = column_sequence()
-    table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column",
-                                 settings=settings)
+    table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column", "column",
+                                 settings)
     errors = count_errors(table, vdd, sequence, reads, [CRITICAL_BIT], "column")
     print(f"column_errors = {errors}")
     print(f"column_minutes = {spent / 60:.2f}")
@@ -608,7 +624,7 @@ def slowest_bits(table, vdd, sequence, marks, bits):
 
 
 def full_bench():
-    """The same fast reads on the full 1024-cell netlist and on the critical-column netlist that read_fast runs.
+    """The same fast reads on the full 1024-cell netlist and on the read netlist that read_fast runs.
 
     The full run takes about 8.6 GB, so the critical run follows it.
     """
@@ -624,7 +640,7 @@ def full_bench():
         tail = first_crossing(table, "xmac.tail_fast", vdd / 2, True, rises[marks[name][0]])
         print(f"full_{name[:-3]}_tail_ns = {(tail - rises[marks[name][0]]) * 1e9:.4f}")
     saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.tail_fast", "xmac.latch_en", "xmac.dlat"]
-    table, vdd, spent_critical = simulate(sequence, code, saves, "critical", "column")
+    table, vdd, spent_critical = simulate(sequence, code, saves, "critical", "reads")
     critical = slowest_bits(table, vdd, sequence, marks, [CRITICAL_BIT])
     for name, (_, seconds) in critical.items():
         print(f"critical_{name} = {seconds * 1e9:.4f}")

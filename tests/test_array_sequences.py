@@ -84,7 +84,7 @@ wrdata /somewhere/array_column.waves.txt clk dout31
 
 
 def test_deck_variant_replaces_options_stop_and_output():
-    text = array_settings.deck_variant(DECK, "reltol=1e-4", 85.0, "/out/waves.txt")
+    text = array_settings.deck_variant(DECK, "reltol=1e-4", None, 85.0, "/out/waves.txt")
     assert ".options reltol=1e-4 chgtol=1e-14 klu method=gear" in text
     assert "tran 10p 85.0n 0 100p" in text
     assert text.count("wrdata /out/waves.txt ") == 1
@@ -92,11 +92,17 @@ def test_deck_variant_replaces_options_stop_and_output():
     assert "trtol" not in text and "1315" not in text
 
 
+def test_deck_variant_replaces_the_maximum_step_when_given():
+    text = array_settings.deck_variant(DECK, "reltol=1e-3", "200p", 85.0, "/out/waves.txt")
+    assert "tran 10p 85.0n 0 200p" in text
+    assert "tran 10p 85.0n 0 100p" not in text
+
+
 @pytest.mark.parametrize("missing", [".options", "tran ", "wrdata "])
 def test_deck_variant_stops_on_a_garbled_deck(missing):
     garbled = "\n".join(line for line in DECK.splitlines() if not line.startswith(missing))
     with pytest.raises(SystemExit):
-        array_settings.deck_variant(garbled, "reltol=1e-4", 85.0, "/out/waves.txt")
+        array_settings.deck_variant(garbled, "reltol=1e-4", None, 85.0, "/out/waves.txt")
 
 
 def test_crossings_of_a_known_ramp():
@@ -197,3 +203,4 @@ def test_a_stop_past_the_sequence_stops_the_bench(tmp_path, monkeypatch):
     with pytest.raises(sram_bench.BenchError, match="outside the sequence"):
         sram_bench.simulate(sequence, None, ["clk"], "late", stop=end + 1e-9)
     assert not list(tmp_path.iterdir())
+

@@ -133,7 +133,7 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | `make convergence` | the integration-step series of `doc/convergence.md` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) |
 | `make trim-sweep` | the trim sweep (every code in one run, fast mode) at the four supply and temperature extremes of each process, which chooses the codes in `trim.toml` |
-| `make full-netlist` | fast reads on the full 1024-cell netlist against the critical-column netlist, one corner at a time (`doc/macro_netlists.md`) |
+| `make full-netlist` | fast reads on the full 1024-cell netlist against the read netlist that read_fast uses, one corner at a time (`doc/macro_netlists.md`) |
 | `make column-wiring` | the drawn column's wiring per net, from its extraction, into `layout/column_wiring.tsv` |
 
 The datasheet's curves are drawn from finished runs by

@@ -37,9 +37,28 @@ The array's setting was chosen on the first 85 ns of its column run at tt (the i
 | reltol 1e-3, trtol 15 | 6192 | 1275 | 60.1 | 59.3 |
 | reltol 1e-3, trtol 15, bypass (array) | 6277 | 1273 | 42.2 | 62.1 |
 
-trtol 15 cuts the iterations by a fifth and bypass cuts the cost of an iteration by about a quarter, and together they move no crossing further than reltol 1e-3 alone does. In scratch runs of the same stretch by hand (build/prof, not kept), the trapezoidal rule at reltol 1e-3 moved crossings by up to 228 ps and a 1 ns maximum step by up to 777 ps, so neither is used. The smallest timing margin that the array's reads depend on is the d0 margin, 0.140 ns at ff on read_fast at the timing setting, more than twice the 62 ps shift.
+trtol 15 cuts the iterations by a fifth and bypass cuts the cost of an iteration by about a quarter, and together they move no crossing further than reltol 1e-3 alone does. In scratch runs of the same stretch by hand (build/prof, not kept), the trapezoidal rule at reltol 1e-3 moved crossings by up to 228 ps and a 1 ns maximum step by up to 777 ps, so neither is used. The margins that the array's reads depend on are set out under the second table below.
 
 With this setting the whole array bench at tt (both checkerboards on all 32 rows of the critical column, then both checkerboards on the critical row in both modes in one run) read 0 errors in 13.4 minutes (column run 8.7, row run 4.6) in the run named above. At the timing setting the same checks (`signoff sim signoff/sram.toml array_converged --corner tt --out build/try/array_converged`, started beside the run above, same commit) also read 0 errors, in 49.1 minutes (column run 37.1, row run 12.0). array_converged has run at tt only.
+
+### Looser settings tried for CI's budget (2026-12-26)
+
+For CI's time budget the same stretch was run again on 2026-12-26 with the circuits of commit 0b59036, at tt and at ff, each on the deck of that day's array run at the corner (`signoff sim signoff/sram.toml array --corner tt --out /tmp/arr_tt`, and the same at ff). The first seven rows of each table, and the chgtol row, come from `scripts/array_settings.py` (four settings at a time, beside two to four other simulations); the rows for the array's setting at a 50 ps step, reltol 2e-3 and trtol 30 were run by hand on the same deck with the same option and step edits, and compared the same way; the script now lists them all. Seconds are rough, as the machine's load varied; iterations and points are exact. The shift is the largest of any half-supply crossing of the ten nodes against the timing setting.
+
+| setting | tt: iterations | points | seconds | shift (ps) | ff: iterations | points | seconds | shift (ps) |
+|---|---|---|---|---|---|---|---|---|
+| reltol 1e-4 (timing benches) | 21232 | 3963 | 139.9 | 0 | 19476 | 3760 | 149.9 | 0 |
+| reltol 1e-3, trtol 15, bypass (array) | 7419 | 1343 | 35.2 | 56.2 | 7080 | 1362 | 41.0 | 57.8 |
+| the same at a 50 ps step | 8697 | 1972 | 42.4 | 70.3 | 8299 | 1999 | 42.8 | 48.8 |
+| the same at a 200 ps step | 6987 | 1097 | 34.2 | 205.9 | 6790 | 1114 | 37.3 | 132.0 |
+| the same at a 400 ps step | 7029 | 1019 | 31.2 | 157.5 | 6574 | 1005 | 29.9 | 131.7 |
+| the same with chgtol 1e-13 | 5292 | 1060 | 23.7 | 65.6 | 4873 | 1067 | 20.1 | 413.3 |
+| the same with reltol 2e-3 | 5506 | 1100 | 29.8 | 91.1 | 5374 | 1128 | 31.7 | 251.5 |
+| the same with trtol 30 | 5593 | 1100 | 31.1 | 91.1 | 5443 | 1128 | 30.2 | 251.5 |
+
+None of the looser settings is taken. A longer maximum step saves little, since the edges, not the step, set the points, and moves edges by up to 206 ps. chgtol 1e-13, reltol 2e-3 and trtol 30 each cut the iterations by a quarter or more, but at ff they run the delay line's tracking stage fast: with chgtol 1e-13 the whole array run at ff read 0 errors, yet its dse came on average 71 ps and its dout 308 ps (at most 376 ps) earlier than with the array's setting (`--out /tmp/arrn_ff` against `/tmp/arro_ff`, 2026-12-26), and the stretch above moved an edge by 413 ps. Device bypass at the timing setting's reltol 1e-4 (a scratch run by hand of the tt stretch, build/array_settings/bp, not kept) moved every crossing by under 1 ps except sa_out31's rise, which came 73 ps later, so the timing benches keep it off.
+
+Halving the array setting's step from 100 to 50 ps moves an edge by up to 110 ps at tt and 82 ps at ff, while each run stays within 70 ps of the timing setting: at this reltol the error control, not the step, sets the edges, and the edges wander by about a tenth of a nanosecond around the timing setting's. The error count does not depend on edges that close: a read goes wrong in the array bench only if sa_out switches after the output latch closes, or the decode misses d0. In the clean-clone CI run at d183ed4 the smallest of those margins at the timing setting is 0.727 ns (sa_out held after the latches close, low-power mode at ff); the latch's open window plus the latch margin is at least 0.886 ns (fast mode at ff), and d0 comes at least 1.200 ns after the decode (ss). Each is more than six times the largest shift above.
 
 ## The model bench
 
@@ -57,6 +76,20 @@ The model bench's read on the critical column runs at the timing benches' settin
 | fail_probability, sample 1 | 6.8e-83 | 6.1e-82 | |
 
 Faster sweeps move the offsets by little. At tt, sample 1, the ensemble gave a mean and sigma of -3.542 and 7.894 mV swept 300 mV each way in 600 ns at a 2 ns step, -3.552 and 7.892 mV at 200 mV in 350 ns, and -3.594 and 7.895 mV at 200 mV in 250 ns. At ss, sample 1, 160 mV in 200 ns gave -5.882 and 8.484 mV against -5.902 and 8.484 mV at 200 mV in 250 ns (runs of 2026-12-25).
+
+## The offset benches, shortened for CI's budget
+
+sa_offset (`benches/sa_offset.sp`, 30 mismatch samples at each of five corners, 150 runs in CI) swept blb 300 mV up and down in 1.5 us a direction with the fast tail and in 3 us with the low-power tail, at a 2 ns maximum step. On 2026-12-26 the sweeps were halved to 0.75 and 1.5 us, and the step then doubled to 4 ns. Each change was run at tt and ss with the same 30 seeds (`signoff sim signoff/sram.toml sa_offset --corner tt,ss -j 2 --out DIR`; the old deck from a worktree of commit 0b59036, the others from the working tree on the same circuits), and compared sample by sample:
+
+| deck | offset sigma, tt (mV) | offset sigma, ss (mV) | low-power offset sigma, tt / ss (mV) | largest change of a sample's offset, fast / low power (mV) | CPU for both corners (min) |
+|---|---|---|---|---|---|
+| sweeps 1.5 and 3 us, 2 ns step (before) | 6.8781 | 7.1803 | 7.29 / 7.37 | | 6.4 |
+| sweeps 0.75 and 1.5 us, 2 ns step | 6.8785 | 7.1763 | 7.28 / 7.35 | 0.08 / 0.27 against the row above | 4.2 |
+| sweeps 0.75 and 1.5 us, 4 ns step (sa_offset now) | 6.8765 | 7.1753 | 7.28 / 7.35 | 0.05 / 0.03 against the row above | 2.6 |
+
+Halving the sweep time moved each direction's crossing by about 1 mV (fast) and 2 mV (low power), the amplifier's lag, which cancels in the mean of the two directions; the input pair's margin, read on the up sweep, moved by 3 mV (it is printed, not judged). Halving the new deck's 4 ns step to 2 ns moved no sample's offset by more than 0.05 mV. Every sample still resolved the 100 mV splits in both modes.
+
+The model bench's offset ensemble (16 amplifiers, each in its own extracted column, 160 mV each way in 200 ns) now runs with device bypass, which skips the 512 cells that hold still with their wordlines low. On the ensemble of tt sample 1 (scratch runs by hand of the bench's offsets deck of 2026-12-26, /tmp/offb, not kept) it moved no offset by more than 3 uV, and took 46 s of CPU against 56 s. Halving that sweep's time instead was tried and not taken: it moved every amplifier's offset by 0.18 to 0.23 mV the same way, so the ensemble's mean by 0.21 mV.
 
 ## The leakage bench's settling
 

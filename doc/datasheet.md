@@ -124,7 +124,7 @@ At 1.62 V and 85 C, where the cell reads least, read_fast runs again at tt, ss a
 | split at the tail, least of five reads | at least 100 mV | 140.8 | 142.9 | 133.3 | read_fast |
 | the same, greatest of five reads | at most 250 mV | 155.3 | 158.5 | 146.2 | read_fast |
 
-The precharge rows are large because a read's wordline falls soon after the tail turns on, long before the clock falls. The array bench took 13.0 to 15.1 minutes a corner in that run (the column's run 9.2 to 10.5, the row's 3.8 to 4.6). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast uses, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); tt was not run on them (4 ps slower on the earlier circuits).
+The precharge rows are large because a read's wordline falls soon after the tail turns on, long before the clock falls. The array bench took 13.0 to 15.1 minutes a corner in that run (the column's run 9.2 to 10.5, the row's 3.8 to 4.6). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
 
 ## Read energy and the floating bitlines
 
@@ -148,7 +148,7 @@ The kick is the largest move of either bitline or of the split from the wordline
 
 ## Read model
 
-The read model in `model/sram_model.py` works from four parameters that the model bench (`scripts/model_bench.py`) simulates at each corner: the cell's read current against its wordline's level (64 separately placed cells, and one more swept from 0 to vdd), the bitline capacitance of the extracted column (a 1 MHz small-signal current into bl with every wordline, the precharge, the write driver and both tails off), the time from the clock edge to the far wordline and to the tail enable at column 31 (a read on the critical-column netlist), and the amplifier's offset (16 amplifiers, each in its own extracted column, swept both ways).
+The read model in `model/sram_model.py` works from four parameters that the model bench (`scripts/model_bench.py`) simulates at each corner: the cell's read current against its wordline's level (64 separately placed cells, and one more swept from 0 to vdd), the bitline capacitance of the extracted column (a 1 MHz small-signal current into bl with every wordline, the precharge, the write driver and both tails off), the time from the clock edge to the far wordline and to the tail enable at column 31 (a read on the read netlist, `doc/macro_netlists.md`), and the amplifier's offset (16 amplifiers, each in its own extracted column, swept both ways).
 
 | equation | model |
 |---|---|

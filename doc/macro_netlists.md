@@ -1,10 +1,11 @@
 # Macro netlists
 
-`scripts/make_netlists.py` types out three netlists of the macro from the blocks in `cells/` and the synthesised logic. Only the full netlist holds every cell; the other two keep the cells that set the read timing and replace the rest with loads that weigh as much as the drawn array.
+`scripts/make_netlists.py` types out four netlists of the macro from the blocks in `cells/` and the synthesised logic. Only the full netlist holds every cell; the others keep the cells that set the read timing and replace the rest with loads that weigh as much as the drawn array.
 
 | netlist | contents | used by |
 |---|---|---|
-| `sram_macro_column.spice` | column 31 as the drawn column's extraction, and the other 31 columns as loads on the wordlines and the shared nets | read_fast, read_lp, array (column run), model |
+| `sram_macro_column.spice` | column 31 as the drawn column's extraction, and the other 31 columns as loads on the wordlines and the shared nets | array (column run) |
+| `sram_macro_reads.spice` | the critical-column netlist with the row decoder of rows 0 to 7 and 24 to 31 only (below) | read_fast, read_lp, model, model_split, the critical half of full_netlist, trim benches |
 | `sram_macro_critical.spice` | row 31 in all 32 columns: column 31 extracted, the other 31 as `sram_column_lumped` | energy, energy_lp, array (row run), leakage |
 | `sram_macro.spice` | all 32 columns as the drawn column's extraction, 1024 cells | full_netlist, outside CI |
 
@@ -39,11 +40,33 @@ The buses along the row (tail_fast and tail_lp in `cells/sense_enable.spice`, an
 
 With the columns' wiring, each tail carries about 0.5 pF at its far end (308 fF of column wiring, 60 fF of bus and the gates of 32 amplifiers and the replica), about 3.5 times the load that the 6 um driver was sized for. The output stage of each tail driver is now 30 um (pfet) and 12 um (nfet), and its NAND has a 4 um nfet on dse over an 8 um nfet on the static enable, so dse's load grows by 2 um of gate a driver. The read-done latch adds 0.84 um of gate on dse (its minimum clear devices), and its enables reach the drivers' 8 um nfets through their own nand and inverter.
 
+## The read netlist
+
+The read benches select rows 31, 30 and 0 only, which lie in the row decoder's groups 3 and 0. The decoders of groups 1 and 2 are never selected in them, so none of their NAND4 outputs and none of the sixteen wordline drivers of rows 8 to 23 ever switches, yet in the critical-column netlist the simulator evaluates all 280 of those devices at every iteration. `sram_macro_reads.spice` is the critical-column netlist with `row_decoder_reads` in place of `row_decoder`: groups 1 and 2 take `decoder_3to8_unselected`, which keeps each decoder's twelve address-buffer devices as drawn and lumps the gates that those buffers and the enable drive into one kit device a net; the drivers of rows 8 to 23 are left out, and their wordlines are held at ground through 131 ohm, the on-resistance of the driver's held-on 6/0.15 pull-down at tt (1.8 V, 50 mV across it). Everything else, the shared nets and their loads included, is the critical-column netlist line for line, which `tests/test_read_netlist.py` checks, with the rows kept and left out. The two reduced blocks are typed out of `cells/` into each run's folder when the deck is written (`make_netlists.read_decoder_text`), so a change to the row decoder, or a planted fault in it, reaches the read benches without `make netlists` (`doc/failures/read_netlist_decoder_copy.md`); the committed `sram_macro_reads.spice` holds the rest. `sram_bench.simulate` refuses a sequence that selects another row on the read netlist, so the array's column run, which reads every row, keeps the critical-column netlist.
+
+On 2026-12-26 read_fast at tt and ss and read_lp at ss ran on both netlists with the same circuits (commit 0b59036's, the read netlist from the working tree and the column netlist from a worktree of 0b59036; ss pairs run at the same time, `signoff sim signoff/sram.toml read_fast --corner ss --out DIR`, and the same for the others; the tt column run is the one of the morning):
+
+| figure | read_fast tt, column / read netlist | read_fast ss | read_lp ss |
+|---|---|---|---|
+| access (ns) | 3.1620 / 3.1613 | 4.8302 / 4.8296 | 9.7486 / 9.7417 |
+| largest change of any of the five reads' access (ps) | 0.7 | 2.4 | 6.9 |
+| d0 margin (ns) | 2.3298 / 2.3297 | 1.2000 / 1.1997 | 1.1990 / 1.1998 |
+| split at the tail, least / greatest (mV) | 178.17 / 177.99, 194.16 / 194.07 | 184.81 / 185.69, 203.70 / 202.65 | 190.74 / 190.45, 195.88 / 194.78 |
+| latch margin (ns) | 0.2567 / 0.2566 | 0.5569 / 0.5569 | 1.7218 / 1.7206 |
+| latch open (ns) | 0.9953 / 0.9953 | 1.6294 / 1.6321 | 1.6347 / 1.6309 |
+| sa_out held (ns) | 2.1520 / 2.1518 | 3.0679 / 3.0036 | 1.7417 / 1.7407 |
+| lowest read bitline (V) | 0.9069 / 0.9072 | 0.6215 / 0.6220 | 0.6089 / 0.6102 |
+| ngspice time (s) | 293 / 274 | 317 / 269 | 373 / 323 |
+
+Every half-supply crossing of sa_out31, latch_en, tail_fast and dlat in read_fast at ss moved by 7 ps at most. The one larger change, sa_out held at ss (64 ps on 3.0 ns), is taken at the first time point after the latch closes at which sa_out has left its level by a tenth of the supply, with no interpolation, while sa_out drifts slowly as the amplifier resets, so it moves by about a time step. The model bench at tt (plain run and two mismatch samples, `signoff sim signoff/sram.toml model --corner tt --samples 2`) gave the same access figures to 0.6 ps and its split model to 0.1 mV on plain models; in the mismatch samples the cells and amplifiers of column 31 draw other mismatch values, since the netlist holds fewer devices before them, so sample 1's column split moved from 173.5 to 164.6 mV and sample 2's from 176.2 to 180.5 mV, as two other draws would; the offset ensembles, in their own deck, are unchanged. In a controlled pair run by hand at once on the tt read_fast deck (145 ns), a first and cruder reduction, with groups 1 and 2's decoders removed outright, took 199 s of analysis against 250 s; the netlist as built keeps their address buffers and lumped gates, and in the ss pairs above it took 15% (read_fast) and 13% (read_lp) less time.
+
 ## Full netlist against the critical-column netlist
+
+The runs below compared the full netlist with the critical-column netlist, before the read netlist took its place in read_fast and in this bench's second half; the read netlist reads within 7 ps of the critical-column netlist (above).
 
 The full netlist is run outside CI by the full_netlist bench, which `make full-netlist` starts at each corner in turn (`FULL_CORNERS=tt` limits it to one). The bench reads 1 and 0 on row 31 right after a write of the opposite word, and 0 after a deselected cycle, in fast mode at a 10 ns cycle, with every bit of the word moving in each timed read. It runs the sequence on the full netlist and then on the critical-column netlist that read_fast uses, and prints the slowest bit of each, the tail enable at column 31 and the difference. The full netlist takes about 8.6 GB and 25 minutes of one core, so run it with no other whole-macro simulation beside it.
 
-It was run on 2026-12-26 at ss and ff on the circuits of this release (commit 8a687f5: the wordline cut at the group enables, the read-done latch and the quarter-scale replica; trim codes of trim.toml), the two runs at once (`signoff sim signoff/sram.toml full_netlist --corner ss --out /tmp/full_ss`, the same at ff). A first ss run beside the ff one was killed by the kernel for memory while a model bench ran too, and was run again. tt was not run on these circuits; sf and fs are below. An earlier pair at tt and ss, on commit 213e7c3 (the circuits of the clean-clone CI run at add2e99, before the cut moved and before the read-done latch), is kept below it.
+It was run on 2026-12-26 at ss and ff on the circuits of this release (commit 8a687f5: the wordline cut at the group enables, the read-done latch and the quarter-scale replica; trim codes of trim.toml), the two runs at once (`signoff sim signoff/sram.toml full_netlist --corner ss --out /tmp/full_ss`, the same at ff). A first ss run beside the ff one was killed by the kernel for memory while a model bench ran too, and was run again. sf, fs and tt are below. An earlier pair at tt and ss, on commit 213e7c3 (the circuits of the clean-clone CI run at add2e99, before the cut moved and before the read-done latch), is kept below it.
 
 | figure | ss, full netlist (slowest of 32 bits) | ss, critical-column netlist (bit 31) | ff, full netlist | ff, critical-column netlist |
 |---|---|---|---|---|
@@ -67,6 +90,20 @@ At sf and fs, run the same way at once after the CI run at d183ed4 (commit 8a687
 | access, worst of the three reads (ns) | 4.0362 | 4.0308 | 4.0379 | 4.0343 |
 | full netlist minus critical-column netlist (ns) | 0.0054 (0.1%) | | 0.0036 (0.1%) | |
 | CPU time (s) | 1538.9 | 168.4 | 1487.5 | 165.9 |
+
+At tt, run alone on 2026-12-26 at commit 0b59036 (the same circuits as 8a687f5; `signoff sim signoff/sram.toml full_netlist --corner tt --out /tmp/full_tt`, beside single-column benches only):
+
+| figure | tt, full netlist (slowest of 32 bits) | tt, critical-column netlist (bit 31) |
+|---|---|---|
+| read of 1 after a write (ns) | 3.1666 (bit 0) | 3.1620 |
+| read of 0 after a write (ns) | 3.0673 (bit 0) | 3.0679 |
+| read of 0 after a deselected cycle (ns) | 3.0622 (bit 0) | 3.0619 |
+| access, worst of the three reads (ns) | 3.1666 | 3.1620 |
+| full netlist minus critical-column netlist (ns) | 0.0046 (0.1%) | |
+| tail enable at column 31, read of 1 after a write (ns) | 1.327 | 1.328 |
+| CPU time (s) | 1467.4 | 209.5 |
+
+So on this release's circuits the full netlist reads 3 to 12 ps slower than the critical-column netlist at all five corners, within 0.3%; at tt the critical-column access equals read_fast's in the CI run at d183ed4 (3.162 ns).
 
 
 On commit 213e7c3:
