@@ -7,7 +7,7 @@ it is, what was changed, and the run that covers it. The status column says
 whether that run exists in this project yet. Figures quoted here come from
 ``signoff sim signoff/sram.toml BENCH --corner CORNER`` on the schematic, or
 from ``signoff run signoff/sram.toml`` in the clean-clone CI run of
-2026-12-26 at d183ed4 where a status says CI run. Every status below is
+2026-12-26 at 647515c where a status says CI run. Every status below is
 retaken from that run unless it names another.
 
 Findings of the plan review
@@ -82,7 +82,7 @@ Findings of the plan review
        column, and 64 separately placed cells, and a run with plain models
        prints no failure probability at all. A narrow wordline driver
        planted in row 31 drops the model's split at the tail to 0.03 mV.
-     - model bench (read_failure) in the CI run: worst sample 7.5e-44 at
+     - model bench (read_failure) in the CI run: worst sample 2.2e-45 at
        sf. The planted fault is caught by the split_model_floor row in the
        same run's faults check. It gave a failure probability of 0.67 and
        0.75 in the two samples at tt in a run of the model bench on a
@@ -111,14 +111,13 @@ Findings of the plan review
        fast mode alone in its samples, and the circuit fault reruns a
        one-corner split run (model_split) instead of read_failure's ten
        samples, which ran one after another and took 21 minutes.
-     - CI run: 46.0 minutes on 8 cores and 217.3 core-minutes, over
-       the 45 minutes and 200 core-minutes of T10 (listed in
-       signoff/pending). Run.
+     - CI run: 41.2 minutes on 8 cores and 191.2 core-minutes, within
+       the 45 minutes and 200 core-minutes of T10. Run.
    * - DR11
      - The access budget missed d0, a slow amplifier and the trim step.
      - degrades margin
      - The budget is 2.25 ns typical and 5.0 ns worst.
-     - read_fast at five corners. Worst 4.830 ns at ss, and 5.186 ns at
+     - read_fast at five corners. Worst 4.830 ns at ss, and 5.188 ns at
        ss, 1.62 V and 85 C (CI run).
    * - DR12
      - The tail energy counted 3 ns of on-time.
@@ -297,8 +296,8 @@ Findings of the review of the first landing
        reaches.
      - degrades margin
      - Checked at the crossings.
-     - read_fast at ss, 1.62 V and 85 C is now a row (T4): 5.186 ns, split
-       142.9 to 158.5 mV (CI run). The crossing runs of doc/crossings.md
+     - read_fast at ss, 1.62 V and 85 C is now a row (T4): 5.188 ns, split
+       143.3 to 158.6 mV (CI run). The crossing runs of doc/crossings.md
        found ss's code 0 at 89 mV there at 6847497, which was recorded but
        not kept as a row until T4. The periphery bench's start-up write of every
        row at once failed at the two hot crossings; the bench now writes
@@ -424,8 +423,8 @@ unless it names another run.
        through a copy of the cell's read stack. The codes are chosen by the
        trim sweep at the four extremes of each process (trim.toml).
      - rows split_at_tail_fast_low_hot, split_at_tail_fast_max_low_hot and
-       fast_access_low_hot at tt, ss and ff: split 133.3 to 158.5 mV,
-       access at most 5.186 ns (CI run). Closed.
+       fast_access_low_hot at tt, ss and ff: split 133.6 to 158.6 mV,
+       access at most 5.188 ns (CI run). Closed.
    * - T5
      - The energy bench's lumped columns lacked the drawn column's wiring,
        so the figure was about 15% low.
@@ -465,11 +464,15 @@ unless it names another run.
        The array's row run and the model's plain run write at the fast
        cycle in both modes, the energy benches stop after the measured
        cycle, the model's split-only reads stop after the split curve, and
-       the leakage bench stops at 60 ns (doc/convergence.md).
-     - .ci/run's closing line: 46.0 minutes and 217.3 core-minutes, over
-       both. A run at baa2598 on the same circuits, before the last three
-       cuts, took 43.5 minutes and 201.8 core-minutes; every bench ran
-       slower in the later run. Open in signoff/pending.
+       the leakage bench stops at 60 ns (doc/convergence.md). The read
+       benches and the model run on the read netlist, without the decoder
+       parts that their rows never switch (doc/macro_netlists.md); the
+       offset bench sweeps in half the time at twice the step, and the
+       model's offset ensemble runs with bypass (doc/convergence.md).
+     - .ci/run's closing line: 41.2 minutes and 191.2 core-minutes, within
+       both, against 46.0 and 217.3 at d183ed4 on the same circuits. The
+       margin, 8.8 core-minutes, is smaller than the spread of one bench's
+       time between runs on this machine. Closed.
    * - T11
      - The full netlist read 0.44 ns slower at tt than the critical-row
        netlist, and at ss dout moved after the clock had fallen.
@@ -517,8 +520,8 @@ unless it names another run.
        cleared by dse's fall, and it ends dlat itself, so nothing is taken
        from dlat's level after the latch is set.
      - read_fast and read_lp latch rows at every corner (CI run): latch
-       after sense at least 0.170 ns (fast) and 0.289 ns (low power),
-       latches open at least 0.708 ns, sa_out held at least 1.543 ns
+       after sense at least 0.169 ns (fast) and 0.292 ns (low power),
+       latches open at least 0.707 ns, sa_out held at least 1.542 ns
        (fast) and 0.727 ns (low power) after they close. Closed.
    * - P4
      - Headering only the wordline drivers misses the 2 uA row.

@@ -47,17 +47,16 @@ The project's sign-off is the `signoff` command. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which CI prints.
 
-In the clean-clone CI run of 2026-12-26 at commit d183ed4, `signoff run
+In the clean-clone CI run of 2026-12-26 at commit 647515c, `signoff run
 signoff/sram_column.toml` ended in `SIGNOFF PASS` and `signoff run
 signoff/sram.toml` in `SIGNOFF OPEN`, with 32 of its 33 rows met, its
-rebuilt netlists equal to fresh ones and its three planted faults caught. The
+locked limits equal to the shared lock, its rebuilt netlists equal to fresh
+ones and its three planted faults caught. The
 one open row is the project's own low-power read energy row (15.95 pJ against
 8.7 pJ), which three recorded attempts brought down from 20.01 pJ and which
 is out of reach with the drawn column's amplifier (`doc/energy_attempts.md`).
 The standby leakage stretch row is missed and printed; it gates nothing.
-`signoff/pending` lists both with their best figures, and also the CI
-budget that this run missed (below) and the full-netlist corners not yet run
-on these circuits (`doc/macro_netlists.md`).
+`signoff/pending` lists both with their best figures.
 
 ## Results
 
@@ -69,18 +68,18 @@ and the runs outside CI.
 |---|---|---|---|---|
 | function, read errors of the critical row and column, both modes | 0 | 0 at every corner | | array bench, extracted column |
 | fast-mode access time, address to data | at most 6 ns | 4.830 ns | ss | read_fast, extracted column |
-| the same at 1.62 V and 85 C (own row) | at most 6 ns | 5.186 ns | ss | read_fast, extracted column |
-| low-power access time | at most 20 ns | 9.749 ns | ss | read_lp, extracted column |
+| the same at 1.62 V and 85 C (own row) | at most 6 ns | 5.188 ns | ss | read_fast, extracted column |
+| low-power access time | at most 20 ns | 9.742 ns | ss | read_lp, extracted column |
 | read static noise margin | at least 150 mV | 447.8 mV | sf | rsnm, schematic cell |
 | read static noise margin, mean minus 3 sigma | at least 50 mV | 503.1 mV | fs | rsnm, schematic cell |
-| sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.18 mV | ss | sa_offset, extracted column |
+| sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.18 mV | sf | sa_offset, extracted column |
 | fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 16.71 pJ | tt | energy, critical-row netlist with the drawn column's wiring |
 | low-power read energy, one word at a 24 ns cycle (own row) | at most 8.7 pJ | 15.95 pJ, missed after three attempts | tt | energy_lp, same netlist |
-| fast-mode read-failure probability per bit | below 1e-6 | 7.5e-44 | sf | model, extracted offset |
-| model access time against the extracted column | within 10% | 3.85% | ss | model |
-| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 123.0 to 203.7 mV at the corners, 133.3 to 158.5 mV at 1.62 V and 85 C | | read_fast |
+| fast-mode read-failure probability per bit | below 1e-6 | 2.2e-45 | sf | model, extracted offset |
+| model access time against the extracted column | within 10% | 3.94% | ss | model |
+| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 123.2 to 202.7 mV at the corners, 133.6 to 158.6 mV at 1.62 V and 85 C | | read_fast |
 | lowest read bitline, fast mode (own row) | at least 0.05 V | 0.622 V | ss | read_fast |
-| output latches open, and sa_out held after they close (own rows) | at least 0.6 ns, at least 0 ns | 0.708 ns, 0.727 ns | ff | read_fast, read_lp |
+| output latches open, and sa_out held after they close (own rows) | at least 0.6 ns, at least 0 ns | 0.707 ns, 0.727 ns | ff | read_fast, read_lp |
 | standby leakage, whole macro (stretch) | at most 2 uA | 70.2 uA, missed | ff, 85 C | leakage, schematic |
 | control logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | flow: routing violations, setup and hold slack | 0, at least 0 | 0, 0.055 ns, 0.149 ns | | OpenROAD flow |
@@ -108,17 +107,18 @@ tree, draws the column into `build/layout/`, runs the tests, and runs
 `netlists/` again after a block changes; signoff compares them with a fresh
 copy on every run.
 
-That clean-clone `.ci/run` took 46.0 minutes on 8 cores and 217.3
-core-minutes, which `.ci/run` prints at its end. Both are over CI's budget
-of 45 minutes and 200 core-minutes (200 keep a 2-core machine within CI's
-120 minutes). The run before it, at baa2598, on the same circuits, took 43.5
-minutes and 201.8 core-minutes; between the two, the energy benches, the
-model's split-only reads and the leakage bench were shortened with the same
-figures, and yet every bench ran 5 to 30% slower in the second run (read_lp
-27.2 against 20.5 core-minutes), so the machine's speed varies by more than
-the cuts saved. The miss is listed in `signoff/pending`; the read-done latch
-and the wordline cut added events to every read, which the array's column
-run shows (9.2 to 10.5 minutes a corner, against 8.3 to 9.8 at add2e99).
+That clean-clone `.ci/run` took 41.2 minutes on 8 cores and 191.2
+core-minutes, which `.ci/run` prints at its end, within CI's budget of 45
+minutes and 200 core-minutes (200 keep a 2-core machine within CI's 120
+minutes). The run before it, at d183ed4, took 46.0 minutes and 217.3
+core-minutes on the same circuits. Between the two, the read benches and the
+model moved to the read netlist, which leaves out the row decoder's parts
+that their rows never switch (`doc/macro_netlists.md`), the offset bench's
+sweeps were halved and its step doubled, and the model's offset ensemble runs
+with device bypass (`doc/convergence.md`, each with the runs that compare
+its figures before and after). Looser array settings were tried and not taken. The
+margin is 8.8 core-minutes, less than the 5 to 30% by which one bench's time
+has varied between runs on this machine, so a slower machine may miss it.
 
 These targets run outside CI, and their results are recorded in `doc/`:
 

@@ -4,7 +4,7 @@ The macro is a 1 Kbit static RAM of 32 words by 32 bits for SKY130 at 1.8 V (1.6
 
 Each bit has its own column of 32 six-transistor cells with a precharge, a write driver and a current-mirror sense amplifier, so a word is one row and there is no column multiplexer. A static 5-to-32 decoder drives the wordlines. An inverter-chain delay line, started by the clock's rising edge, times the wordline (d0) and the amplifier's tail (dse, chosen by the trim); a replica of the amplifier times the output latch (dlat), and a read-done latch then turns the tails off. The control logic is synthesised to sky130_fd_sc_hd cells and placed and routed by the stock OpenROAD flow.
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit d183ed4 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit 647515c (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
 
 ## Pins
 
@@ -54,8 +54,8 @@ pre_n (low = precharge)  ''''''''''''''''''''''''''\____/'''''''''''''''''''''''
 |---|---|---|
 | clock high phase | at least 6 ns | at least 20 ns |
 | clock low phase | at least 4 ns | at least 4 ns |
-| access time, clk rising to dout at 50%, worst corner (ss) | 4.830 ns (limit 6 ns) | 9.749 ns (limit 20 ns) |
-| access time at 1.62 V and 85 C, worst process (ss) | 5.186 ns (limit 6 ns) | not a row |
+| access time, clk rising to dout at 50%, worst corner (ss) | 4.830 ns (limit 6 ns) | 9.742 ns (limit 20 ns) |
+| access time at 1.62 V and 85 C, worst process (ss) | 5.188 ns (limit 6 ns) | not a row |
 | write cycle | at least 6 ns high, 4 ns low | same as fast mode |
 | inputs | change at the falling edge before the access | same |
 | mode or trim change | after a whole deselected cycle | same |
@@ -69,9 +69,9 @@ At tt the read path's edges fall as below, after the clock's rising edge at the 
 | wordline 31 at its far end, 50% | 0.99 ns | 0.99 ns |
 | tail enable at column 31 | 1.17 ns | 1.17 ns |
 | wordline 31 at its far end below 10% (read cut) | 1.62 ns | 1.64 ns |
-| dlat rises | 2.51 to 2.58 ns | 4.04 to 4.43 ns |
+| dlat rises | 2.51 to 2.58 ns | 4.04 to 4.42 ns |
 | latch_en rises | 2.81 to 2.87 ns | 4.34 to 4.73 ns |
-| dout at 50% | 3.05 to 3.16 ns | 4.59 to 5.02 ns |
+| dout at 50% | 3.05 to 3.16 ns | 4.58 to 5.01 ns |
 | latch_en falls (read-done latch) | 3.80 to 3.87 ns | 5.34 to 5.73 ns |
 | tail enable at column 31 falls | 4.06 to 4.12 ns | 5.59 to 5.98 ns |
 
@@ -84,14 +84,14 @@ Binding rows of the specification, at every corner (tt 1.8 V 27 C; ss 1.62 V -40
 | row | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse on the critical row and column, both modes | 0 | 0 | 0 | 0 | 0 | 0 | array bench, extracted column |
-| fast-mode access time, address to data | at most 6 ns | 3.162 | 4.830 | 2.364 | 4.031 | 4.034 | read_fast, extracted column |
-| low-power access time | at most 20 ns | 5.016 | 9.749 | 2.750 | 7.066 | 5.600 | read_lp, extracted column |
+| fast-mode access time, address to data | at most 6 ns | 3.161 | 4.830 | 2.363 | 4.032 | 4.034 | read_fast, extracted column |
+| low-power access time | at most 20 ns | 5.014 | 9.742 | 2.749 | 7.067 | 5.597 | read_lp, extracted column |
 | read static noise margin | at least 150 mV | 533.3 | 499.6 | 537.1 | 447.8 | 521.2 | rsnm, schematic cell |
 | read static noise margin, mean minus 3 sigma, 30 samples | at least 50 mV | | | | | 503.1 | rsnm, schematic cell |
 | sense-amplifier offset sigma, 30 samples, untrimmed | at most 12 mV | 6.88 | 7.18 | 6.58 | 7.18 | 6.47 | sa_offset, extracted column |
 | fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 16.71 | | | | | energy, critical-row netlist |
-| fast-mode read-failure probability per bit, worse of two samples | below 1e-6 | 3.8e-91 | 1.5e-69 | 5.2e-98 | 7.5e-44 | 4.1e-66 | model, extracted offset |
-| model access time against the column, worse mode | within 10% | 3.11% | 3.85% | 3.32% | 2.84% | 2.88% | model against extracted column |
+| fast-mode read-failure probability per bit, worse of two samples | below 1e-6 | 2.4e-93 | 6.0e-72 | 5.1e-100 | 2.2e-45 | 5.6e-68 | model, extracted offset |
+| model access time against the column, worse mode | within 10% | 3.13% | 3.94% | 3.35% | 2.83% | 2.86% | model against extracted column |
 | standby leakage of the whole macro (stretch) | at most 2 uA | | | 70.2, missed | | | leakage, schematic, 85 C |
 
 The energy benches run on the critical-row netlist, whose column 31 is the extraction and whose other 31 columns are lumped schematic columns carrying the drawn column's extracted wiring on every net (`doc/macro_netlists.md`). The figure is that netlist's supply charge over one read cycle, all 32 bits simulated, not scaled.
@@ -100,19 +100,19 @@ The project's own rows, at the same corners and from the same run:
 
 | row | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
-| d0 after the decode of row 31 to row 0 | at least 0.1 ns | 2.330 | 1.200 | 2.786 | 1.802 | 2.003 | read_fast |
+| d0 after the decode of row 31 to row 0 | at least 0.1 ns | 2.330 | 1.200 | 2.786 | 1.804 | 2.003 | read_fast |
 | row 31 kept after a write to row 0 | 0 errors | 0 | 0 | 0 | 0 | 0 | read_fast |
-| split where the tail enable crosses half supply, fast mode, least of five reads | at least 100 mV | 178.2 | 184.8 | 163.1 | 123.0 | 143.3 | read_fast |
-| the same, greatest of five reads | at most 250 mV | 194.2 | 203.7 | 177.2 | 136.7 | 157.1 | read_fast |
-| lowest read bitline, fast mode | at least 0.05 V | 0.907 | 0.622 | 1.115 | 0.831 | 1.004 | read_fast |
-| latch enable after sa_out has switched, fast mode | above 0 ns | 0.257 | 0.557 | 0.177 | 0.326 | 0.170 | read_fast |
-| the same, low-power mode | above 0 ns | 0.789 | 1.722 | 0.435 | 1.114 | 0.289 | read_lp |
-| output latches open, fast mode | at least 0.6 ns | 0.995 | 1.629 | 0.709 | 1.182 | 1.243 | read_fast |
-| the same, low-power mode | at least 0.6 ns | 0.997 | 1.635 | 0.708 | 1.183 | 1.241 | read_lp |
-| sa_out held after the output latches close, fast mode | at least 0 ns | 2.152 | 3.068 | 1.543 | 2.835 | 1.998 | read_fast |
-| the same, low-power mode | at least 0 ns | 0.916 | 1.742 | 0.727 | 1.237 | 1.069 | read_lp |
-| precharge after the wordline is below 10%, fast mode | above 0 ns | 4.961 | 4.582 | 5.156 | 4.768 | 4.673 | read_fast |
-| the same, low-power mode | above 0 ns | 18.946 | 18.561 | 19.145 | 18.751 | 18.660 | read_lp |
+| split where the tail enable crosses half supply, fast mode, least of five reads | at least 100 mV | 178.0 | 185.7 | 163.3 | 123.2 | 143.0 | read_fast |
+| the same, greatest of five reads | at most 250 mV | 194.1 | 202.7 | 176.3 | 136.7 | 157.1 | read_fast |
+| lowest read bitline, fast mode | at least 0.05 V | 0.907 | 0.622 | 1.116 | 0.831 | 1.004 | read_fast |
+| latch enable after sa_out has switched, fast mode | above 0 ns | 0.257 | 0.557 | 0.176 | 0.327 | 0.169 | read_fast |
+| the same, low-power mode | above 0 ns | 0.792 | 1.721 | 0.442 | 1.121 | 0.292 | read_lp |
+| output latches open, fast mode | at least 0.6 ns | 0.995 | 1.632 | 0.709 | 1.182 | 1.242 | read_fast |
+| the same, low-power mode | at least 0.6 ns | 0.997 | 1.631 | 0.707 | 1.183 | 1.241 | read_lp |
+| sa_out held after the output latches close, fast mode | at least 0 ns | 2.152 | 3.004 | 1.542 | 2.836 | 1.999 | read_fast |
+| the same, low-power mode | at least 0 ns | 0.916 | 1.741 | 0.727 | 1.254 | 1.083 | read_lp |
+| precharge after the wordline is below 10%, fast mode | above 0 ns | 4.961 | 4.582 | 5.156 | 4.768 | 4.674 | read_fast |
+| the same, low-power mode | above 0 ns | 18.946 | 18.559 | 19.145 | 18.751 | 18.661 | read_lp |
 | low-power read energy, one word at a 24 ns cycle | at most 8.7 pJ | 15.95, missed | | | | | energy_lp, critical-row netlist |
 | model split at the tail, fast read of 0 after a write | at least 81 mV | 206.2 | | | | | model_split, model |
 
@@ -120,11 +120,11 @@ At 1.62 V and 85 C, where the cell reads least, read_fast runs again at tt, ss a
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| fast-mode access time | at most 6 ns | 4.008 | 5.186 | 3.225 | read_fast |
-| split at the tail, least of five reads | at least 100 mV | 140.8 | 142.9 | 133.3 | read_fast |
-| the same, greatest of five reads | at most 250 mV | 155.3 | 158.5 | 146.2 | read_fast |
+| fast-mode access time | at most 6 ns | 4.008 | 5.188 | 3.224 | read_fast |
+| split at the tail, least of five reads | at least 100 mV | 140.8 | 143.3 | 133.6 | read_fast |
+| the same, greatest of five reads | at most 250 mV | 155.2 | 158.6 | 145.9 | read_fast |
 
-The precharge rows are large because a read's wordline falls soon after the tail turns on, long before the clock falls. The array bench took 13.0 to 15.1 minutes a corner in that run (the column's run 9.2 to 10.5, the row's 3.8 to 4.6). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
+The precharge rows are large because a read's wordline falls soon after the tail turns on, long before the clock falls. The array bench took 13.4 to 14.9 minutes a corner in that run (the column's run 9.5 to 10.8, the row's 3.9 to 4.2). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
 
 ## Read energy and the floating bitlines
 
@@ -139,9 +139,9 @@ The low-power read now costs less than the fast one, where before this release i
 
 | figure, worst of the five timed reads | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| lowest read bitline, fast mode (V) | 0.907 | 0.622 | 1.115 | 0.831 | 1.004 |
-| lowest read bitline, low-power mode (V) | 0.915 | 0.609 | 1.124 | 0.852 | 0.998 |
-| kick on the floating bitlines, fast mode (mV) | 207 | 204 | 180 | 194 | 111 |
+| lowest read bitline, fast mode (V) | 0.907 | 0.622 | 1.116 | 0.831 | 1.004 |
+| lowest read bitline, low-power mode (V) | 0.915 | 0.610 | 1.123 | 0.852 | 0.998 |
+| kick on the floating bitlines, fast mode (mV) | 207 | 203 | 180 | 194 | 111 |
 | kick on the floating bitlines, low-power mode (mV) | 65 | 47 | 78 | 61 | 53 |
 
 The kick is the largest move of either bitline or of the split from the wordline's fall to the clock's. It comes from the input device on the bl side going into triode once the amplifier has resolved to 1, which draws its channel charge from the floating bl (`doc/macro_netlists.md`); bl recovers most of it once the tails turn off (read_fast at tt: bl31 falls from 1.73 to 1.55 V while the tail stays on after the amplifier has resolved, and is back at 1.76 V before the clock falls). It comes after the decision. The latch rows show that the output latches open after sa_out has switched and close before it moves again, at every corner.
@@ -164,15 +164,15 @@ The model's parameters and results in the CI run, fast mode. Each corner has one
 
 | corner | C_bl (fF) | I_cell (uA) | split at the tail, model / column (mV) | sample: I_cell sigma (uA), offset mean and sigma (mV), split model / column (mV), failure probability | access, model / column, fast (ns) | low power (ns) |
 |---|---|---|---|---|---|---|
-| tt | 36.65 | 73.2 | 200.7 / 178.2 | 1: 1.67, -3.59, 7.89, 184.2 / 173.5, 3.8e-91; 2: 1.82, -4.41, 6.41, 202.3 / 176.2, 5.9e-131 | 2.998 / 3.094 | 4.536 / 4.627 |
-| ss | 37.33 | 60.5 | 205.7 / 184.1 | 1: 1.67, -5.88, 8.48, 178.6 / 172.6, 1.5e-69; 2: 1.83, -6.68, 6.72, 209.7 / 184.9, 1.6e-107 | 4.557 / 4.739 | 9.153 / 9.331 |
-| ff | 36.19 | 88.7 | 187.2 / 162.7 | 1: 1.73, -3.55, 7.27, 171.4 / 158.9, 5.2e-98; 2: 1.90, -4.28, 6.10, 191.3 / 163.8, 1.8e-143 | 2.243 / 2.316 | 2.438 / 2.522 |
-| sf | 35.98 | 52.9 | 145.2 / 123.1 | 1: 1.27, -4.55, 8.46, 129.3 / 119.0, 7.5e-44; 2: 1.39, -5.34, 6.68, 149.3 / 126.8, 1.5e-77 | 3.830 / 3.941 | 6.702 / 6.800 |
-| fs | 37.70 | 43.3 | 164.8 / 143.2 | 1: 1.17, -5.06, 7.16, 144.8 / 138.4, 4.1e-66; 2: 1.28, -5.46, 6.10, 156.8 / 136.1, 1.3e-87 | 3.759 / 3.871 | 4.665 / 4.766 |
+| tt | 36.65 | 73.2 | 200.8 / 177.7 | 1: 1.67, -3.59, 7.90, 187.1 / 164.6, 2.4e-93; 2: 1.82, -4.41, 6.41, 205.7 / 180.5, 9.9e-134 | 2.998 / 3.095 | 4.536 / 4.628 |
+| ss | 37.33 | 60.5 | 205.3 / 184.4 | 1: 1.67, -5.88, 8.48, 182.6 / 162.2, 6.0e-72; 2: 1.83, -6.68, 6.72, 213.8 / 190.1, 7.5e-110 | 4.557 / 4.744 | 9.153 / 9.331 |
+| ff | 36.19 | 88.7 | 187.1 / 162.8 | 1: 1.73, -3.55, 7.27, 173.6 / 151.3, 5.1e-100; 2: 1.90, -4.27, 6.10, 193.5 / 166.9, 9.5e-146 | 2.243 / 2.317 | 2.438 / 2.523 |
+| sf | 35.98 | 52.9 | 144.6 / 123.1 | 1: 1.27, -4.56, 8.48, 132.0 / 112.6, 2.2e-45; 2: 1.39, -5.34, 6.68, 150.9 / 129.3, 7.6e-79 | 3.830 / 3.941 | 6.702 / 6.800 |
+| fs | 37.70 | 43.3 | 165.1 / 143.2 | 1: 1.17, -5.06, 7.16, 147.4 / 130.6, 5.6e-68; 2: 1.28, -5.46, 6.10, 159.0 / 139.0, 3.6e-89 | 3.759 / 3.870 | 4.665 / 4.765 |
 
-The model's split is 12 to 18% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 22 to 25 mV from the split by the time the tail is on in the plain runs (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 119.0 mV against an offset of -4.6 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference.
+The model's split is 11 to 18% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 21 to 24 mV from the split by the time the tail is on in the plain runs (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 112.6 mV against an offset of -4.6 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference.
 
-The access model sums stage delays from runs of the blocks without the array, with the 32 drawn columns' wiring on the tails and outputs as in the macro netlists, and agrees with the column within 2.8 to 3.8% in fast mode and 1.4 to 3.3% in low-power mode. The latch opening, which the replica times, ends the access in both modes while the amplifier resolves first, so the access time does not move with the cell current; the read benches' latch rows check that order at every corner.
+The access model sums stage delays from runs of the blocks without the array, with the 32 drawn columns' wiring on the tails and outputs as in the macro netlists, and agrees with the column within 2.8 to 3.9% in fast mode and 1.4 to 3.3% in low-power mode. The latch opening, which the replica times, ends the access in both modes while the amplifier resolves first, so the access time does not move with the cell current; the read benches' latch rows check that order at every corner.
 
 ![Bitline split, model against the extracted column](bitline_split.png)
 
