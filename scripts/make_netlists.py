@@ -24,9 +24,10 @@ decoders of groups 1 and 2 keep their address buffers, and the gates that
 those buffers and the group's enable drive are lumped into one kit device a
 net; the sixteen wordline drivers of rows 8 to 23 are left out, and their
 wordlines are held at ground through the on-resistance of the driver's
-pull-down. A group that is never selected switches none of those gates, so
-the read path and the shared nets carry the same devices and loads as in the
-critical-column netlist, with 280 fewer devices to evaluate.
+pull-down. In a group that is never selected no NAND4 output and no driver
+ever switches, so the read path and the shared nets carry the same devices and
+loads as in the critical-column netlist, with 228 fewer devices to evaluate (256 that never
+switch, in place of 28 lumped gates).
 """
 import os
 import re

@@ -62,7 +62,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 
 # Macro netlists: the critical column alone, the same with the decoder of the
 # read benches' rows only (make_netlists.READ_ROWS), the critical row in all
-# 32 columns, or every cell. The read netlist evaluates 280 fewer devices;
+# 32 columns, or every cell. The read netlist evaluates 228 fewer devices;
 # doc/macro_netlists.md compares it with the critical-column netlist.
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "reads": ("sram_macro_reads", [CRITICAL_BIT]),
             "row": ("sram_macro_critical", list(range(BITS))), "full": ("sram_macro", list(range(BITS)))}
