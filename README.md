@@ -55,7 +55,8 @@ ones and its three planted faults caught. The
 one open row is the project's own low-power read energy row (15.95 pJ against
 8.7 pJ), which three recorded attempts brought down from 20.01 pJ and which
 is out of reach with the drawn column's amplifier (`doc/energy_attempts.md`;
-the row's `out_of_reach` in `signoff/sram.toml` names the three attempts).
+the row's `out_of_reach` in `signoff/sram.toml` names the three attempts'
+records in `doc/energy_attempts/`).
 The standby leakage stretch row is missed and printed; it gates nothing.
 `signoff/pending` lists both with their best figures.
 
