@@ -470,9 +470,10 @@ unless it names another run.
        offset bench sweeps in half the time at twice the step, and the
        model's offset ensemble runs with bypass (doc/convergence.md).
      - .ci/run's closing line: 41.2 minutes and 191.2 core-minutes, within
-       both, against 46.0 and 217.3 at d183ed4 on the same circuits. The
-       margin, 8.8 core-minutes, is smaller than the spread of one bench's
-       time between runs on this machine. Closed.
+       both, against 46.0 and 217.3 at d183ed4 on the same circuits; two
+       later runs on the same circuits (e284080, fd895f2) took 43.0 and 39.8
+       minutes, 198.6 and 184.2 core-minutes. The slowest left 1.4
+       core-minutes. Closed.
    * - T11
      - The full netlist read 0.44 ns slower at tt than the critical-row
        netlist, and at ss dout moved after the clock had fallen.

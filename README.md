@@ -112,15 +112,17 @@ copy on every run.
 That clean-clone `.ci/run` took 41.2 minutes on 8 cores and 191.2
 core-minutes, which `.ci/run` prints at its end, within CI's budget of 45
 minutes and 200 core-minutes (200 keep a 2-core machine within CI's 120
-minutes). The run before it, at d183ed4, took 46.0 minutes and 217.3
+minutes). Two later clean-clone runs on the same circuits, at e284080 and
+fd895f2 (the row's attempt records and docs), took 43.0 minutes and 198.6
+core-minutes, and 39.8 minutes and 184.2 core-minutes. The run before it, at d183ed4, took 46.0 minutes and 217.3
 core-minutes on the same circuits. Between the two, the read benches and the
 model moved to the read netlist, which leaves out the row decoder's parts
 that their rows never switch (`doc/macro_netlists.md`), the offset bench's
 sweeps were halved and its step doubled, and the model's offset ensemble runs
 with device bypass (`doc/convergence.md`, each with the runs that compare
 its figures before and after). Looser array settings were tried and not taken. The
-margin is 8.8 core-minutes, less than the 5 to 30% by which one bench's time
-has varied between runs on this machine, so a slower machine may miss it.
+three runs spread by 8%, and the slowest left 1.4 core-minutes, so a slower
+machine may miss the budget; a new bench has to bring its own cut.
 
 These targets run outside CI, and their results are recorded in `doc/`:
 

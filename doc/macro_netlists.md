@@ -42,7 +42,7 @@ With the columns' wiring, each tail carries about 0.5 pF at its far end (308 fF 
 
 ## The read netlist
 
-The read benches select rows 31, 30 and 0 only, which lie in the row decoder's groups 3 and 0. The decoders of groups 1 and 2 are never selected in them, so none of their NAND4 outputs and none of the sixteen wordline drivers of rows 8 to 23 ever switches, yet in the critical-column netlist the simulator evaluates all 256 of those devices (80 in each of the two decoders, 96 in the drivers) at every iteration; the read netlist puts 28 lumped gates in their place, 228 devices fewer. `sram_macro_reads.spice` is the critical-column netlist with `row_decoder_reads` in place of `row_decoder`: groups 1 and 2 take `decoder_3to8_unselected`, which keeps each decoder's twelve address-buffer devices as drawn and lumps the gates that those buffers and the enable drive into one kit device a net; the drivers of rows 8 to 23 are left out, and their wordlines are held at ground through 131 ohm, the on-resistance of the driver's held-on 6/0.15 pull-down at tt (1.8 V, 50 mV across it). Everything else, the shared nets and their loads included, is the critical-column netlist line for line, which `tests/test_read_netlist.py` checks, with the rows kept and left out. The two reduced blocks are typed out of `cells/` into each run's folder when the deck is written (`make_netlists.read_decoder_text`), so a change to the row decoder, or a planted fault in it, reaches the read benches without `make netlists` (`doc/failures/read_netlist_decoder_copy.md`); the committed `sram_macro_reads.spice` holds the rest. `sram_bench.simulate` refuses a sequence that selects another row on the read netlist, so the array's column run, which reads every row, keeps the critical-column netlist.
+The read benches select rows 31, 30 and 0 only, which lie in the row decoder's groups 3 and 0. The decoders of groups 1 and 2 are never selected in them, so none of their NAND4 outputs and none of the sixteen wordline drivers of rows 8 to 23 ever switches, yet in the critical-column netlist the simulator evaluates all 256 of those devices (80 in each of the two decoders, 96 in the drivers) at every iteration; the read netlist puts 28 lumped gates in their place, 228 devices fewer. `sram_macro_reads.spice` is the critical-column netlist with `row_decoder_reads` in place of `row_decoder`: groups 1 and 2 take `decoder_3to8_unselected`, which keeps each decoder's twelve address-buffer devices as drawn and lumps the gates that those buffers and the enable drive into one kit device a net; the drivers of rows 8 to 23 are left out, and their wordlines are held at ground through 131 ohm, the on-resistance of the driver's held-on 6/0.15 pull-down at tt (1.8 V, 50 mV across it). Everything else, the shared nets and their loads included, is the critical-column netlist line for line, which `tests/test_read_netlist.py` checks, with the rows kept and left out. The two reduced blocks are typed out of `cells/` into each run's folder when the deck is written (`make_netlists.read_decoder_text`), so a change to the row decoder, or a planted fault in it, reaches the read benches without `make netlists` (`doc/failures/read_netlist_decoder_copy.md`); the committed `sram_macro_reads.spice` holds the rest. `sram_bench.simulate` refuses a sequence that selects another row on the read netlist, so the array's column run, which reads every row, keeps the critical-column netlist. Splitting that run in two halves, each on a read netlist with its own rows' decoder groups, was tried on 2026-12-26 and not kept: the first half (67 cycles at tt, beside the CI run of fd895f2) took 325 s, 4.85 s a cycle against 4.88 s for the whole run on the critical-column netlist in the CI run at 647515c, since the array's setting uses device bypass, which already skips devices that hold still.
 
 On 2026-12-26 read_fast at tt and ss and read_lp at ss ran on both netlists with the same circuits (commit 0b59036's, the read netlist from the working tree and the column netlist from a worktree of 0b59036; ss pairs run at the same time, `signoff sim signoff/sram.toml read_fast --corner ss --out DIR`, and the same for the others; the tt column run is the one of the morning):
 
