@@ -26,8 +26,8 @@ net; the sixteen wordline drivers of rows 8 to 23 are left out, and their
 wordlines are held at ground through the on-resistance of the driver's
 pull-down. In a group that is never selected no NAND4 output and no driver
 ever switches, so the read path and the shared nets carry the same devices and
-loads as in the critical-column netlist, with 228 fewer devices to evaluate (256 that never
-switch, in place of 28 lumped gates).
+loads as in the critical-column netlist, with 228 fewer devices to evaluate
+(256 that never switch, in place of 28 lumped gates).
 """
 import os
 import re

@@ -203,4 +203,3 @@ def test_a_stop_past_the_sequence_stops_the_bench(tmp_path, monkeypatch):
     with pytest.raises(sram_bench.BenchError, match="outside the sequence"):
         sram_bench.simulate(sequence, None, ["clk"], "late", stop=end + 1e-9)
     assert not list(tmp_path.iterdir())
-
