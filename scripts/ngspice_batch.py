@@ -9,7 +9,7 @@ import numpy as np
 
 
 def run(deck, directory, log_path, data_path, error):
-    """Run ngspice -b on deck in directory; raise error on a failed run.
+    """Run ngspice -b on deck in directory and return its CPU seconds; raise error on a failed run.
 
     A non-zero exit, a line starting with 'error', or a line naming an abort or
     a time step too small fails the run. data_path is removed first, so a stale
@@ -19,16 +19,21 @@ def run(deck, directory, log_path, data_path, error):
         os.remove(data_path)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=directory, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+
+        # Reap the run with its own resource use, which other threads' runs don't share
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     with open(log_path) as log:
         errors = [line.strip() for line in log
                   if re.match(r"\s*error", line, re.IGNORECASE)
                   or "aborted" in line.lower() or "timestep too small" in line.lower()]
-    if result.returncode != 0:
-        raise error(f"ngspice exited with {result.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise error(f"ngspice exited with {process.returncode}, see {log_path}")
     if errors:
         raise error(f"ngspice reported '{errors[0]}', see {log_path}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_table(path, error, what, fewest=10):

@@ -255,9 +255,8 @@ def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop
         f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, {settings}, chgtol {CHGTOL:g}, in {deck}")
     started = clock_time.monotonic()
     waves = deck.with_suffix(".waves.txt")
-    ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
-    spent = clock_time.monotonic() - started
-    log(f"ngspice took {spent:.0f} s")
+    spent = ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
+    log(f"ngspice took {clock_time.monotonic() - started:.0f} s, {spent:.0f} s of CPU")
     return waveform.read_table(waves), vdd, spent
 
 
