@@ -39,9 +39,10 @@ Findings of the plan review
      - breaks binding rows
      - The output inverter is skewed (lvt 4/0.35 pull-up over a 0.42/2
        pull-down) to trip at the balance level.
-     - sa_offset sweeps both ways, fails when out does not cross, prints the
-       pair margin, and checks a 100 mV split in both modes
-       (split100_fast_ok, split100_lp_ok). Runs at all five corners.
+     - sa_offset bisects the split at which out crosses half supply, fails
+       when out does not cross within 150 mV each way, prints the pair
+       margin, and checks a 100 mV split in both modes (split100_fast_ok,
+       split100_lp_ok). Runs at all five corners.
    * - DR3
      - The latch opened with the tail, so dout showed the amplifier's idle
        level and the access time measured the delay-line tap.
