@@ -32,10 +32,9 @@ SPLIT_WINDOW = 3e-9
 
 AMPLIFIERS = 16
 CELLS = 64
-SWEEP_MV = 80
-SWEEP_TIME = 200e-9
-# The variable is there for the halving run of doc/convergence.md only
-SWEEP_STEP = float(os.environ.get("MODEL_BENCH_SWEEP_STEP", "2.5e-9"))
+OFFSET_LIMIT_MV = 80
+# 20 halvings of 160 mV leave 0.15 uV
+BISECTIONS = 20
 AC_FREQUENCY = 1e6
 NUMBER = r"[-+]?[0-9.]+(?:e[-+]?[0-9]+)?"
 # An ac plot prints a real value as "value,0.000000e+00"
@@ -146,51 +145,90 @@ def cell_currents(folder, header, netlist, vdd, count):
 def amplifier_offsets(folder, header, netlist, vdd, count):
     """Input offset of separately placed amplifiers, one in each extracted column, fast tail.
 
-    blb sweeps up and back down around bl; the offset is bl - blb where the
-    output crosses half supply, averaged over the two directions so that
-    the amplifier's lag cancels.
+    Each amplifier has its own split source between bl and blb. All splits
+    are bisected at once by operating points, each towards the split at
+    which its own output sits at half supply; the offset is bl - blb there.
     """
-    step = SWEEP_MV * 1e-3
-    start, turn, stop = 20e-9, 20e-9 + SWEEP_TIME, 20e-9 + 2 * SWEEP_TIME
-    # Device bypass skips the 512 cells, which hold still with their wordlines
-    # low; at tt it moved no offset by more than 3 uV (doc/convergence.md).
-    lines = [".options bypass=1",
+    limit = OFFSET_LIMIT_MV * 1e-3
+    half = vdd / 2
+    # KLU orders the 16 columns' matrix once. Sparse reorders it at every
+    # operating point, which took 3.4 s of each one's 4.7 s.
+    lines = [".options klu",
              f"vsupply vdd 0 {vdd}",
-             f"vfast fast_src 0 pwl(0 0 5n 0 5.1n {vdd})",
+             f"vfast fast_src 0 {vdd}",
              "rfast fast_src tail_fast 1k",
-             f"vbl bl_src 0 {vdd}",
-             f"vblb blb_src 0 pwl(0 {vdd - step} {start * 1e9:g}n {vdd - step} {turn * 1e9:g}n {vdd + step} "
-             f"{stop * 1e9:g}n {vdd - step})"]
+             f"vbl bl_src 0 {vdd}"]
     for index in range(count):
-        lines += [f"rbl{index} bl_src bl{index} 2k",
-                  f"rblb{index} blb_src blb{index} 2k",
+        lines += [f"vsplit{index} bl_src blb_src{index} dc 0",
+                  f"rbl{index} bl_src bl{index} 2k",
+                  f"rblb{index} blb_src{index} blb{index} 2k",
                   f"xcol{index} " + " ".join(["0"] * 32) + f" vdd 0 0 tail_fast 0 out{index} bl{index} blb{index} "
                   "vdd 0 sram_column",
                   f"xloadp{index} out_n{index} out{index} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
                   "ad=0.244 as=0.244 pd=2.26 ps=2.26",
                   f"xloadn{index} out_n{index} out{index} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
                   "ad=0.122 as=0.122 pd=1.42 ps=1.42"]
-    saves = ["bl0", "blb_src"] + [f"out{index}" for index in range(count)]
-    table = folder / "offsets.txt"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}",
-              f"tran 1n {stop * 1e9:g}n 0 {SWEEP_STEP * 1e9:g}n", f"wrdata {table} {' '.join(saves)}", ".endc"]
-    run_deck("offsets", "\n".join(lines), folder, header, netlist, table)
-    data = waveform.read_table(table)
-    return offsets_from_sweep(data, vdd, count, turn)
+    amplifiers = range(count)
+    saves = [f"out{index}" for index in amplifiers] + [f"bl{index}" for index in amplifiers] + \
+        [f"blb{index}" for index in amplifiers]
+    lines += [".control", f"save {' '.join(saves)}"]
+
+    # Every vector that the loop carries is made before the first analysis,
+    # in the constant plot, since a vector made after one is lost at the next.
+    lines += [f"let low{index} = {-limit:g}" for index in amplifiers]
+    lines += [f"let high{index} = {limit:g}" for index in amplifiers]
+    lines += [f"let middle{index} = 0" for index in amplifiers]
+    lines += [f"let above{index} = 0" for index in amplifiers]
+    lines.append("let step = 0")
+
+    # Check that each output crosses inside the range
+    for side, split in (("below", -limit), ("above", limit)):
+        lines += [f"alter vsplit{index} dc = {split:g}" for index in amplifiers]
+        lines.append("op")
+        lines += [f"let {side}{index}_v = v(out{index})" for index in amplifiers]
+        lines += [f"print {side}{index}_v" for index in amplifiers]
+
+    # Bisect every split at once
+    lines.append(f"while step < {BISECTIONS}")
+    for index in amplifiers:
+        lines += [f"  let middle{index} = (low{index} + high{index})/2",
+                  f"  alter vsplit{index} dc = $&middle{index}"]
+    lines.append("  op")
+    for index in amplifiers:
+        lines += [f"  let above{index} = v(out{index}) gt {half:g}",
+                  f"  let high{index} = above{index}*middle{index} + (1 - above{index})*high{index}",
+                  f"  let low{index} = above{index}*low{index} + (1 - above{index})*middle{index}"]
+    lines += ["  let step = step + 1", "end"]
+    lines += [f"let offset{index}_mv = 1000*(v(bl{index}) - v(blb{index}))" for index in amplifiers]
+    lines += [f"print offset{index}_mv" for index in amplifiers]
+    lines.append(".endc")
+    text = run_deck("offsets", "\n".join(lines), folder, header, netlist)
+    names = [f"{side}{index}_v" for side in ("below", "above") for index in amplifiers]
+    names += [f"offset{index}_mv" for index in amplifiers]
+    return offsets_from_bisection(printed_figures(text, names), vdd, count, limit)
 
 
-def offsets_from_sweep(data, vdd, count, turn):
-    """bl - blb at each output's half-supply crossing, mean of the up and the down sweep."""
-    time, split = data["time"], [a - b for a, b in zip(data["bl0"], data["blb_src"])]
+def offsets_from_bisection(figures, vdd, count, limit):
+    """Each amplifier's bisected offset in volts, after checking that its output crosses inside the range.
+
+    figures holds below{k}_v and above{k}_v, output k at splits of -limit and
+    +limit, and offset{k}_mv, the split where the bisection ended.
+    """
+    missing = [name for index in range(count) for name in (f"below{index}_v", f"above{index}_v", f"offset{index}_mv")
+               if name not in figures]
+    if missing:
+        raise BenchError(f"the offset run gave no {', '.join(missing)}")
     offsets = []
     for index in range(count):
-        trace = data[f"out{index}"]
-        up = [t for t in waveform.crossings(time, trace, vdd / 2, False) if t < turn]
-        down = [t for t in waveform.crossings(time, trace, vdd / 2, True) if t > turn]
-        if len(up) != 1 or len(down) != 1:
-            raise BenchError(f"amplifier {index} crosses half supply {len(up)} times on the way up and "
-                             f"{len(down)} times on the way down, not once each")
-        offsets.append((waveform.value_at(time, split, up[0]) + waveform.value_at(time, split, down[0])) / 2)
+        below, above = figures[f"below{index}_v"], figures[f"above{index}_v"]
+        if not below < vdd / 2 < above:
+            raise BenchError(f"amplifier {index} does not cross half supply between splits of "
+                             f"{-limit * 1e3:g} and {limit * 1e3:g} mV (output {below:.3f} V and {above:.3f} V)")
+        offset = figures[f"offset{index}_mv"] * 1e-3
+        if not -limit < offset < limit:
+            raise BenchError(f"amplifier {index}'s bisection ended at {offset * 1e3:.3f} mV, "
+                             f"outside the {limit * 1e3:g} mV range")
+        offsets.append(offset)
     return offsets
 
 

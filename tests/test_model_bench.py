@@ -43,30 +43,63 @@ def test_mismatch_sample_fails_without_the_switch(tmp_path):
         model_bench.mismatch_sample(header)
 
 
-def sweep_table(offsets, vdd=1.8, step=0.1, turn=1e-6, points=4001):
-    """blb sweeps from vdd - step up to vdd + step and back; out_k crosses where bl - blb equals offset k."""
-    time = [2 * turn * index / (points - 1) for index in range(points)]
-    blb = [vdd - step + 2 * step * (when / turn if when <= turn else 2 - when / turn) for when in time]
-    table = {"time": time, "bl0": [vdd] * points, "blb_src": blb}
-    for index, offset in enumerate(offsets):
-        table[f"out{index}"] = [vdd if vdd - level > offset else 0.0 for level in blb]
-    return table
+def bisection_figures(offsets_mv, below=0.2, above=1.6):
+    """Printed figures of a bisection run: each output at both ends of the range, and the offsets."""
+    figures = {}
+    for index, offset in enumerate(offsets_mv):
+        figures.update({f"below{index}_v": below, f"above{index}_v": above, f"offset{index}_mv": offset})
+    return figures
 
 
-def test_offsets_from_a_known_sweep():
-    print("model bench: offsets of +5 mV and -8 mV from a synthetic sweep")
-    table = sweep_table([0.005, -0.008])
-    offsets = model_bench.offsets_from_sweep(table, 1.8, 2, 1e-6)
-    assert offsets[0] == pytest.approx(0.005, abs=2e-4)
-    assert offsets[1] == pytest.approx(-0.008, abs=2e-4)
+def test_offsets_from_a_known_bisection():
+    print("model bench: offsets of +5 mV and -8 mV from a bisection run")
+    offsets = model_bench.offsets_from_bisection(bisection_figures([5.0, -8.0]), 1.8, 2, 0.08)
+    assert offsets == pytest.approx([0.005, -0.008], abs=1e-9)
 
 
-def test_offsets_fail_for_an_amplifier_that_never_crosses():
-    print("model bench: an amplifier stuck at one level fails")
-    table = sweep_table([0.005, 0.0])
-    table["out1"] = [1.8] * len(table["time"])
+@pytest.mark.parametrize("below, above", [(1.6, 0.2), (0.2, 0.5), (1.0, 1.6), (0.2, 0.2)])
+def test_offsets_fail_for_an_amplifier_that_does_not_cross(below, above):
+    print(f"model bench: an output at {below} V and {above} V at the range's ends fails")
+    figures = bisection_figures([5.0, -8.0])
+    figures.update({"below1_v": below, "above1_v": above})
     with pytest.raises(sram_bench.BenchError):
-        model_bench.offsets_from_sweep(table, 1.8, 2, 1e-6)
+        model_bench.offsets_from_bisection(figures, 1.8, 2, 0.08)
+
+
+@pytest.mark.parametrize("offset", [80.0, -80.0, 95.0])
+def test_offsets_fail_for_a_bisection_that_ends_at_the_range(offset):
+    print(f"model bench: a bisection that ends at {offset} mV fails")
+    with pytest.raises(sram_bench.BenchError):
+        model_bench.offsets_from_bisection(bisection_figures([5.0, offset]), 1.8, 2, 0.08)
+
+
+def test_offsets_fail_for_a_missing_figure():
+    print("model bench: a run that printed no offset for an amplifier fails")
+    figures = bisection_figures([5.0, -8.0])
+    del figures["offset1_mv"]
+    with pytest.raises(sram_bench.BenchError):
+        model_bench.offsets_from_bisection(figures, 1.8, 2, 0.08)
+
+
+def test_offset_deck_bisects_every_amplifier(tmp_path, monkeypatch):
+    print("model bench: the offset deck bisects each amplifier's own split and reads every figure")
+    decks = {}
+
+    def fake_run(name, body, folder, header, netlist, table=None):
+        decks[name] = body
+        return "\n".join(f"{key} = {value}" for key, value in bisection_figures([1.5, -2.5, 3.5]).items())
+
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    offsets = model_bench.amplifier_offsets(tmp_path, "header.spice", "netlist.spice", 1.8, 3)
+    assert offsets == pytest.approx([0.0015, -0.0025, 0.0035])
+    body = decks["offsets"]
+    assert body.count("sram_column") == 3
+    for index in range(3):
+        assert f"vsplit{index} bl_src blb_src{index} dc 0" in body
+        assert f"alter vsplit{index} dc = $&middle{index}" in body
+        assert f"let above{index} = v(out{index}) gt 0.9" in body
+    assert f"while step < {model_bench.BISECTIONS}" in body
+    assert "tran" not in body
 
 
 def test_read_sequence_changes_mode_after_a_deselected_cycle():
@@ -110,3 +143,4 @@ def test_read_sequence_of_a_sample_reads_0_right_after_the_opposite_write():
     index = marks[("fast", 0)]
     write = sequence.cycles[index - 1]
     assert write["we"] == 1 and write["address"] == sram_bench.CRITICAL_ROW - 1 and write["data"] == 0xFFFFFFFF
+
