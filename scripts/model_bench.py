@@ -78,7 +78,9 @@ def run_deck(name, body, folder, header, netlist, table=None):
     deck.write_text("\n".join([f"* model bench: {name}", f".include {header}", f".include {netlist}", body, ""]))
     (folder / ".spiceinit").write_text(sram_bench.SPICEINIT)
     log_path = folder / f"{name}.log"
+    before = ngspice_batch.child_cpu_seconds()
     ngspice_batch.run(str(deck), folder, log_path, table or folder / f"{name}.txt", BenchError)
+    log(f"{name} took {ngspice_batch.child_cpu_seconds() - before:.1f} s of CPU")
     return log_path.read_text()
 
 

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -29,6 +30,12 @@ def run(deck, directory, log_path, data_path, error):
         raise error(f"ngspice exited with {result.returncode}, see {log_path}")
     if errors:
         raise error(f"ngspice reported '{errors[0]}', see {log_path}")
+
+
+def child_cpu_seconds():
+    """User and system CPU time of the finished child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_table(path, error, what, fewest=10):

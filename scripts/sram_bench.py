@@ -253,11 +253,11 @@ def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop
     code = "per cycle" if per_cycle else trim
     log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {code}, {netlist} netlist, "
         f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, {settings}, chgtol {CHGTOL:g}, in {deck}")
-    started = clock_time.monotonic()
+    started, cpu = clock_time.monotonic(), ngspice_batch.child_cpu_seconds()
     waves = deck.with_suffix(".waves.txt")
     ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
     spent = clock_time.monotonic() - started
-    log(f"ngspice took {spent:.0f} s")
+    log(f"ngspice took {spent:.0f} s, {ngspice_batch.child_cpu_seconds() - cpu:.0f} s of CPU")
     return waveform.read_table(waves), vdd, spent
 
 
