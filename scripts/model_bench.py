@@ -240,19 +240,22 @@ def read_sequence(modes, codes, both_values):
     With both values, as in the stage decks, each read follows a read of the
     other value: 0 from row 31 after 1 from row 30, then 1 from row 30 again.
     Otherwise one read of 0 from row 31 right after a write of 1s to row 30,
-    the read whose bitlines start from a write. A mode change follows a
-    deselected cycle. Writes take the fast mode's cycle in either mode, as in
-    sram_bench's read_sequence, since the mode pin steers only a read's tail.
+    the read whose bitlines start from a write. A mode change follows two
+    deselected cycles, one in each mode. Writes and deselected cycles take
+    the fast mode's cycle in either mode, as in sram_bench's read_sequence,
+    since the mode pin steers only a read's tail. With both values the later
+    modes read the words that the first one wrote.
     """
     sequence, marks = sram_bench.Sequence(), {}
     for number, mode in enumerate(modes):
         timing, level, code = (FAST if mode == "fast" else LOW_POWER), MODES[mode], codes[mode]
         if number:
             previous = modes[number - 1]
-            sequence.idle(FAST if previous == "fast" else LOW_POWER, MODES[previous], codes[previous])
-        sequence.idle(timing, level, code)
-        sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0, mode=level, trim=code)
-        sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1, data=0xFFFFFFFF, mode=level, trim=code)
+            sequence.idle(FAST, MODES[previous], codes[previous])
+        sequence.idle(FAST, level, code)
+        if not number or not both_values:
+            sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0, mode=level, trim=code)
+            sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1, data=0xFFFFFFFF, mode=level, trim=code)
         if both_values:
             sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW - 1, mode=level, trim=code)
         sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)
@@ -261,6 +264,18 @@ def read_sequence(modes, codes, both_values):
             sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW - 1, mode=level, trim=code)
             marks[(mode, 1)] = len(sequence.cycles) - 1
     return sequence, marks
+
+
+def read_stop(sequence, marks, split_only):
+    """End of the read's simulation: the split curve's end after the fast read of 0, or the last timed read's clock fall.
+
+    An access time is read at the clock's fall, so a timed read runs just past it.
+    """
+    rises, _ = sequence.starts()
+    if split_only:
+        return rises[marks[("fast", 0)]] + SPLIT_WINDOW + 0.5e-9
+    last = max(marks.values())
+    return rises[last] + sequence.cycles[last]["high"] + 0.5e-9
 
 
 def read_events(table, vdd, sequence, marks, with_access, curve=None, capacitance=None):
@@ -393,7 +408,7 @@ def stage_delays(mode, code, folder, header, netlist, vdd):
     lines += [f"xgate{index} latch_en rst_n 0 0 vdd vdd gate_out{index} sky130_fd_sc_hd__nand2b_1"
               for index in range(1, 32)]
     lines += [f".options method={sram_bench.METHOD} chgtol={sram_bench.CHGTOL:g}",
-              ".control", f"tran 5p {1 + 3 * period:g}n 0 {sram_bench.MAX_STEP * 1e12:g}p"]
+              ".control", f"tran 5p {1 + 2 * period + high + 0.5:g}n 0 {sram_bench.MAX_STEP * 1e12:g}p"]
     half = vdd / 2
     for cycle, edge_of_dout in ((2, "fall"), (3, "rise")):
         for name, start, stop in (("dse", "clk", "dse"), ("dlat", "dse", "dlat"), ("open", "dlat", "latch_en")):
@@ -448,11 +463,7 @@ def main(argv):
         sequence, marks = read_sequence(modes, codes, both_values=not one_read)
         saves = ["clk", f"dout{CRITICAL_BIT}", f"xmac.bl{CRITICAL_BIT}", f"xmac.blb{CRITICAL_BIT}",
                  f"xmac.wl{CRITICAL_ROW}", f"xmac.wl{CRITICAL_ROW - 1}", "xmac.tail_fast", "xmac.tail_lp"]
-        # A split alone needs the read only until the split curve's 3 ns after its clock edge
-        stop = None
-        if one_read:
-            rises, _ = sequence.starts()
-            stop = rises[marks[("fast", 0)]] + SPLIT_WINDOW + 0.5e-9
+        stop = read_stop(sequence, marks, one_read)
         table, _, spent = sram_bench.simulate(sequence, None, saves, "model_read", stop=stop)
         events = read_events(table, vdd, sequence, marks, not one_read, curve, capacitance)
         log(f"read took {spent:.0f} s")

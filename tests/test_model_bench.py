@@ -144,3 +144,51 @@ def test_read_sequence_of_a_sample_reads_0_right_after_the_opposite_write():
     write = sequence.cycles[index - 1]
     assert write["we"] == 1 and write["address"] == sram_bench.CRITICAL_ROW - 1 and write["data"] == 0xFFFFFFFF
 
+
+def test_read_sequence_reads_the_second_mode_without_writing_again():
+    print("model bench: the low-power reads follow two fast-cycle deselects and no write")
+    sequence, marks = model_bench.read_sequence(["fast", "low_power"], {"fast": 1, "low_power": 2}, both_values=True)
+    cycles = sequence.cycles
+    assert cycles[0]["cs"] == 0 and cycles[1]["we"] == 1 and cycles[1]["address"] == sram_bench.CRITICAL_ROW
+    change = next(index for index, cycle in enumerate(cycles) if cycle["mode"] == 0)
+    assert [cycle["cs"] for cycle in cycles[change - 1:change + 1]] == [0, 0]
+    assert all(cycle["period"] == sram_bench.FAST["period"] for cycle in cycles[change - 1:change + 1])
+    assert not any(cycle["we"] for cycle in cycles[change:])
+    assert [index for index, cycle in enumerate(cycles) if cycle["period"] == sram_bench.LOW_POWER["period"]] == \
+        [change + 1, marks[("low_power", 0)], marks[("low_power", 1)]]
+
+
+def test_read_stop_ends_a_split_after_its_curve():
+    print("model bench: a split alone stops 3.5 ns after the fast read's clock edge")
+    sequence, marks = model_bench.read_sequence(["fast"], {"fast": 1, "low_power": 1}, both_values=False)
+    rises, end = sequence.starts()
+    stop = model_bench.read_stop(sequence, marks, True)
+    assert stop == pytest.approx(rises[marks[("fast", 0)]] + 3.5e-9)
+    assert stop < end
+
+
+def test_read_stop_runs_the_timed_reads_past_the_last_clock_fall():
+    print("model bench: timed reads stop 0.5 ns after the last read's clock falls")
+    sequence, marks = model_bench.read_sequence(["fast", "low_power"], {"fast": 1, "low_power": 1}, both_values=True)
+    rises, end = sequence.starts()
+    last = marks[("low_power", 1)]
+    assert last == len(sequence.cycles) - 1
+    stop = model_bench.read_stop(sequence, marks, False)
+    assert stop == pytest.approx(rises[last] + sram_bench.LOW_POWER["high"] + 0.5e-9)
+    assert stop < end
+
+
+@pytest.mark.parametrize("mode, stop", [("fast", "27.5n"), ("low_power", "69.5n")])
+def test_stage_deck_stops_after_the_third_clock_fall(tmp_path, monkeypatch, mode, stop):
+    print(f"model bench: the {mode} stage deck stops at {stop}, 0.5 ns after the third cycle's clock falls")
+    decks = {}
+
+    def fake_run(name, body, folder, header, netlist, table=None):
+        decks[name] = body
+        return "dse_ns = 1.0\ndlat_ns = 1.5\nopen_ns = 0.2\ndout_ns = 0.3\n"
+
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    stages = model_bench.stage_delays(mode, 1, tmp_path, "header.spice", "netlist.spice", 1.8)
+    assert f"tran 5p {stop} 0 100p" in decks[f"stages_{mode}"]
+    assert "rise=3 targ v(dout0) val=0.9 rise=LAST" in decks[f"stages_{mode}"]
+    assert stages["sense enable to dlat"] == pytest.approx(1.5e-9)
