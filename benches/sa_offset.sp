@@ -102,14 +102,14 @@ let split100_fast_ok = (out_fast_one gt 0.9*supply) and (out_fast_zero lt 0.1*su
 print split100_fast_ok
 
 * bisect the split, low-power tail
+alter vfast dc = 0
+alter vlp dc = $&supply
 alter vsplit dc = -0.15
 op
 let below_end = v(out) - v(half)
 alter vsplit dc = 0.15
 op
 let above_end = v(out) - v(half)
-alter vfast dc = 0
-alter vlp dc = $&supply
 let low = -0.15
 let high = 0.15
 let step = 0
