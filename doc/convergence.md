@@ -62,7 +62,7 @@ Halving the array setting's step from 100 to 50 ps moves an edge by up to 110 ps
 
 ## The model bench
 
-The model bench's read on the critical column runs at the timing benches' setting, and its stage decks (the delay line, sense enable, amplifiers and output latches without the array) use the same method, reltol and 100 ps maximum step. Its offset ensemble sweeps blb over 160 mV each way in 200 ns at a 2.5 ns maximum step. The run below halves every maximum step at once (`SRAM_BENCH_MAX_STEP=50e-12 MODEL_BENCH_SWEEP_STEP=1.25e-9 signoff sim signoff/sram.toml model --corner tt`, 2026-12-25, against the same command without the variables). Both runs predate three later changes: the routed clock tree in place of two clock-buffer levels, the plain run's column reads after a read instead of right after a write, and the sweep's 200 mV in 350 ns a direction, now 160 mV in 200 ns.
+The model bench's read on the critical column runs at the timing benches' setting, and its stage decks (the delay line, sense enable, amplifiers and output latches without the array) use the same method, reltol and 100 ps maximum step. Its offset ensemble is found by operating points (below). Until 2026-12-26 it swept blb over 160 mV each way in 200 ns at a 2.5 ns maximum step. The run below halves every maximum step at once (`SRAM_BENCH_MAX_STEP=50e-12 MODEL_BENCH_SWEEP_STEP=1.25e-9 signoff sim signoff/sram.toml model --corner tt`, 2026-12-25, against the same command without the variables; MODEL_BENCH_SWEEP_STEP went with the sweep). Both runs predate four later changes: the routed clock tree in place of two clock-buffer levels, the plain run's column reads after a read instead of right after a write, the sweep's 200 mV in 350 ns a direction, later 160 mV in 200 ns, and the bisection in place of the sweep.
 
 | figure | at the bench's steps | halved | shift |
 |---|---|---|---|
@@ -75,7 +75,49 @@ The model bench's read on the critical column runs at the timing benches' settin
 | offset_sigma_mv, sample 1 | 7.892 | 7.893 | 0.001 mV |
 | fail_probability, sample 1 | 6.8e-83 | 6.1e-82 | |
 
-Faster sweeps move the offsets by little. At tt, sample 1, the ensemble gave a mean and sigma of -3.542 and 7.894 mV swept 300 mV each way in 600 ns at a 2 ns step, -3.552 and 7.892 mV at 200 mV in 350 ns, and -3.594 and 7.895 mV at 200 mV in 250 ns. At ss, sample 1, 160 mV in 200 ns gave -5.882 and 8.484 mV against -5.902 and 8.484 mV at 200 mV in 250 ns (runs of 2026-12-25).
+Faster sweeps moved the offsets by little. At tt, sample 1, the ensemble gave a mean and sigma of -3.542 and 7.894 mV swept 300 mV each way in 600 ns at a 2 ns step, -3.552 and 7.892 mV at 200 mV in 350 ns, and -3.594 and 7.895 mV at 200 mV in 250 ns. At ss, sample 1, 160 mV in 200 ns gave -5.882 and 8.484 mV against -5.902 and 8.484 mV at 200 mV in 250 ns (runs of 2026-12-25).
+
+### The model bench, shortened for CI's budget (2026-12-26)
+
+Each deck of the model bench now simulates only what its figures need:
+
+- The plain run's read keeps its fast reads as they were, and then reads in low-power mode the words that the fast reads left in rows 30 and 31, without writing them again. The deselected cycle in low-power mode takes the fast cycle, as the writes do, and the run stops 0.5 ns after the last timed read's clock falls, where its access time is read. The read is 11 cycles and 153.5 ns long, against 13 cycles and 191 ns.
+- The stage decks stop 0.5 ns after the third cycle's clock falls (27.5 ns and 69.5 ns, against 31 and 73 ns). Their figures are equal, so dout0 does not cross half supply after that edge.
+- The offset ensemble is found by bisection (under "Offsets by bisection" below).
+- The samples' and the split run's read (a write of 0 to row 31, a write of 1s to row 30 and the fast read of row 31, stopped 3.5 ns after its clock edge), the bitline's single-frequency AC point and the cells' operating point and wordline sweep are unchanged.
+
+The runs below compare the bench at commit 322caba, run from a copy of it, with the working tree at commit bb79213 (`signoff sim signoff/sram.toml model --corner tt,ss --samples 2 -j 2 --out build/try/model_final`); the old runs were `signoff sim ... model --corner tt --samples 0` and `--corner tt --samples 2 -j 1`, and `--corner ss --samples 2 -j 1`. The CPU seconds come from the bench's own log at bb79213 and from the simulator's processes at 322caba, sampled every 2 s. The machine ran 6 to 18 simulations at once, so they compare only roughly. The pairs in the paragraph after the table ran side by side.
+
+| figure | tt, 322caba | tt, bb79213 | ss, 322caba | ss, bb79213 |
+|---|---|---|---|---|
+| bitline_ff, cell_current_ua | 36.649, 73.245 | the same | 37.329, 60.461 | the same |
+| wordline_to_tail_ns, plain | 0.1748 | 0.1748 | 0.2416 | 0.2416 |
+| split_model_mv / split_column_mv, plain | 200.78 / 177.65 | the same | 205.30 / 184.41 | the same |
+| stage delays, fast: dse, dlat, open, dout (ns) | 0.9548, 1.5383, 0.2318, 0.2730 | the same | 1.4641, 2.2491, 0.3649, 0.4785 | the same |
+| stage delays, low power (ns) | 0.9554, 3.0695, 0.2384, 0.2729 | the same | 1.4643, 6.8414, 0.3704, 0.4773 | the same |
+| access_model_fast_ns / access_column_fast_ns | 2.9979 / 3.0946 | the same | 4.5567 / 4.7436 | the same |
+| access_model_lp_ns / access_column_lp_ns | 4.5362 / 4.6282 | 4.5362 / 4.6268 | 9.1535 / 9.3305 | 9.1535 / 9.3327 |
+| access_error_fast_pct / access_error_lp_pct | 3.125 / 1.987 | 3.125 / 1.958 | 3.940 / 1.897 | 3.940 / 1.920 |
+| access_error_pct (the row) | 3.125 | 3.125 | 3.940 | 3.940 |
+| split_model_mv / split_column_mv, samples 1 and 2 | 187.09 / 164.55, 205.66 / 180.52 | the same | 182.64 / 162.20, 213.78 / 190.13 | the same |
+| offset_mean_mv, sample 1 / 2 | -3.594 / -4.412 | -3.685 / -4.505 | -5.882 / -6.677 | -6.120 / -6.922 |
+| offset_sigma_mv, sample 1 / 2 | 7.896 / 6.406 | 7.894 / 6.406 | 8.484 / 6.721 | 8.499 / 6.723 |
+| change of each amplifier's offset, samples 1 and 2 | | -0.127 to -0.058 mV | | -0.293 to -0.197 mV |
+| fail_probability, sample 1 / 2 (the row) | 2.4e-93 / 9.9e-134 | 2.7e-93 / 1.3e-133 | 6.0e-72 / 7.5e-110 | 1.4e-71 / 1.4e-109 |
+| CPU, plain run: read, fast stages, low-power stages (s) | 300, 46, 50 | 250, 50, 56 | 306, 41, 60 | 256, 48, 67 |
+| CPU, samples 1 and 2: read, offsets (s) | 75 and 70, 91 and 94 | 70 and 73, 35 and 33 | 73 and 68, 95 and 105 | 75 and 71, 54 and 45 |
+
+The bitline and cell decks took under 3 s each in every run. The low-power access moved by 1.4 ps at tt and 2.2 ps at ss, and every other plain figure is unchanged to the printed digit. The plain run's pins are the same as before until its last fast read ends, and every sample's read is the same deck as before, so their figures are equal. Each amplifier's offset moved by under 0.3 mV (largest at ss) and the same way, as in sa_offset: the 200 ns ramps' mean of the two directions had not converged. The failure probabilities keep their order of magnitude.
+
+The CPU seconds in the table drift with the machine's load. Run in pairs, side by side, from the same run folders and with the simulator's resource report (tt, 2026-12-26), the plain run's read took 291.8 s of CPU, 35,587 iterations and 6,853 time points at 322caba against 245.9 s, 30,187 iterations and 5,734 time points at bb79213, and the offsets deck of tt sample 1 took 69.4 s (a 420 ns transient, 301 time points, 1,415 iterations) against 32.2 s (22 operating points, 633 iterations), of which about 11 s each is the reading of the 16 extracted columns. The stage decks, rerun side by side the same way, took 40.8 s and 47.3 s (fast and low power, 6704 and 7956 iterations) at 322caba against 37.7 s and 46.3 s (6412 and 7670 iterations) at bb79213, with equal figures.
+
+The split run of the planted fault (tests/faults/wordline_driver_narrow.patch) reads the same deck as before. On a patched copy of the working tree at bb79213, `signoff sim signoff/sram.toml model_split --corner tt` gave split_model_mv = 0.03 mV, below the row's 81 mV, as before. Without the patch the same command gave 206.24 mV at bb79213 and at 322caba.
+
+Three other cuts were tried and not kept:
+
+- Starting the read with the write of row 31, without the deselected cycle after reset, moved the split at the tail by up to 1.08 mV (split_model_mv 205.30 to 204.22 at ss, plain run) and by 0.87 mV at tt, sample 1, more than the 1 mV that a split may move, so the cycle stays.
+- KLU in the stage decks took 3749 iterations for the operating point against 44 with Sparse, and 48 s against 37 s for the fast deck at tt, with dse 0.4 ps later.
+- DC sweeps in place of the bisection in sa_offset (301 points of 1 mV and 401 of 10 uV around the crossing, each way) took 13,863 iterations for the 1,404 points, 8.5 s of CPU against 3.9 s for the ramps of that sample (tt, sample 1), and the bisection of the model's 16 amplifiers with Sparse took 246 s against 30 to 54 s with KLU.
 
 ## The offset benches, shortened for CI's budget
 
@@ -85,11 +127,45 @@ sa_offset (`benches/sa_offset.sp`, 30 mismatch samples at each of five corners, 
 |---|---|---|---|---|---|
 | sweeps 1.5 and 3 us, 2 ns step (before) | 6.8781 | 7.1803 | 7.29 / 7.37 | | 6.4 |
 | sweeps 0.75 and 1.5 us, 2 ns step | 6.8785 | 7.1763 | 7.28 / 7.35 | 0.08 / 0.27 against the row above | 4.2 |
-| sweeps 0.75 and 1.5 us, 4 ns step (sa_offset now) | 6.8765 | 7.1753 | 7.28 / 7.35 | 0.05 / 0.03 against the row above | 2.6 |
+| sweeps 0.75 and 1.5 us, 4 ns step (until the bisection below) | 6.8765 | 7.1753 | 7.28 / 7.35 | 0.05 / 0.03 against the row above | 2.6 |
 
 Halving the sweep time moved each direction's crossing by about 1 mV (fast) and 2 mV (low power), the amplifier's lag, which cancels in the mean of the two directions; the input pair's margin, read on the up sweep, moved by 3 mV (it is printed, not judged). Halving the new deck's 4 ns step to 2 ns moved no sample's offset by more than 0.05 mV. Every sample still resolved the 100 mV splits in both modes.
 
-The model bench's offset ensemble (16 amplifiers, each in its own extracted column, 160 mV each way in 200 ns) now runs with device bypass, which skips the 512 cells that hold still with their wordlines low. On the ensemble of tt sample 1 (scratch runs by hand of the bench's offsets deck of 2026-12-26, /tmp/offb, not kept) it moved no offset by more than 3 uV, and took 46 s of CPU against 56 s. Halving that sweep's time instead was tried and not taken: it moved every amplifier's offset by 0.18 to 0.23 mV the same way, so the ensemble's mean by 0.21 mV.
+The model bench's offset ensemble (16 amplifiers, each in its own extracted column, 160 mV each way in 200 ns) then ran with device bypass, which skips the 512 cells that hold still with their wordlines low. On the ensemble of tt sample 1 (scratch runs by hand of the bench's offsets deck of 2026-12-26, /tmp/offb, not kept) it moved no offset by more than 3 uV, and took 46 s of CPU against 56 s. Halving that sweep's time instead was tried and not taken: it moved every amplifier's offset by 0.18 to 0.23 mV the same way, so the ensemble's mean by 0.21 mV.
+
+### Offsets by bisection (2026-12-26)
+
+Both offset benches now find each amplifier's offset without a ramp. The split between bl and blb is set by its own source (dc value) and bisected by operating points, twenty halvings from the whole range, towards the split at which out sits at half supply. The range is 150 mV each way in sa_offset and 80 mV each way in the model's ensemble, and a run whose output does not cross inside it fails. sa_offset bisects once with each tail, takes the input pair's margin at the fast tail's balance point, and then checks the 100 mV splits in two 100 ns transients at the 4 ns step that the ramps had. Each transient starts from the operating point at a split of +100 mV, where out must be above 90% of the supply, reverses the split over 5 to 6 ns, as the ramp deck did after its sweeps, and must read below 10% at 100 ns, 94 ns after the reversal, as before. The model's ensemble bisects all 16 splits at once, one operating point for every halving, with KLU, because Sparse reorders the 16 columns' matrix at every operating point (3.4 s of the 4.7 s that one took). Device bypass is off there, since it saves nothing on an operating point.
+
+The runs below compare the two decks sample by sample with the same seeds, at the circuits of commit 322caba. The ramps ran from a copy of that commit (`signoff sim signoff/sram.toml sa_offset --corner tt -j 2 --out build/try/sa_before_tt`, and the same at ss), the bisection from the working tree with the deck of commit 1183a44 (the same command with `--out build/try/sa_after_tt`). The CPU seconds are the mean of samples 1 to 5 at the corner, rerun one at a time by hand from the same run folders; the signoff runs themselves, beside about eight other simulations, took 139 and 160 s of CPU (ramps) against 91 and 98 s (bisection) at tt and ss.
+
+| figure | tt, ramps | tt, bisection | ss, ramps | ss, bisection |
+|---|---|---|---|---|
+| offset_mv, sigma of 30 (the row) | 6.8765 | 6.8799 | 7.1753 | 7.1832 |
+| offset_mv, change of each sample | | -0.148 to -0.091 | | -0.195 to -0.151 |
+| offset_lp_mv, sigma of 30 | 7.2787 | 7.2859 | 7.3481 | 7.3683 |
+| offset_lp_mv, change of each sample | | -0.414 to -0.350 | | -0.697 to -0.567 |
+| pair_margin_mv, mean of 30 | 221.86 | 226.74 | 88.18 | 93.78 |
+| pair_margin_mv, change of each sample | | +4.63 to +5.24 | | +5.23 to +6.04 |
+| split100_fast_ok, split100_lp_ok | 1 in all 30 | 1 in all 30 | 1 in all 30 | 1 in all 30 |
+| out at split100's 1, fast / low power (V) | 1.7922 to 1.7940 / 1.7867 to 1.7892 | the same within 0.01 mV | 1.6196 to 1.6198 / 1.6182 to 1.6189 | the same within 0.01 mV |
+| out at split100's 0, fast / low power (mV) | 1.5 / 0.9 at most | 2.0 / 1.2 at most | 0.4 / 0.5 at most | 0.03 / 0.01 at most |
+| CPU a run (s) | 2.92 | 1.96 | 3.39 | 2.25 |
+
+Every sample's fast offset, the figure that the row judges, moved by under 0.2 mV. The low-power offset and the pair margin moved further, all the same way, because the ramps' mean of the two directions had not converged there. Slower ramps of the old deck move both towards the bisection (a copy of each sample's deck with longer sweeps, run by hand):
+
+| sample | ramps of 0.75 / 1.5 us (bench) | 1.5 / 3 us | 3 / 6 us | 6 / 12 us | bisection |
+|---|---|---|---|---|---|
+| tt 1, offset_mv | 4.742 | 4.721 | 4.640 | 4.635 | 4.637 |
+| tt 1, offset_lp_mv | 13.434 | 13.388 | 13.257 | 13.010 | 13.064 |
+| tt 1, pair_margin_mv | 228.29 | 231.04 | 232.26 | 232.68 | 233.12 |
+| ss 28, offset_mv | -18.957 | -19.024 | -19.128 | -19.179 | -19.138 |
+| ss 28, offset_lp_mv | -11.347 | -11.612 | -11.797 | -12.106 | -12.045 |
+| ss 28, pair_margin_mv | 81.48 | 84.28 | 85.86 | 86.49 | 87.05 |
+
+The amplifier and its output stage hold no second state. DC sweeps of the split on every one of the 60 samples, each tail, up and down over 150 mV each way in 2 mV steps and then over 0.5 mV each way around the offset in 10 uV steps, crossed half supply once, at the same split both ways to the last printed digit, and within 0.3 uV of the bisection. A DC sweep in ngspice starts each point from the last one, so it would show a hysteresis: a latch swept the same way crossed at 1.45 V going up and 0.35 V going down. Halving the transients' 4 ns step to 2 ns moved no output level by more than 0.8 mV on samples 1 and 2 at tt and ss.
+
+On the model bench, each amplifier's bisected offset lies within 0.13 mV of its ramp's at tt and within 0.3 mV (0.293 mV at most) at ss (samples 1 and 2, in the model bench's table above).
 
 ## The leakage bench's settling
 
