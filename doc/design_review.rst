@@ -468,8 +468,9 @@ unless it names another run.
        the leakage bench stops at 60 ns (doc/convergence.md). The read
        benches and the model run on the read netlist, without the decoder
        parts that their rows never switch (doc/macro_netlists.md); the
-       offset bench sweeps in half the time at twice the step, and the
-       model's offset ensemble runs with bypass (doc/convergence.md).
+       offset bench and the model's offset ensemble bisect each offset by
+       operating points, and the model's plain run reads low power without
+       writing again (doc/convergence.md).
      - .ci/run's closing line: 41.2 minutes and 191.2 core-minutes, within
        both, against 46.0 and 217.3 at d183ed4 on the same circuits; two
        later runs on the same circuits (e284080, fd895f2) took 43.0 and 39.8
