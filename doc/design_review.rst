@@ -39,9 +39,10 @@ Findings of the plan review
      - breaks binding rows
      - The output inverter is skewed (lvt 4/0.35 pull-up over a 0.42/2
        pull-down) to trip at the balance level.
-     - sa_offset sweeps both ways, fails when out does not cross, prints the
-       pair margin, and checks a 100 mV split in both modes
-       (split100_fast_ok, split100_lp_ok). Runs at all five corners.
+     - sa_offset bisects the split at which out crosses half supply, fails
+       when out does not cross within 150 mV each way, prints the pair
+       margin, and checks a 100 mV split in both modes (split100_fast_ok,
+       split100_lp_ok). Runs at all five corners.
    * - DR3
      - The latch opened with the tail, so dout showed the amplifier's idle
        level and the access time measured the delay-line tap.
@@ -467,8 +468,9 @@ unless it names another run.
        the leakage bench stops at 60 ns (doc/convergence.md). The read
        benches and the model run on the read netlist, without the decoder
        parts that their rows never switch (doc/macro_netlists.md); the
-       offset bench sweeps in half the time at twice the step, and the
-       model's offset ensemble runs with bypass (doc/convergence.md).
+       offset bench and the model's offset ensemble bisect each offset by
+       operating points, and the model's plain run reads low power without
+       writing again (doc/convergence.md).
      - .ci/run's closing line: 41.2 minutes and 191.2 core-minutes, within
        both, against 46.0 and 217.3 at d183ed4 on the same circuits; two
        later runs on the same circuits (e284080, fd895f2) took 43.0 and 39.8
