@@ -465,6 +465,66 @@ def read_timing(table, vdd, sequence, marks, mode):
     return figures
 
 
+def done_leads(table, vdd, sequence, marks):
+    """Time by which the read-done latch ends dlat before the clock falls at the control logic, each timed read.
+
+    The output latches close at whichever comes first, so a small or negative
+    lead means the clock's fall, not the done latch, ends the read.
+    """
+    needed = ["time", "xmac.dlat", "xmac.clk_ctrl"]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+    rises, _ = sequence.starts()
+    leads = {}
+    for name, (cycle, _) in marks.items():
+        if not name.endswith("_ns"):
+            continue
+        start = rises[cycle]
+        dlat_on = first_crossing(table, "xmac.dlat", vdd / 2, True, start)
+        dlat_off = first_crossing(table, "xmac.dlat", vdd / 2, False, dlat_on)
+        clock_fall = first_crossing(table, "xmac.clk_ctrl", vdd / 2, False, start)
+        leads[name] = clock_fall - dlat_off
+    return leads
+
+
+def write_precharge_margins(table, vdd, sequence, row=CRITICAL_ROW):
+    """pre_n's fall through 90% minus the row's wordline fall through 10%, in every write of the row.
+
+    A write's wordline stays on until the clock falls, so precharge races it
+    there and not in a read, whose wordline the tail cuts early. Each write is
+    named by the bit it writes to column 31 and by its cycle.
+    """
+    needed = ["time", "clk", "xmac.pre_n", f"xmac.wl{row}"]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+    rises, _ = sequence.starts()
+    margins = {}
+    for cycle, (settings, start) in enumerate(zip(sequence.cycles, rises)):
+        if not (settings["cs"] and settings["we"] and settings["address"] == row):
+            continue
+        clock_fall = first_crossing(table, "clk", vdd / 2, False, start)
+        wordline_on = first_crossing(table, f"xmac.wl{row}", vdd / 2, True, start)
+        if wordline_on > clock_fall:
+            raise waveform.WaveformError(f"write of row {row} in cycle {cycle}: the wordline rises only after "
+                                         "the clock has fallen")
+        wordline_off = first_crossing(table, f"xmac.wl{row}", 0.1 * vdd, False, wordline_on)
+        precharge = first_crossing(table, "xmac.pre_n", 0.9 * vdd, False, clock_fall - 0.5e-9)
+        margins[f"write{settings['data'] >> CRITICAL_BIT & 1}_cycle{cycle}"] = precharge - wordline_off
+    if not margins:
+        raise waveform.WaveformError(f"the sequence writes no word to row {row}")
+    return margins
+
+
+def worst_precharge(margins):
+    """The least precharge margin, as (cycle's name, seconds)."""
+    if not margins:
+        raise waveform.WaveformError("no read or write to take a precharge margin from")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
 def measure_reads(table, vdd, sequence, marks):
     rises, _ = sequence.starts()
     times = {}
@@ -538,10 +598,28 @@ def read_bench(mode):
         print(f"{name[:-3]}_split_mv = {figures['split'] * 1e3:.2f}")
     print(f"split_mv = {min(splits) * 1e3:.2f}")
     print(f"split_max_mv = {max(splits) * 1e3:.2f}")
+    for name, figures in timing_figures.items():
+        print(f"{name[:-3]}_latch_margin_ns = {figures['latch'] * 1e9:.4f}")
+        print(f"{name[:-3]}_latch_open_ns = {figures['open'] * 1e9:.4f}")
+        print(f"{name[:-3]}_output_held_ns = {figures['held'] * 1e9:.4f}")
     print(f"latch_margin_ns = {min(f['latch'] for f in timing_figures.values()) * 1e9:.4f}")
     print(f"latch_open_ns = {min(f['open'] for f in timing_figures.values()) * 1e9:.4f}")
     print(f"output_held_ns = {min(f['held'] for f in timing_figures.values()) * 1e9:.4f}")
-    print(f"precharge_margin_ns = {min(f['precharge'] for f in timing_figures.values()) * 1e9:.4f}")
+
+    # Lead of the read-done latch over the clock's fall
+    leads = done_leads(table, vdd, sequence, marks)
+    for name, seconds in leads.items():
+        print(f"{name[:-3]}_done_lead_ns = {seconds * 1e9:.4f}")
+    print(f"done_lead_ns = {min(leads.values()) * 1e9:.4f}")
+
+    # Precharge margin over the timed reads and the writes of row 31
+    precharge = {name[:-3]: figures["precharge"] for name, figures in timing_figures.items()}
+    precharge.update(write_precharge_margins(table, vdd, sequence))
+    for name, seconds in precharge.items():
+        print(f"{name}_precharge_margin_ns = {seconds * 1e9:.4f}")
+    name, least = worst_precharge(precharge)
+    log(f"least precharge margin in {name}")
+    print(f"precharge_margin_ns = {least * 1e9:.4f}")
     name, worst = waveform.worse_access(times)
     log(f"worse read is {name}")
     print(f"access_ns = {worst * 1e9:.4f}")
