@@ -7,11 +7,14 @@
 * copy drew about 0.9 pJ a cycle at tt, in every read and write.
 .subckt wordline_replica row_en wl_replica vdd vss
 
-* group enable copy, NAND2 with its second input tied on, full size so row_en sees its old load
+* group enable copy, the row decoder's NAND3 with the group and cut_n inputs
+* tied on, full size so row_en sees its old load and eb the real one's
 xen0 eb row_en e_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as the row decoder's group enable
-xen1 e_1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xen1 e_1 vdd e_2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as xe0n1, the group input
+xen2 e_2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as xe0n2, the cut_n input
 xep0 eb row_en vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xep1 eb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ held off, drain load only
+xep2 eb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as xe0p2, held off; its drain slows eb's rise, and so the replica's fall, as on a real row
 * the group driver's gates at full size, so the nand sees its old load
 xebn vss eb vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0 as=0 pd=0 ps=0 $ three quarters of xfn, gate only
 xebp vdd eb vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0 as=0 pd=0 ps=0 $ three quarters of xfp, gate only
