@@ -432,9 +432,10 @@ def read_timing(table, vdd, sequence, marks, mode):
     clock's fall if that comes first. The open time is latch_en's fall minus
     its rise, both at half supply at the far end. The hold is the first move
     of sa_out31 by a tenth of the supply from its level at the close, after
-    the tails have turned off, minus the close; a read whose sa_out31 does not
-    move before the next rising edge holds for that whole time. The precharge
-    margin is pre_n's fall through 90% minus the fall of wordline 31 through 10%.
+    the tails have turned off, minus the close, interpolated between time
+    points; a read whose sa_out31 does not move before the next rising edge
+    holds for that whole time. The precharge margin is pre_n's fall through
+    90% minus the fall of wordline 31 through 10%.
     """
     rises, _ = sequence.starts()
     time, tail = table["time"], TAILS[mode]
@@ -456,11 +457,11 @@ def read_timing(table, vdd, sequence, marks, mode):
         resolved = [t for t in waveform.crossings(time, amplifier, vdd / 2) if enable < t < min(close, clock_fall)]
         held_level = waveform.value_at(time, amplifier, close)
         following = rises[cycle + 1] if cycle + 1 < len(rises) else time[-1]
-        moved = [t for t, level in zip(time, amplifier) if close < t < following and abs(level - held_level) > 0.1 * vdd]
+        moved = waveform.first_departure(time, amplifier, close, following, held_level, 0.1 * vdd)
         wordline_off = first_crossing(table, f"xmac.wl{CRITICAL_ROW}", 0.1 * vdd, False, start)
         precharge = first_crossing(table, "xmac.pre_n", 0.9 * vdd, False, clock_fall - 0.5e-9)
         figures[name] = {"split": abs(split), "latch": latch - (resolved[-1] if resolved else enable),
-                         "open": close - latch, "held": (moved[0] if moved else following) - close,
+                         "open": close - latch, "held": (following if moved is None else moved) - close,
                          "precharge": precharge - wordline_off}
     return figures
 

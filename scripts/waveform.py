@@ -122,6 +122,24 @@ def largest_move(time, values, start, stop):
     return max((value - window[0] for value in window), key=abs)
 
 
+def first_departure(time, values, start, stop, level, band):
+    """First time after start and before stop at which a trace is band away from level, interpolated, or None."""
+    if not start < stop:
+        raise WaveformError(f"the window from {start:.4g} s to {stop:.4g} s is empty")
+    previous = (start, value_at(time, values, start))
+    if abs(previous[1] - level) > band:
+        return start
+    for when, value in zip(time, values):
+        if not start < when < stop:
+            continue
+        if abs(value - level) > band:
+            edge = level + band if value > level else level - band
+            fraction = (edge - previous[1]) / (value - previous[1])
+            return previous[0] + fraction * (when - previous[0])
+        previous = (when, value)
+    return None
+
+
 def charge(time, current, start, stop):
     """Integral of a current from start to stop, trapezoidal, with both ends interpolated."""
     if not time[0] <= start < stop <= time[-1]:

@@ -112,3 +112,25 @@ def test_table_refuses_bad_files(name):
     print(f"reading {name} must fail")
     with pytest.raises(waveform.WaveformError):
         waveform.read_table(CASES / name)
+
+
+def test_first_departure_is_interpolated_between_time_points():
+    print("a trace falls from 1.6 V at 1 V/ns from 2 ns, sampled every 0.4 ns: it is 0.18 V down at 2.18 ns")
+    time = [index * 0.4e-9 for index in range(15)]
+    values = [1.6 - max(0.0, when - 2e-9) * 1e9 for when in time]
+    when = waveform.first_departure(time, values, 1e-9, 5e-9, 1.6, 0.18)
+    print(when)
+    assert when == pytest.approx(2.18e-9, abs=1e-12)
+
+
+def test_first_departure_either_way_and_none_when_the_trace_holds():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    rising = [0.0, 0.0, 0.4, 0.4]
+    assert waveform.first_departure(time, rising, 0.5e-9, 3e-9, 0.0, 0.1) == pytest.approx(1.25e-9)
+    assert waveform.first_departure(time, rising, 0.5e-9, 3e-9, 0.4, 0.1) == pytest.approx(0.5e-9)
+    assert waveform.first_departure(time, rising, 0.5e-9, 1.2e-9, 0.0, 0.1) is None
+
+
+def test_first_departure_of_an_empty_window_fails():
+    with pytest.raises(waveform.WaveformError, match="empty"):
+        waveform.first_departure([0.0, 1e-9], [0.0, 1.0], 1e-9, 1e-9, 0.0, 0.1)
