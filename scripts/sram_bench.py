@@ -2,8 +2,8 @@
 # Macro benches
 """Transistor benches of the whole macro, run by signoff as command benches.
 
-    sram_bench.py array | array_converged | read_fast | read_lp | energy | energy_lp | full | trim
-                  | trim_sweep | trim_sweep_lp
+    sram_bench.py array | array_converged | read_fast | read_fast_low_hot | read_lp | energy | energy_lp
+                  | full | trim | trim_sweep | trim_sweep_lp
 
 Each one writes a deck in $SIGNOFF_DIR around the critical-path netlist,
 runs ngspice, and prints its figures as name = number. The read, energy and
@@ -398,6 +398,37 @@ def read_sequence(timing, mode):
     return sequence, marks
 
 
+def low_hot_sequence():
+    """The fast reads of read_sequence that set the rows at 1.62 V and 85 C, each after the cycles it follows there.
+
+    In read_fast at 1.62 V and 85 C at tt, ss and ff, the read of 1 after a
+    write set the access time, the greatest split and the shortest hold, and
+    the reads of 0 after a write and after a read the least split and the
+    shortest open time (doc/convergence.md). The read of 1 after a read and
+    the read of 0 after a deselected cycle were never the worst, and are left
+    out with the read of row 30 and the deselected cycle before them.
+    """
+    sequence = Sequence()
+    sequence.idle(FAST, 1)
+    marks = {}
+
+    # Read 1 after writes of 1 to row 31 and 0 to row 30
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0xFFFFFFFF)
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1, data=0)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read1_after_write_ns"] = (len(sequence.cycles) - 1, 1)
+
+    # Read 0 after writes of 0 to row 31 and 1s to row 0, and after a read of row 0
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0)
+    sequence.add(FAST, cs=1, we=1, address=0, data=0xFFFFFFFF)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read0_after_write_ns"] = (len(sequence.cycles) - 1, 0)
+    sequence.add(FAST, cs=1, we=0, address=0)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read0_after_read_ns"] = (len(sequence.cycles) - 1, 0)
+    return sequence, marks
+
+
 def first_crossing(table, trace, level, rising, after):
     """First crossing of level by trace after a time."""
     found = [t for t in waveform.crossings(table["time"], table[trace], level, rising) if t > after]
@@ -578,21 +609,31 @@ def worst_bitlines(figures):
             "kick_split": max(f["kick_split"] for f in figures.values())}
 
 
-def read_bench(mode):
+def read_bench(mode, low_hot=False):
+    """The timed reads of read_sequence, or of low_hot_sequence for the fast rows at 1.62 V and 85 C."""
     code = trim_code(mode, os.environ["SIGNOFF_PROCESS"])
     timing = FAST if mode == "fast" else LOW_POWER
-    sequence, marks = read_sequence(timing, MODES[mode])
+    if low_hot:
+        sequence, marks = low_hot_sequence()
+    else:
+        sequence, marks = read_sequence(timing, MODES[mode])
     saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.xrows.d0"]
-    table, vdd, spent = simulate(sequence, code, saves, f"read_{mode}")
+    table, vdd, spent = simulate(sequence, code, saves, f"read_{mode}{'_low_hot' if low_hot else ''}")
     times = measure_reads(table, vdd, sequence, marks)
     for name, seconds in times.items():
         print(f"{name} = {seconds * 1e9:.4f}")
+
+    # Disturb and decode checks, where the sequence has them
     rises, _ = sequence.starts()
-    cycle, value = marks["row31_kept"]
-    kept = waveform.read_errors(table["time"], table["clk"], bit_traces(table, [CRITICAL_BIT]), vdd,
-                                [(rises[cycle] - 1e-9, {CRITICAL_BIT: value})])
-    print(f"disturb_errors = {len(kept)}")
-    print(f"d0_margin_ns = {decode_margin(table, vdd, sequence, marks) * 1e9:.4f}")
+    if "row31_kept" in marks:
+        cycle, value = marks["row31_kept"]
+        kept = waveform.read_errors(table["time"], table["clk"], bit_traces(table, [CRITICAL_BIT]), vdd,
+                                    [(rises[cycle] - 1e-9, {CRITICAL_BIT: value})])
+        print(f"disturb_errors = {len(kept)}")
+    if "write_after_row31" in marks:
+        print(f"d0_margin_ns = {decode_margin(table, vdd, sequence, marks) * 1e9:.4f}")
+
+    # Split, latch and hold of each timed read
     timing_figures = read_timing(table, vdd, sequence, marks, mode)
     splits = [figures["split"] for figures in timing_figures.values()]
     for name, figures in timing_figures.items():
@@ -861,6 +902,7 @@ def trim_sweep_bench(mode):
 def main(argv):
     benches = {"array": lambda: array_bench(ARRAY), "array_converged": lambda: array_bench(TIMING),
                "read_fast": lambda: read_bench("fast"),
+               "read_fast_low_hot": lambda: read_bench("fast", low_hot=True),
                "read_lp": lambda: read_bench("low_power"), "energy": lambda: energy_bench("fast"),
                "energy_lp": lambda: energy_bench("low_power"), "full": full_bench, "trim": trim_bench,
                "trim_sweep": lambda: trim_sweep_bench("fast"), "trim_sweep_lp": lambda: trim_sweep_bench("low_power")}

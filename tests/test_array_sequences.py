@@ -203,3 +203,37 @@ def test_a_stop_past_the_sequence_stops_the_bench(tmp_path, monkeypatch):
     with pytest.raises(sram_bench.BenchError, match="outside the sequence"):
         sram_bench.simulate(sequence, None, ["clk"], "late", stop=end + 1e-9)
     assert not list(tmp_path.iterdir())
+
+
+def test_low_hot_sequence_keeps_its_reads_after_the_same_cycles_as_read_fast():
+    print("low-hot sequence: the reads it keeps follow the same two cycles as in read_fast's sequence")
+    full, full_marks = sram_bench.read_sequence(sram_bench.FAST, 1)
+    short, marks = sram_bench.low_hot_sequence()
+    assert sorted(marks) == ["read0_after_read_ns", "read0_after_write_ns", "read1_after_write_ns"]
+    keys = ("cs", "we", "address", "data", "mode", "period", "high")
+    for name, (index, value) in marks.items():
+        full_index, full_value = full_marks[name]
+        assert value == full_value
+        for back in range(3):
+            kept, original = short.cycles[index - back], full.cycles[full_index - back]
+            assert {key: kept[key] for key in keys} == {key: original[key] for key in keys}, (name, back)
+    assert len(short.cycles) < len(full.cycles)
+
+    # Each timed read moves dout31, and reads the word last written
+    memory, dout = {}, 0
+    timed = {index: value for index, value in marks.values()}
+    for index, cycle in enumerate(short.cycles):
+        if cycle["cs"] and cycle["we"]:
+            memory[cycle["address"]] = cycle["data"] >> sram_bench.CRITICAL_BIT & 1
+        elif cycle["cs"]:
+            value = memory[cycle["address"]]
+            if index in timed:
+                assert value == timed[index] and value != dout, index
+            dout = value
+
+
+def test_low_hot_sequence_writes_row_31_for_the_precharge_margin():
+    sequence, _ = sram_bench.low_hot_sequence()
+    writes = [cycle for cycle in sequence.cycles
+              if cycle["cs"] and cycle["we"] and cycle["address"] == sram_bench.CRITICAL_ROW]
+    assert sorted(cycle["data"] for cycle in writes) == [0, 0xFFFFFFFF]
