@@ -49,6 +49,13 @@ RELTOL = float(os.environ.get("SRAM_BENCH_RELTOL", "1e-4"))
 CHGTOL = float(os.environ.get("SRAM_BENCH_CHGTOL", "1e-14"))
 TIMING = {"reltol": RELTOL}
 
+# read_lp's reads end by about 11 ns into its 20 ns high phase and its
+# deselected cycles hold still, so 1575 of its 8970 time points at ss sat at
+# the 100 ps cap. A 200 ps cap moves no figure at tt or ss by 10 ps or 1 mV
+# against 100 ps; 400 ps moved the greatest split at ss by 1.8 mV against
+# 200 ps, so it is not used (doc/convergence.md).
+LOW_POWER_MAX_STEP = float(os.environ.get("SRAM_BENCH_LP_MAX_STEP", "200e-12"))
+
 # The array bench judges an error count, read 2 ns after dout settles, so it
 # runs looser: reltol 1e-3, a truncation tolerance of 15 (default 7) and
 # device bypass. On an 85 ns stretch of its column run at tt these move every
@@ -166,7 +173,7 @@ def pwl(points, high):
     return " ".join(f"{when * 1e9:.4f}n {level * high:.4g}" for when, level in points)
 
 
-def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
+def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings, max_step=MAX_STEP):
     subckt, bits = NETLISTS[netlist]
     if netlist == "reads":
         (path.parent / "row_decoder_reads.spice").write_text(make_netlists.read_decoder_text(ROOT))
@@ -217,7 +224,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
               "set wr_singlescale",
               "set wr_vecnames",
               f"save {' '.join(saves)}",
-              f"tran 10p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.4g}p",
+              f"tran 10p {stop * 1e9:.3f}n 0 {max_step * 1e12:.4g}p",
               f"wrdata {path.with_suffix('.waves.txt')} {' '.join(saves)}",
               ".endc",
               ".end",
@@ -225,7 +232,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
     path.write_text("\n".join(lines))
 
 
-def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop=None):
+def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop=None, max_step=MAX_STEP):
     """Simulate the sequence, to its end or to an earlier stop; the pins keep every cycle's edges.
 
     The read netlist holds the wordline drivers of make_netlists.READ_ROWS
@@ -247,12 +254,13 @@ def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop
     if (trim is None) != per_cycle:
         raise BenchError(f"{name}: give the trim code either as a static code or in every cycle, not both or neither")
     deck = folder / f"{name}.sp"
-    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist, settings)
+    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist, settings,
+               max_step)
 
     (folder / ".spiceinit").write_text(SPICEINIT)
     code = "per cycle" if per_cycle else trim
     log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {code}, {netlist} netlist, "
-        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, {settings}, chgtol {CHGTOL:g}, in {deck}")
+        f"{METHOD} at {max_step * 1e12:.4g} ps, {settings}, chgtol {CHGTOL:g}, in {deck}")
     started = clock_time.monotonic()
     waves = deck.with_suffix(".waves.txt")
     ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
@@ -618,7 +626,8 @@ def read_bench(mode, low_hot=False):
     else:
         sequence, marks = read_sequence(timing, MODES[mode])
     saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.xrows.d0"]
-    table, vdd, spent = simulate(sequence, code, saves, f"read_{mode}{'_low_hot' if low_hot else ''}")
+    table, vdd, spent = simulate(sequence, code, saves, f"read_{mode}{'_low_hot' if low_hot else ''}",
+                                 max_step=LOW_POWER_MAX_STEP if mode == "low_power" else MAX_STEP)
     times = measure_reads(table, vdd, sequence, marks)
     for name, seconds in times.items():
         print(f"{name} = {seconds * 1e9:.4f}")

@@ -237,3 +237,35 @@ def test_low_hot_sequence_writes_row_31_for_the_precharge_margin():
     writes = [cycle for cycle in sequence.cycles
               if cycle["cs"] and cycle["we"] and cycle["address"] == sram_bench.CRITICAL_ROW]
     assert sorted(cycle["data"] for cycle in writes) == [0, 0xFFFFFFFF]
+
+
+@pytest.mark.parametrize("max_step, text", [(None, " 0 100p"), (200e-12, " 0 200p")])
+def test_deck_takes_the_maximum_step_given(max_step, text, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    sequence, _ = sram_bench.read_sequence(sram_bench.LOW_POWER, 0)
+    deck = tmp_path / "deck.sp"
+    extra = {} if max_step is None else {"max_step": max_step}
+    sram_bench.write_deck(deck, sequence, 1, ["clk"], 100e-9, 1.8, "column", sram_bench.TIMING, **extra)
+    tran = [line for line in deck.read_text().splitlines() if line.startswith("tran ")]
+    print(tran)
+    assert tran == [f"tran 10p 100.000n{text}"]
+
+
+@pytest.mark.parametrize("bench, mode, step", [("read_fast", "fast", 100e-12),
+                                               ("read_fast_low_hot", "fast", 100e-12),
+                                               ("read_lp", "low_power", 200e-12)])
+def test_read_benches_run_at_their_own_maximum_step(bench, mode, step, monkeypatch):
+    print(f"{bench} simulates at a {step * 1e12:.0f} ps maximum step")
+    seen = {}
+
+    def stop(sequence, trim, saves, name, **settings):
+        seen.update(settings, name=name, cycles=len(sequence.cycles))
+        raise sram_bench.BenchError("stopped before ngspice")
+
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setattr(sram_bench, "simulate", stop)
+    with pytest.raises(sram_bench.BenchError, match="stopped"):
+        sram_bench.read_bench(mode, low_hot=bench.endswith("low_hot"))
+    assert seen["max_step"] == pytest.approx(step)
+    assert seen["name"] == bench.replace("_lp", "_low_power")
