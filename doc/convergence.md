@@ -1,6 +1,6 @@
 # Integration settings of the macro benches
 
-Every macro transient (array_converged, read_fast, read_lp, energy and trim in `scripts/sram_bench.py`) runs with the gear method, reltol 1e-4, the simulator's default chgtol of 1e-14 and a maximum step of 100 ps. The array bench of CI runs looser (see below). The settings sit in one place at the top of `scripts/sram_bench.py`.
+Every macro transient (array_converged, read_fast, read_fast_low_hot, read_lp, energy and trim in `scripts/sram_bench.py`) runs with the gear method, reltol 1e-4, the simulator's default chgtol of 1e-14 and a maximum step of 100 ps, except read_lp, which runs at 200 ps (the last section). The array bench of CI runs looser (see below). The settings sit in one place at the top of `scripts/sram_bench.py`.
 
 The setting was chosen by halving the maximum step on read_fast at tt until access time and d0 margin moved by less than 20 ps, and then checked against a tenfold tighter reltol. `scripts/convergence.sh` (`make convergence`) runs the series through `signoff sim` with `--out`, four settings at a time. The runs at reltol 1e-4 with chgtol 1e-14 and a 200, 50 or 25 ps step were started by hand with the same command and variables, and the run at reltol 1e-3 with a 12.5 ps step was stopped unfinished. The table holds the runs of 2026-12-25 on the extracted column with the circuits of commit 2ef937c, unchanged since, at the trim code of tt (1). The CPU times come from a machine that ran eight to eleven simulations at once, so they compare only roughly.
 
@@ -103,3 +103,257 @@ The leakage bench averages the macro's supply current over the end of a transien
 | 90 to 120 | 70.1439 |
 
 The four agree within 0.01%, so the bench now stops at 60 ns and averages from 40 to 60 ns, in place of 120 ns and 90 to 120 ns. The single cell's own current, which the bench scales by 961, was not compared by window: in the clean-clone CI run at d183ed4 the cells' share came out 0.04 uA against 0.07 uA at baa2598 (120 ns), and the macro's standby figure 70.17 against 70.24 uA, 0.1% apart. The bench took 4.7 minutes in that run against 5.3 minutes at baa2598, on a machine that ran every other bench slower than at baa2598.
+
+## The read benches' write margin, hold and cost (2026-12-26)
+
+Five changes to the read benches and the replica were compared before and after on the same circuits. Every run below is `signoff sim signoff/sram.toml BENCH --corner C -j 1 --out build/try/NAME` of 2026-12-26, with `--at vdd=1.62 --at temp=85` for the points at 1.62 V and 85 C and `SRAM_BENCH_MAX_STEP` set for the step series, on the circuits of commit 322caba (the replica wordline's group enable a NAND2) or of 7ed514e (a copy of the row decoder's NAND3):
+
+| runs | bench | points | circuits | maximum step |
+|---|---|---|---|---|
+| b_fast_tt, b_fast_ss, b_fast_ff_lh | read_fast | tt, ss, and tt, ss, ff at 1.62 V, 85 C | 322caba | 100 ps |
+| b_lp_tt, b_lp_ss; s2_lp_tt, s2_lp_ss; s4_lp_tt, s4_lp_ss | read_lp | tt, ss | 322caba | 100, 200, 400 ps |
+| c_lh_ss | read_fast_low_hot | ss at 1.62 V, 85 C | 322caba | 100 ps |
+| a_fast_tt, a_fast_ss | read_fast | tt, ss | 7ed514e | 100 ps |
+| a_lp_tt, a_lp_ss | read_lp | tt, ss | 7ed514e | 200 ps |
+| a_lh_tt, a_lh_ss, a_lh_ff | read_fast_low_hot | tt, ss, ff at 1.62 V, 85 C | 7ed514e | 100 ps |
+
+Each run's figures were taken again from its waveform table with the measuring code of commit 4a32a33, so that the tables compare circuits and settings and not measuring code. The machine ran 8 to 13 simulations at once, so CPU times compare only roughly, while time points are exact.
+
+### Precharge after a write's wordline, and the replica's NAND3
+
+precharge_after_wordline_fast and _lp took pre_n's fall through 90% minus wordline 31's fall through 10% in the timed reads only. A read's wordline is cut about 1.6 ns after it rises, so those margins read 4.5 to 5.2 ns in fast mode and 18.5 to 19.2 ns in low-power mode whatever precharge does. A write keeps its wordline on until the clock falls, and it then takes 0.4 to 0.5 ns to fall. The read benches now also take the margin in the two writes of row 31 of their sequence, print each read's and write's margin (`write1_cycle1_precharge_margin_ns` and so on) and report the least, which a write sets at every point run (ns; read_lp at its 200 ps step, below):
+
+| bench, corner | NAND2 replica (322caba) | NAND3 replica (7ed514e) |
+|---|---|---|
+| read_fast, tt | 0.8061 | 0.8099 |
+| read_fast, ss | 1.4347 | 1.4468 |
+| read_lp, tt | 0.8043 | 0.8097 |
+| read_lp, ss | 1.4324 | 1.4333 |
+| read_fast, tt, 1.62 V, 85 C | 1.0198 | 1.0283 (read_fast_low_hot) |
+| read_fast, ss, 1.62 V, 85 C | 1.3349 | 1.3437 (read_fast_low_hot) |
+| read_fast, ff, 1.62 V, 85 C | 0.8090 | 0.8136 (read_fast_low_hot) |
+
+The replica wordline gates the access latches and precharge. Its group enable was a NAND2 of row_en and a tied-on input, while a real row's is a NAND3 of row_en, the predecoded group and cut_n, with a 3.36 um stack below row_en's 1.68 um device and a third pfet drain on its output. The replica now copies that NAND3 with both other inputs tied on. The writes' margins grow by 1 to 13 ps. No other time moves by more than 6.7 ps (the d0 margin, which the replica's later fall moves through the access latches' capture window) and no split by more than 2.4 mV (the read of 0 right after the write of row 0, in read_lp at ss). The energy benches on the NAND3 replica (`signoff sim signoff/sram.toml energy --corner tt -j 1 --out build/try/e_energy_tt`, and the same for energy_lp) gave 16.711 pJ (12.009 pJ high phase, 4.702 pJ low) and 15.947 pJ (12.568 and 3.380 pJ), against 16.71 and 15.95 pJ in the clean-clone CI run at 647515c, whose circuits are those of 322caba. Every printed figure of read_fast at tt and ss, with the NAND2 replica and with the NAND3:
+
+| figure | read_fast tt, NAND2 replica | NAND3 replica | read_fast ss, NAND2 replica | NAND3 replica |
+|---|---|---|---|---|
+| read1_after_write_ns | 3.1613 | 3.1605 | 4.8296 | 4.8279 |
+| read1_after_read_ns | 3.0947 | 3.0949 | 4.7387 | 4.7396 |
+| read0_after_write_ns | 3.0673 | 3.0673 | 4.6776 | 4.6777 |
+| read0_after_deselect_ns | 3.0620 | 3.0625 | 4.6709 | 4.6717 |
+| read0_after_read_ns | 3.0513 | 3.0513 | 4.6522 | 4.6522 |
+| disturb_errors | 0 | 0 | 0 | 0 |
+| d0_margin_ns | 2.3297 | 2.3270 | 1.1997 | 1.1930 |
+| read1_after_write_split_mv | 194.07 | 194.20 | 202.65 | 203.09 |
+| read1_after_read_split_mv | 187.37 | 187.41 | 195.67 | 194.93 |
+| read0_after_write_split_mv | 177.99 | 178.16 | 193.71 | 192.15 |
+| read0_after_deselect_split_mv | 178.88 | 178.85 | 188.37 | 187.81 |
+| read0_after_read_split_mv | 178.49 | 178.13 | 185.69 | 184.61 |
+| split_mv | 177.99 | 178.13 | 185.69 | 184.61 |
+| split_max_mv | 194.07 | 194.20 | 202.65 | 203.09 |
+| read1_after_write_latch_margin_ns | 0.2566 | 0.2565 | 0.5569 | 0.5571 |
+| read1_after_write_latch_open_ns | 0.9966 | 0.9967 | 1.6326 | 1.6340 |
+| read1_after_write_output_held_ns | 2.1427 | 2.1424 | 2.9640 | 2.9622 |
+| read1_after_read_latch_margin_ns | 0.3309 | 0.3312 | 0.6575 | 0.6588 |
+| read1_after_read_latch_open_ns | 0.9971 | 0.9972 | 1.6386 | 1.6388 |
+| read1_after_read_output_held_ns | 2.1863 | 2.1864 | 3.0444 | 3.0451 |
+| read0_after_write_latch_margin_ns | 1.6554 | 1.6553 | 2.4757 | 2.4760 |
+| read0_after_write_latch_open_ns | 0.9953 | 0.9955 | 1.6323 | 1.6310 |
+| read0_after_write_output_held_ns | 6.0219 | 6.0214 | 3.8750 | 3.8765 |
+| read0_after_deselect_latch_margin_ns | 1.6498 | 1.6501 | 2.4683 | 2.4686 |
+| read0_after_deselect_latch_open_ns | 0.9957 | 0.9954 | 1.6321 | 1.6285 |
+| read0_after_deselect_output_held_ns | 6.0270 | 6.0270 | 3.8843 | 3.8860 |
+| read0_after_read_latch_margin_ns | 1.6384 | 1.6386 | 2.4472 | 2.4482 |
+| read0_after_read_latch_open_ns | 0.9954 | 0.9955 | 1.6363 | 1.6330 |
+| read0_after_read_output_held_ns | 6.0383 | 6.0378 | 3.8983 | 3.9021 |
+| latch_margin_ns | 0.2566 | 0.2565 | 0.5569 | 0.5571 |
+| latch_open_ns | 0.9953 | 0.9954 | 1.6321 | 1.6285 |
+| output_held_ns | 2.1427 | 2.1424 | 2.9640 | 2.9622 |
+| read1_after_write_done_lead_ns | 2.6307 | 2.6313 | 0.8651 | 0.8629 |
+| read1_after_read_done_lead_ns | 2.6974 | 2.6972 | 0.9542 | 0.9545 |
+| read0_after_write_done_lead_ns | 2.6824 | 2.6821 | 0.9288 | 0.9304 |
+| read0_after_deselect_done_lead_ns | 2.6880 | 2.6874 | 0.9388 | 0.9410 |
+| read0_after_read_done_lead_ns | 2.6965 | 2.6960 | 0.9530 | 0.9562 |
+| done_lead_ns | 2.6307 | 2.6313 | 0.8651 | 0.8629 |
+| read1_after_write_precharge_margin_ns | 4.9631 | 4.9634 | 4.5822 | 4.5814 |
+| read1_after_read_precharge_margin_ns | 4.9630 | 4.9629 | 4.5858 | 4.5881 |
+| read0_after_write_precharge_margin_ns | 4.9635 | 4.9631 | 4.5860 | 4.5859 |
+| read0_after_deselect_precharge_margin_ns | 4.9633 | 4.9632 | 4.5884 | 4.5863 |
+| read0_after_read_precharge_margin_ns | 4.9608 | 4.9605 | 4.5838 | 4.5855 |
+| write1_cycle1_precharge_margin_ns | 0.8061 | 0.8106 | 1.4347 | 1.4482 |
+| write0_cycle6_precharge_margin_ns | 0.8066 | 0.8099 | 1.4392 | 1.4468 |
+| precharge_margin_ns | 0.8061 | 0.8099 | 1.4347 | 1.4468 |
+| access_ns | 3.1613 | 3.1605 | 4.8296 | 4.8279 |
+| trim_code | 1 | 1 | 0 | 0 |
+| read1_after_write_lowest_bitline_v | 0.9072 | 0.9069 | 0.6220 | 0.6213 |
+| read1_after_write_kick_mv | 204.23 | 204.20 | 198.03 | 198.02 |
+| read1_after_read_lowest_bitline_v | 0.9168 | 0.9167 | 0.6326 | 0.6330 |
+| read1_after_read_kick_mv | 206.68 | 206.70 | 203.47 | 203.52 |
+| read0_after_write_lowest_bitline_v | 0.9782 | 0.9780 | 0.6703 | 0.6712 |
+| read0_after_write_kick_mv | 54.25 | 54.26 | 29.04 | 29.04 |
+| read0_after_deselect_lowest_bitline_v | 0.9769 | 0.9768 | 0.6782 | 0.6782 |
+| read0_after_deselect_kick_mv | 54.17 | 54.16 | 27.08 | 27.08 |
+| read0_after_read_lowest_bitline_v | 0.9787 | 0.9790 | 0.6850 | 0.6860 |
+| read0_after_read_kick_mv | 55.08 | 55.08 | 25.32 | 25.32 |
+| lowest_bitline_v | 0.9072 | 0.9069 | 0.6220 | 0.6213 |
+| kick_mv | 206.68 | 206.70 | 203.47 | 203.52 |
+| kick_split_mv | 171.89 | 171.90 | 181.90 | 181.93 |
+
+The same for read_lp, both at its 200 ps step (below):
+
+| figure | read_lp tt, NAND2 replica | NAND3 replica | read_lp ss, NAND2 replica | NAND3 replica |
+|---|---|---|---|---|
+| read1_after_write_ns | 5.0137 | 5.0132 | 9.7396 | 9.7435 |
+| read1_after_read_ns | 4.6278 | 4.6288 | 9.3291 | 9.3297 |
+| read0_after_write_ns | 4.5988 | 4.6005 | 9.2255 | 9.2223 |
+| read0_after_deselect_ns | 4.6065 | 4.6069 | 9.2346 | 9.2329 |
+| read0_after_read_ns | 4.5801 | 4.5787 | 9.2366 | 9.2366 |
+| disturb_errors | 0 | 0 | 0 | 0 |
+| d0_margin_ns | 2.3317 | 2.3253 | 1.2028 | 1.1965 |
+| read1_after_write_split_mv | 185.72 | 185.91 | 195.58 | 194.72 |
+| read1_after_read_split_mv | 183.15 | 183.17 | 192.97 | 192.49 |
+| read0_after_write_split_mv | 181.42 | 181.67 | 191.93 | 189.50 |
+| read0_after_deselect_split_mv | 182.76 | 182.83 | 190.26 | 190.03 |
+| read0_after_read_split_mv | 183.54 | 183.56 | 191.38 | 191.71 |
+| split_mv | 181.42 | 181.67 | 190.26 | 189.50 |
+| split_max_mv | 185.72 | 185.91 | 195.58 | 194.72 |
+| read1_after_write_latch_margin_ns | 0.7938 | 0.7893 | 1.7200 | 1.7221 |
+| read1_after_write_latch_open_ns | 0.9973 | 0.9981 | 1.6398 | 1.6389 |
+| read1_after_write_output_held_ns | 0.9094 | 0.9075 | 1.6878 | 1.6881 |
+| read1_after_read_latch_margin_ns | 1.1184 | 1.1187 | 2.1386 | 2.1402 |
+| read1_after_read_latch_open_ns | 0.9984 | 0.9980 | 1.6400 | 1.6399 |
+| read1_after_read_output_held_ns | 0.9463 | 0.9466 | 1.7530 | 1.7532 |
+| read0_after_write_latch_margin_ns | 3.1895 | 3.1914 | 7.0229 | 7.0228 |
+| read0_after_write_latch_open_ns | 0.9960 | 0.9972 | 1.6357 | 1.6352 |
+| read0_after_write_output_held_ns | 18.4907 | 18.4868 | 13.3243 | 13.3273 |
+| read0_after_deselect_latch_margin_ns | 3.1973 | 3.1977 | 7.0335 | 7.0320 |
+| read0_after_deselect_latch_open_ns | 0.9975 | 0.9973 | 1.6366 | 1.6379 |
+| read0_after_deselect_output_held_ns | 18.4802 | 18.4800 | 13.3150 | 13.3154 |
+| read0_after_read_latch_margin_ns | 3.1698 | 3.1686 | 7.0333 | 7.0348 |
+| read0_after_read_latch_open_ns | 0.9975 | 0.9969 | 1.6344 | 1.6322 |
+| read0_after_read_output_held_ns | 18.5070 | 18.5088 | 13.3166 | 13.3175 |
+| latch_margin_ns | 0.7938 | 0.7893 | 1.7200 | 1.7221 |
+| latch_open_ns | 0.9960 | 0.9969 | 1.6344 | 1.6322 |
+| output_held_ns | 0.9094 | 0.9075 | 1.6878 | 1.6881 |
+| read1_after_write_done_lead_ns | 14.7775 | 14.7781 | 9.9493 | 9.9464 |
+| read1_after_read_done_lead_ns | 15.1613 | 15.1613 | 10.3630 | 10.3636 |
+| read0_after_write_done_lead_ns | 15.1511 | 15.1482 | 10.3793 | 10.3830 |
+| read0_after_deselect_done_lead_ns | 15.1415 | 15.1412 | 10.3702 | 10.3704 |
+| read0_after_read_done_lead_ns | 15.1664 | 15.1678 | 10.3672 | 10.3689 |
+| done_lead_ns | 14.7775 | 14.7781 | 9.9493 | 9.9464 |
+| read1_after_write_precharge_margin_ns | 18.9493 | 18.9495 | 18.5608 | 18.5598 |
+| read1_after_read_precharge_margin_ns | 18.9477 | 18.9477 | 18.5614 | 18.5613 |
+| read0_after_write_precharge_margin_ns | 18.9505 | 18.9496 | 18.5590 | 18.5614 |
+| read0_after_deselect_precharge_margin_ns | 18.9492 | 18.9493 | 18.5611 | 18.5612 |
+| read0_after_read_precharge_margin_ns | 18.9463 | 18.9464 | 18.5566 | 18.5568 |
+| write1_cycle1_precharge_margin_ns | 0.8047 | 0.8111 | 1.4324 | 1.4333 |
+| write0_cycle6_precharge_margin_ns | 0.8043 | 0.8097 | 1.4372 | 1.4467 |
+| precharge_margin_ns | 0.8043 | 0.8097 | 1.4324 | 1.4333 |
+| access_ns | 5.0137 | 5.0132 | 9.7396 | 9.7435 |
+| trim_code | 1 | 1 | 0 | 0 |
+| read1_after_write_lowest_bitline_v | 0.9153 | 0.9153 | 0.6089 | 0.6093 |
+| read1_after_write_kick_mv | 61.18 | 61.16 | 43.36 | 43.35 |
+| read1_after_read_lowest_bitline_v | 0.9230 | 0.9229 | 0.6153 | 0.6146 |
+| read1_after_read_kick_mv | 65.38 | 65.39 | 46.93 | 46.92 |
+| read0_after_write_lowest_bitline_v | 0.9485 | 0.9483 | 0.6404 | 0.6433 |
+| read0_after_write_kick_mv | 60.97 | 60.97 | 42.42 | 43.29 |
+| read0_after_deselect_lowest_bitline_v | 0.9469 | 0.9468 | 0.6431 | 0.6428 |
+| read0_after_deselect_kick_mv | 60.86 | 60.85 | 43.30 | 43.29 |
+| read0_after_read_lowest_bitline_v | 0.9465 | 0.9463 | 0.6422 | 0.6418 |
+| read0_after_read_kick_mv | 60.85 | 60.85 | 43.14 | 43.13 |
+| lowest_bitline_v | 0.9153 | 0.9153 | 0.6089 | 0.6093 |
+| kick_mv | 65.38 | 65.39 | 46.93 | 46.92 |
+| kick_split_mv | 58.17 | 58.17 | 42.56 | 42.55 |
+
+### The hold, between time points
+
+output_held took the first time point at which sa_out31 had moved by a tenth of the supply. In a low-power read sa_out31 drifts at about 0.6 V/ns once the tails are off, so the figure came out late by up to a step: 1.741 ns at the 100 ps step and 1.793 ns at 400 ps in read_lp at ss. Interpolated between time points, as now, they are 1.689 and 1.687 ns. Every output_held figure in this section is interpolated. On the circuits of 322caba that takes the CI run's output_held_ns from 2.152 to 2.143 ns (tt) and from 3.004 to 2.964 ns (ss) in read_fast, and from 0.916 to 0.908 ns (tt) and from 1.741 to 1.689 ns (ss) in read_lp at its old 100 ps step.
+
+### read_fast_low_hot
+
+split_at_tail_fast_low_hot, its max row and fast_access_low_hot ran read_fast's whole sequence (14 cycles, five timed reads) at 1.62 V and 85 C at tt, ss and ff. Each read's figures there, from read_fast on the circuits of 322caba, with the access time, split, open time and hold in ns, mV, ns and ns:
+
+| corner | read | access | split | latch open | held |
+|---|---|---|---|---|---|
+| tt | read1 after write | 4.0077 | 155.23 | 1.1872 | 2.2840 |
+| tt | read1 after read | 3.8828 | 147.17 | 1.1863 | 2.3750 |
+| tt | read0 after write | 3.8683 | 145.84 | 1.1857 | 5.0653 |
+| tt | read0 after deselect | 3.8572 | 142.48 | 1.1847 | 5.0768 |
+| tt | read0 after read | 3.8339 | 140.82 | 1.1840 | 5.1010 |
+| ss | read1 after write | 5.1875 | 158.61 | 1.5701 | 2.3543 |
+| ss | read1 after read | 5.0051 | 149.50 | 1.5698 | 2.5753 |
+| ss | read0 after write | 5.0036 | 144.50 | 1.5663 | 3.6135 |
+| ss | read0 after deselect | 4.9858 | 145.60 | 1.5683 | 3.6296 |
+| ss | read0 after read | 4.9457 | 143.30 | 1.5679 | 3.6696 |
+| ff | read1 after write | 3.2244 | 145.92 | 0.9149 | 1.8601 |
+| ff | read1 after read | 3.1380 | 139.24 | 0.9150 | 1.9193 |
+| ff | read0 after write | 3.1260 | 133.58 | 0.9144 | 6.0389 |
+| ff | read0 after deselect | 3.1181 | 134.11 | 0.9148 | 6.0464 |
+| ff | read0 after read | 3.1038 | 133.69 | 0.9142 | 6.0615 |
+
+The read of 1 after a write sets the access time, the greatest split and the shortest hold at all three corners. The read of 0 after a read sets the least split at tt and ss and the shortest open time at tt and ff, and the read of 0 after a write the least split at ff and the shortest open time at ss. The read of 1 after a read and the read of 0 after a deselected cycle never set a row's figure: the nearest they came was 0.53 mV above the least split at ff and 0.7 ps above the shortest open time at tt. read_fast_low_hot keeps the other three reads, each after the same two cycles as in read_sequence, in 9 cycles (95 ns in place of 145 ns), and takes the rows at 1.62 V and 85 C, including the new latch_open_fast_low_hot and output_held_fast_low_hot. read_sequence is unchanged, so the energy and trim benches that call it are too. At ss, 1.62 V and 85 C on the circuits of 322caba, the full sequence (`read_fast`, 6253 time points) against read_fast_low_hot (`read_fast_low_hot`, 3972 time points), every figure the short bench prints:
+
+| figure | full sequence (14 cycles) | read_fast_low_hot (9 cycles) |
+|---|---|---|
+| read1_after_write_ns | 5.1875 | 5.1875 |
+| read0_after_write_ns | 5.0036 | 5.0025 |
+| read0_after_read_ns | 4.9457 | 4.9473 |
+| read1_after_write_split_mv | 158.61 | 158.61 |
+| read0_after_write_split_mv | 144.50 | 144.35 |
+| read0_after_read_split_mv | 143.30 | 143.33 |
+| split_mv | 143.30 | 143.33 |
+| split_max_mv | 158.61 | 158.61 |
+| read1_after_write_latch_margin_ns | 0.3012 | 0.3012 |
+| read1_after_write_latch_open_ns | 1.5701 | 1.5695 |
+| read1_after_write_output_held_ns | 2.3543 | 2.3563 |
+| read0_after_write_latch_margin_ns | 2.8404 | 2.8403 |
+| read0_after_write_latch_open_ns | 1.5663 | 1.5666 |
+| read0_after_write_output_held_ns | 3.6135 | 3.6130 |
+| read0_after_read_latch_margin_ns | 2.7801 | 2.7815 |
+| read0_after_read_latch_open_ns | 1.5679 | 1.5677 |
+| read0_after_read_output_held_ns | 3.6696 | 3.6683 |
+| latch_margin_ns | 0.3012 | 0.3012 |
+| latch_open_ns | 1.5663 | 1.5666 |
+| output_held_ns | 2.3543 | 2.3563 |
+| read1_after_write_done_lead_ns | 0.4640 | 0.4639 |
+| read0_after_write_done_lead_ns | 0.5921 | 0.5921 |
+| read0_after_read_done_lead_ns | 0.6441 | 0.6429 |
+| done_lead_ns | 0.4640 | 0.4639 |
+| read1_after_write_precharge_margin_ns | 4.4978 | 4.4979 |
+| read0_after_write_precharge_margin_ns | 4.5003 | 4.5003 |
+| read0_after_read_precharge_margin_ns | 4.4939 | 4.4936 |
+| write1_cycle1_precharge_margin_ns | 1.3383 | 1.3383 |
+| write0 precharge margin (cycle 6 of 14, cycle 4 of 9) | 1.3349 | 1.3349 |
+| precharge_margin_ns | 1.3349 | 1.3349 |
+| access_ns | 5.1875 | 5.1875 |
+| trim_code | 0 | 0 |
+| read1_after_write_lowest_bitline_v | 0.9332 | 0.9332 |
+| read1_after_write_kick_mv | 119.70 | 119.72 |
+| read0_after_write_lowest_bitline_v | 0.9805 | 0.9806 |
+| read0_after_write_kick_mv | 23.05 | 23.05 |
+| read0_after_read_lowest_bitline_v | 0.9883 | 0.9883 |
+| read0_after_read_kick_mv | 20.17 | 20.17 |
+| lowest_bitline_v | 0.9332 | 0.9332 |
+| kick_mv (the full sequence's from its read of 1 after a read) | 121.11 | 119.72 |
+| kick_split_mv | 104.59 | 104.61 |
+
+Every kept figure agrees within 1.6 ps and 0.15 mV, except the read of 1's hold, 2.0 ps longer. kick_mv, which no row at 1.62 V and 85 C takes, came from a read that the short bench leaves out. The short bench's whole run took 181 s of CPU, where the full sequence's ngspice alone had taken 329 s of wall time on a busier machine.
+
+### read_lp's maximum step
+
+read_lp's reads resolve and reset in the first 12 ns of a 20 ns high phase and its two deselected cycles hold still, so at ss 1575 of its 8970 time points sat at the 100 ps cap, 120 to 190 in each 24 ns cycle. Most of the rest come at 5 to 20 ps steps on the edges of each cycle, about 640 points a read, which the step cap does not touch. read_lp was run on the circuits of 322caba at 100, 200 and 400 ps (`SRAM_BENCH_MAX_STEP`):
+
+| corner, maximum step | access_ns | split_mv | split_max_mv | latch_margin_ns | latch_open_ns | output_held_ns | precharge_margin_ns | largest change of a per-read time / split against the row above | time points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 100 ps | 5.0144 | 181.25 | 185.88 | 0.7917 | 0.9970 | 0.9081 | 0.8043 |  | 8677 | 350 |
+| tt, 200 ps | 5.0137 | 181.42 | 185.72 | 0.7938 | 0.9960 | 0.9094 | 0.8043 | 6.9 ps / 0.55 mV | 7773 | 339 |
+| tt, 400 ps | 5.0123 | 181.39 | 185.58 | 0.7954 | 0.9950 | 0.9082 | 0.8043 | 2.3 ps / 0.14 mV | 7360 | 331 |
+| ss, 100 ps | 9.7417 | 190.45 | 194.78 | 1.7206 | 1.6309 | 1.6892 | 1.4340 |  | 8970 | 402 |
+| ss, 200 ps | 9.7396 | 190.26 | 195.58 | 1.7200 | 1.6344 | 1.6878 | 1.4324 | 7.9 ps / 0.82 mV | 8259 | 365 |
+| ss, 400 ps | 9.7401 | 190.26 | 193.78 | 1.7208 | 1.6326 | 1.6869 | 1.4325 | 13.3 ps / 1.80 mV | 7969 | 356 |
+
+Halving 200 ps to 100 ps moves no printed time by more than 7.9 ps and no split by more than 0.82 mV at tt or ss, so read_lp now runs at a 200 ps cap (`LOW_POWER_MAX_STEP`, `SRAM_BENCH_LP_MAX_STEP` in `scripts/sram_bench.py`) with the timing setting's gear, reltol 1e-4 and chgtol 1e-14. A 400 ps cap was tried and not kept: against 200 ps at ss it moved the read of 1's split, and so split_max_mv, by 1.8 mV and the read of 0 after a write's times by up to 13.3 ps, since the low-power amplifier and its replica resolve slowly enough for the cap to set their steps. The cap saves 8 to 10% of read_lp's time points. read_fast keeps 100 ps; only 574 of its 7201 points sat at the cap at tt.
+
+### Cost
+
+In CI, read_fast runs at the five corners only, read_fast_low_hot at tt, ss and ff at 1.62 V and 85 C with 36% fewer time points than read_fast there, and read_lp with 8 to 10% fewer. On a machine where read_fast took 43 core-minutes (eight runs) and read_lp 31 (five), that is about 37 and 28 core-minutes, a saving of about 9 core-minutes of CI's 257 there (about 6 of 185 here). This estimate scales the recorded bench times by time points and was not measured in a CI run.

@@ -124,7 +124,7 @@ The bench's amplifiers are the schematic, with fixed bitline levels, so its ampl
 
 ## Macro reads at slow and hot
 
-read_fast at ss, 1.62 V and 85 C is now a row of the sign-off, with tt and ff at the same point (split_at_tail_fast_low_hot, split_at_tail_fast_max_low_hot, fast_access_low_hot). In the clean-clone CI run at add2e99 it gave 5.145 ns and a split of 137.1 to 152.5 mV at ss (the datasheet has all three). The first run's reads, below, were on the circuits of 6847497, before the tracking stage.
+The fast reads at ss, 1.62 V and 85 C are now rows of the sign-off, with tt and ff at the same point (split_at_tail_fast_low_hot, split_at_tail_fast_max_low_hot, fast_access_low_hot, latch_open_fast_low_hot, output_held_fast_low_hot). In the clean-clone CI run at add2e99 read_fast gave 5.145 ns and a split of 137.1 to 152.5 mV at ss (the datasheet has all three). Since 2026-12-26 the rows take read_fast_low_hot, the three of read_fast's timed reads that set them (`doc/convergence.md`). The first run's reads, below, were on the circuits of 6847497, before the tracking stage.
 
 Both reads ran once at ss, 1.62 V and 85 C on 2026-12-25 at commit 6847497, one after the other, on the critical-column netlist with the extracted column and every other block as schematic. They take the trim code of ss from trim.toml (0 in both modes). Each took 3 to 4 minutes and 1.2 GB:
 

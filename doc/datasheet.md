@@ -25,7 +25,22 @@ Unless a figure names another run, it comes from the clean-clone CI run of 2026-
 
 A cycle is the clock's high phase, in which the macro reads or writes, followed by its low phase, in which the bitlines precharge. cs, we, the address and din are held in latches that are open only in the low phase, once the clock, the delay line's taps and a replica wordline are all low, and that close at the rising edge. The inputs may therefore change at the falling edge before the access, the decode settles while precharge is on, and no address moves while a wordline is on. din is loaded only on a write, so the write data latch holds still during reads. A deselected cycle (cs low) leaves the array and dout untouched.
 
-In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV. The tail driver's nand also pulls cut_n low, which ends the read's wordline at the row decoder's group enables, so the amplifier senses the split held on the floating bitlines and a bitline stops well above ground (at least 0.91 V at tt and 0.62 V at ss). The output latches open at dlat, once the replica of the amplifier has resolved. dlat also sets a read-done latch in sense_enable, which after a short delay ends dlat, so the output latches close, and then turns the tails off, so the amplifiers reset and stop drawing long before the clock falls. dout must be valid within the high phase and then holds until the next read. If the clock falls before the read-done latch acts, as at ss, 1.60 V and 100 C, the clock's fall closes the latches instead, and the tails turn off when dse falls. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
+In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV. The tail driver's nand also pulls cut_n low, which ends the read's wordline at the row decoder's group enables, so the amplifier senses the split held on the floating bitlines and a bitline stops well above ground (at least 0.91 V at tt and 0.62 V at ss). The output latches open at dlat, once the replica of the amplifier has resolved. dlat also sets a read-done latch in sense_enable, which after a short delay ends dlat, so the output latches close, and then turns the tails off, so the amplifiers reset and stop drawing. dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
+
+The clock's fall also ends a read, since latch_en needs the clock at the control logic and dse's fall turns the tails off, and the two paths race inside the specified range. The table gives the edges that end a fast read, in ns after the clock's rise at the macro's pin, over the timed reads of read_fast (tt, ss) and of read_fast_low_hot (1.62 V, 85 C), read from the waveform tables of runs of 2026-12-26 on the circuits of commit 7ed514e (`doc/convergence.md`). The last two rows are the benches' latch_open_ns and output_held_ns.
+
+| edge | tt | ss | tt, 1.62 V, 85 C | ss, 1.62 V, 85 C | ff, 1.62 V, 85 C |
+|---|---|---|---|---|---|
+| dlat ends (read-done latch) | 3.54 to 3.60 | 5.44 to 5.53 | 4.40 to 4.53 | 5.71 to 5.89 | 3.51 to 3.59 |
+| latch_en falls at the far end | 3.80 to 3.87 | 5.85 to 5.94 | 4.72 to 4.84 | 6.11 to 6.29 | 3.77 to 3.86 |
+| tail enable at column 31 falls | 4.06 to 4.12 | 6.23 to 6.31 | 5.01 to 5.14 | 6.38 to 6.46 | 4.03 to 4.11 |
+| clock falls at the pin | 6.00 | 5.99 | 6.00 | 6.00 | 5.99 |
+| dse falls | 6.11 | 6.16 | 6.13 | 6.17 | 6.11 |
+| clock falls at the control logic | 6.23 | 6.39 | 6.29 | 6.35 | 6.23 |
+| output latches open, shortest | 0.995 | 1.629 | 1.186 | 1.568 | 0.914 |
+| sa_out31 held after the close, shortest | 2.142 | 2.962 | 2.282 | 2.357 | 1.859 |
+
+The done latch closes the output latches before the clock falls at the control logic at every point, but in the slow process the race is close. At ss (1.62 V, -40 C) dlat ends 0.46 to 0.55 ns before the clock falls at the pin, and the tails turn off 0.07 to 0.15 ns after dse has fallen, so dse's fall and the done latch reach the tail drivers together. At ss, 1.62 V and 85 C dlat ends only 0.11 ns before the clock falls at the pin and 0.46 ns before it falls at the control logic, latch_en falls after the pin's clock has fallen, and dse's fall turns the tails off first. The output latches still stay open 1.57 ns there and sa_out31 holds 2.36 ns after they close, so no read is lost. The rows latch_open_fast_low_hot and output_held_fast_low_hot check both at 1.62 V and 85 C at tt, ss and ff.
 
 mode and trim are static. Change them only after cs has been low for a whole cycle, and stop the clock low. A write needs only the fast mode's cycle (6 ns high, 4 ns low) in either mode, since the mode steers only the read's tail.
 
@@ -44,7 +59,7 @@ read wordline ______/'''\__________________________________/'''\________________
 write wordline _____/'''''''''''''''''''''''''''''''\______  (write: from d0 until clk falls)
 wr_en        ______/''''''''''''''''''''''''''''''\______  (write only)
 dlat, latch  _________________/''''\_____________________________________/''''\____________________
-             (the read-done latch ends dlat, then turns the tail off about 0.4 ns later)
+             (at tt the read-done latch ends dlat, then turns the tail off about 0.5 ns later)
 dout         =====old==========X=====new==========================old=====X=======new==============
                                |<- access ->|                             |<------ access ------>|
 pre_n (low = precharge)  ''''''''''''''''''''''''''\____/''''''''''''''''''''''''''''''''''''''\____
@@ -75,7 +90,7 @@ At tt the read path's edges fall as below, after the clock's rising edge at the 
 | latch_en falls (read-done latch) | 3.80 to 3.87 ns | 5.34 to 5.73 ns |
 | tail enable at column 31 falls | 4.06 to 4.12 ns | 5.59 to 5.98 ns |
 
-The read's wordline falls about 0.45 ns after the tail turns on: cut_n falls two gates after the tail driver's nand, and the group enable and the wordline driver follow. Before the cut moved to the group enables it ran through row_q's latch, the row enable's and3 and buffer, and fell 0.8 ns after the tail. The tails turn off about 0.25 ns after the output latches have closed, well before the clock falls, in both modes. A read of 1 right after a write is the slowest of the timed reads at every corner in both modes. Before the read-done latch, a low-power read after a read was slower, because the replica that times dlat started from the state the previous read had left; now every amplifier and the replica reset within each read. The read benches time 1 and 0 right after a write and after a read, and 0 after a deselected cycle, and report the worst.
+The read's wordline falls about 0.45 ns after the tail turns on: cut_n falls two gates after the tail driver's nand, and the group enable and the wordline driver follow. Before the cut moved to the group enables it ran through row_q's latch, the row enable's and3 and buffer, and fell 0.8 ns after the tail. At tt the tails turn off about 0.25 ns after the output latches have closed, well before the clock falls, in both modes. A read of 1 right after a write is the slowest of the timed reads at every corner in both modes. Before the read-done latch, a low-power read after a read was slower, because the replica that times dlat started from the state the previous read had left; now every amplifier and the replica reset within each read. The read benches time 1 and 0 right after a write and after a read, and 0 after a deselected cycle, and report the worst.
 
 ## Results
 
@@ -116,7 +131,7 @@ The project's own rows, at the same corners and from the same run:
 | low-power read energy, one word at a 24 ns cycle | at most 8.7 pJ | 15.95, missed | | | | | energy_lp, critical-row netlist |
 | model split at the tail, fast read of 0 after a write | at least 81 mV | 206.2 | | | | | model_split, model |
 
-At 1.62 V and 85 C, where the cell reads least, read_fast runs again at tt, ss and ff (sf and fs already run there):
+At 1.62 V and 85 C, where the cell reads least, the fast reads run again at tt, ss and ff (sf and fs already run there). In that run read_fast's five timed reads ran there; read_fast_low_hot now runs the three of them that set these rows (`doc/convergence.md`):
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -124,7 +139,11 @@ At 1.62 V and 85 C, where the cell reads least, read_fast runs again at tt, ss a
 | split at the tail, least of five reads | at least 100 mV | 140.8 | 143.3 | 133.6 | read_fast |
 | the same, greatest of five reads | at most 250 mV | 155.2 | 158.6 | 145.9 | read_fast |
 
-The precharge rows are large because a read's wordline falls soon after the tail turns on, long before the clock falls. The array bench took 13.4 to 14.9 minutes a corner in that run (the column's run 9.5 to 10.8, the row's 3.9 to 4.2). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
+The output latches' open time and sa_out31's hold at 1.62 V and 85 C became rows after that run (latch_open_fast_low_hot and output_held_fast_low_hot). read_fast_low_hot gave 1.186, 1.568 and 0.914 ns open and 2.282, 2.357 and 1.859 ns held at tt, ss and ff (runs of 2026-12-26 on the circuits of 7ed514e).
+
+In that run the precharge rows took the timed reads only, whose wordline falls soon after the tail turns on, long before the clock falls, which is why they are large. They now take the writes of row 31 as well, whose wordline stays on until the clock falls, and a write sets them at every corner run: 0.810 ns at tt and 1.447 ns at ss in read_fast, 0.810 and 1.433 ns in read_lp, and 0.814 to 1.344 ns at 1.62 V and 85 C (runs of 2026-12-26 on the circuits of 7ed514e, `doc/convergence.md`).
+
+The array bench took 13.4 to 14.9 minutes a corner in that run (the column's run 9.5 to 10.8, the row's 3.9 to 4.2). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
 
 ## Read energy and the floating bitlines
 
