@@ -116,6 +116,7 @@ Five changes to the read benches and the replica were compared before and after 
 | a_fast_tt, a_fast_ss | read_fast | tt, ss | 7ed514e | 100 ps |
 | a_lp_tt, a_lp_ss | read_lp | tt, ss | 7ed514e | 200 ps |
 | a_lh_tt, a_lh_ss, a_lh_ff | read_fast_low_hot | tt, ss, ff at 1.62 V, 85 C | 7ed514e | 100 ps |
+| f_fast_ff, f_fast_sf, f_fast_fs; f_lp_ff, f_lp_sf, f_lp_fs | read_fast; read_lp | ff, sf, fs | 7ed514e | 100 ps; 200 ps |
 
 Each run's figures were taken again from its waveform table with the measuring code of commit 4a32a33, so that the tables compare circuits and settings and not measuring code. The machine ran 8 to 13 simulations at once, so CPU times compare only roughly, while time points are exact.
 
@@ -129,11 +130,17 @@ precharge_after_wordline_fast and _lp took pre_n's fall through 90% minus wordli
 | read_fast, ss | 1.4347 | 1.4468 |
 | read_lp, tt | 0.8043 | 0.8097 |
 | read_lp, ss | 1.4324 | 1.4333 |
+| read_fast, ff | | 0.5315 |
+| read_lp, ff | | 0.5313 |
+| read_fast, sf | | 1.0639 |
+| read_lp, sf | | 1.0639 |
+| read_fast, fs | | 1.0177 |
+| read_lp, fs | | 1.0176 |
 | read_fast, tt, 1.62 V, 85 C | 1.0198 | 1.0283 (read_fast_low_hot) |
 | read_fast, ss, 1.62 V, 85 C | 1.3349 | 1.3437 (read_fast_low_hot) |
 | read_fast, ff, 1.62 V, 85 C | 0.8090 | 0.8136 (read_fast_low_hot) |
 
-The replica wordline gates the access latches and precharge. Its group enable was a NAND2 of row_en and a tied-on input, while a real row's is a NAND3 of row_en, the predecoded group and cut_n, with a 3.36 um stack below row_en's 1.68 um device and a third pfet drain on its output. The replica now copies that NAND3 with both other inputs tied on. The writes' margins grow by 1 to 13 ps. No other time moves by more than 6.7 ps (the d0 margin, which the replica's later fall moves through the access latches' capture window) and no split by more than 2.4 mV (the read of 0 right after the write of row 0, in read_lp at ss). The energy benches on the NAND3 replica (`signoff sim signoff/sram.toml energy --corner tt -j 1 --out build/try/e_energy_tt`, and the same for energy_lp) gave 16.711 pJ (12.009 pJ high phase, 4.702 pJ low) and 15.947 pJ (12.568 and 3.380 pJ), against 16.71 and 15.95 pJ in the clean-clone CI run at 647515c, whose circuits are those of 322caba. Every printed figure of read_fast at tt and ss, with the NAND2 replica and with the NAND3:
+The replica wordline gates the access latches and precharge. Its group enable was a NAND2 of row_en and a tied-on input, while a real row's is a NAND3 of row_en, the predecoded group and cut_n, with a 3.36 um stack below row_en's 1.68 um device and a third pfet drain on its output. The replica now copies that NAND3 with both other inputs tied on. The writes' margins grow by 1 to 13 ps. No other time moves by more than 6.7 ps (the d0 margin, which the replica's later fall moves through the access latches' capture window) and no split by more than 2.4 mV (the read of 0 right after the write of row 0, in read_lp at ss). The energy benches on the NAND3 replica (`signoff sim signoff/sram.toml energy --corner tt -j 1 --out build/try/e_energy_tt`, and the same for energy_lp) gave 16.711 pJ (12.009 pJ high phase, 4.702 pJ low) and 15.947 pJ (12.568 and 3.380 pJ), against 16.71 and 15.95 pJ in the clean-clone CI run at 647515c, whose circuits are those of 322caba. With the NAND3 replica read_fast and read_lp met every row of theirs at all five corners, and read_fast_low_hot every row at its three points. Every printed figure of read_fast at tt and ss, with the NAND2 replica and with the NAND3:
 
 | figure | read_fast tt, NAND2 replica | NAND3 replica | read_fast ss, NAND2 replica | NAND3 replica |
 |---|---|---|---|---|

@@ -141,7 +141,7 @@ At 1.62 V and 85 C, where the cell reads least, the fast reads run again at tt, 
 
 The output latches' open time and sa_out31's hold at 1.62 V and 85 C became rows after that run (latch_open_fast_low_hot and output_held_fast_low_hot). read_fast_low_hot gave 1.186, 1.568 and 0.914 ns open and 2.282, 2.357 and 1.859 ns held at tt, ss and ff (runs of 2026-12-26 on the circuits of 7ed514e).
 
-In that run the precharge rows took the timed reads only, whose wordline falls soon after the tail turns on, long before the clock falls, which is why they are large. They now take the writes of row 31 as well, whose wordline stays on until the clock falls, and a write sets them at every corner run: 0.810 ns at tt and 1.447 ns at ss in read_fast, 0.810 and 1.433 ns in read_lp, and 0.814 to 1.344 ns at 1.62 V and 85 C (runs of 2026-12-26 on the circuits of 7ed514e, `doc/convergence.md`).
+In that run the precharge rows took the timed reads only, whose wordline falls soon after the tail turns on, long before the clock falls, which is why they are large. They now take the writes of row 31 as well, whose wordline stays on until the clock falls, and a write sets them at every corner: 0.810 (tt), 1.447 (ss), 0.532 (ff), 1.064 (sf) and 1.018 ns (fs) in read_fast, within 14 ps of those in read_lp, and 0.814 to 1.344 ns at 1.62 V and 85 C (runs of 2026-12-26 on the circuits of 7ed514e, `doc/convergence.md`).
 
 The array bench took 13.4 to 14.9 minutes a corner in that run (the column's run 9.5 to 10.8, the row's 3.9 to 4.2). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
 
