@@ -2,8 +2,8 @@
 # Macro benches
 """Transistor benches of the whole macro, run by signoff as command benches.
 
-    sram_bench.py array | array_converged | read_fast | read_lp | energy | energy_lp | full | trim
-                  | trim_sweep | trim_sweep_lp
+    sram_bench.py array | array_converged | read_fast | read_fast_low_hot | read_lp | energy | energy_lp
+                  | full | trim | trim_sweep | trim_sweep_lp
 
 Each one writes a deck in $SIGNOFF_DIR around the critical-path netlist,
 runs ngspice, and prints its figures as name = number. The read, energy and
@@ -48,6 +48,13 @@ MAX_STEP = float(os.environ.get("SRAM_BENCH_MAX_STEP", "100e-12"))
 RELTOL = float(os.environ.get("SRAM_BENCH_RELTOL", "1e-4"))
 CHGTOL = float(os.environ.get("SRAM_BENCH_CHGTOL", "1e-14"))
 TIMING = {"reltol": RELTOL}
+
+# read_lp's reads end by about 11 ns into its 20 ns high phase and its
+# deselected cycles hold still, so 1575 of its 8970 time points at ss sat at
+# the 100 ps cap. A 200 ps cap moves no figure at tt or ss by 10 ps or 1 mV
+# against 100 ps; 400 ps moved the greatest split at ss by 1.8 mV against
+# 200 ps, so it is not used (doc/convergence.md).
+LOW_POWER_MAX_STEP = float(os.environ.get("SRAM_BENCH_LP_MAX_STEP", "200e-12"))
 
 # The array bench judges an error count, read 2 ns after dout settles, so it
 # runs looser: reltol 1e-3, a truncation tolerance of 15 (default 7) and
@@ -166,7 +173,7 @@ def pwl(points, high):
     return " ".join(f"{when * 1e9:.4f}n {level * high:.4g}" for when, level in points)
 
 
-def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
+def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings, max_step=MAX_STEP):
     subckt, bits = NETLISTS[netlist]
     if netlist == "reads":
         (path.parent / "row_decoder_reads.spice").write_text(make_netlists.read_decoder_text(ROOT))
@@ -217,7 +224,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
               "set wr_singlescale",
               "set wr_vecnames",
               f"save {' '.join(saves)}",
-              f"tran 10p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.4g}p",
+              f"tran 10p {stop * 1e9:.3f}n 0 {max_step * 1e12:.4g}p",
               f"wrdata {path.with_suffix('.waves.txt')} {' '.join(saves)}",
               ".endc",
               ".end",
@@ -225,7 +232,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
     path.write_text("\n".join(lines))
 
 
-def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop=None):
+def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop=None, max_step=MAX_STEP):
     """Simulate the sequence, to its end or to an earlier stop; the pins keep every cycle's edges.
 
     The read netlist holds the wordline drivers of make_netlists.READ_ROWS
@@ -247,12 +254,13 @@ def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop
     if (trim is None) != per_cycle:
         raise BenchError(f"{name}: give the trim code either as a static code or in every cycle, not both or neither")
     deck = folder / f"{name}.sp"
-    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist, settings)
+    write_deck(deck, sequence, trim, list(dict.fromkeys(saves + DEBUG_SAVES)), stop, vdd, netlist, settings,
+               max_step)
 
     (folder / ".spiceinit").write_text(SPICEINIT)
     code = "per cycle" if per_cycle else trim
     log(f"simulating {len(sequence.cycles)} cycles, {stop * 1e9:.0f} ns, trim {code}, {netlist} netlist, "
-        f"{METHOD} at {MAX_STEP * 1e12:.4g} ps, {settings}, chgtol {CHGTOL:g}, in {deck}")
+        f"{METHOD} at {max_step * 1e12:.4g} ps, {settings}, chgtol {CHGTOL:g}, in {deck}")
     started = clock_time.monotonic()
     waves = deck.with_suffix(".waves.txt")
     spent = ngspice_batch.run(str(deck), folder, folder / f"{name}.log", waves, BenchError)
@@ -397,6 +405,37 @@ def read_sequence(timing, mode):
     return sequence, marks
 
 
+def low_hot_sequence():
+    """The fast reads of read_sequence that set the rows at 1.62 V and 85 C, each after the cycles it follows there.
+
+    In read_fast at 1.62 V and 85 C at tt, ss and ff, the read of 1 after a
+    write set the access time, the greatest split and the shortest hold, and
+    the reads of 0 after a write and after a read the least split and the
+    shortest open time (doc/convergence.md). The read of 1 after a read and
+    the read of 0 after a deselected cycle were never the worst, and are left
+    out with the read of row 30 and the deselected cycle before them.
+    """
+    sequence = Sequence()
+    sequence.idle(FAST, 1)
+    marks = {}
+
+    # Read 1 after writes of 1 to row 31 and 0 to row 30
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0xFFFFFFFF)
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1, data=0)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read1_after_write_ns"] = (len(sequence.cycles) - 1, 1)
+
+    # Read 0 after writes of 0 to row 31 and 1s to row 0, and after a read of row 0
+    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0)
+    sequence.add(FAST, cs=1, we=1, address=0, data=0xFFFFFFFF)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read0_after_write_ns"] = (len(sequence.cycles) - 1, 0)
+    sequence.add(FAST, cs=1, we=0, address=0)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read0_after_read_ns"] = (len(sequence.cycles) - 1, 0)
+    return sequence, marks
+
+
 def first_crossing(table, trace, level, rising, after):
     """First crossing of level by trace after a time."""
     found = [t for t in waveform.crossings(table["time"], table[trace], level, rising) if t > after]
@@ -431,9 +470,10 @@ def read_timing(table, vdd, sequence, marks, mode):
     clock's fall if that comes first. The open time is latch_en's fall minus
     its rise, both at half supply at the far end. The hold is the first move
     of sa_out31 by a tenth of the supply from its level at the close, after
-    the tails have turned off, minus the close; a read whose sa_out31 does not
-    move before the next rising edge holds for that whole time. The precharge
-    margin is pre_n's fall through 90% minus the fall of wordline 31 through 10%.
+    the tails have turned off, minus the close, interpolated between time
+    points; a read whose sa_out31 does not move before the next rising edge
+    holds for that whole time. The precharge margin is pre_n's fall through
+    90% minus the fall of wordline 31 through 10%.
     """
     rises, _ = sequence.starts()
     time, tail = table["time"], TAILS[mode]
@@ -455,13 +495,73 @@ def read_timing(table, vdd, sequence, marks, mode):
         resolved = [t for t in waveform.crossings(time, amplifier, vdd / 2) if enable < t < min(close, clock_fall)]
         held_level = waveform.value_at(time, amplifier, close)
         following = rises[cycle + 1] if cycle + 1 < len(rises) else time[-1]
-        moved = [t for t, level in zip(time, amplifier) if close < t < following and abs(level - held_level) > 0.1 * vdd]
+        moved = waveform.first_departure(time, amplifier, close, following, held_level, 0.1 * vdd)
         wordline_off = first_crossing(table, f"xmac.wl{CRITICAL_ROW}", 0.1 * vdd, False, start)
         precharge = first_crossing(table, "xmac.pre_n", 0.9 * vdd, False, clock_fall - 0.5e-9)
         figures[name] = {"split": abs(split), "latch": latch - (resolved[-1] if resolved else enable),
-                         "open": close - latch, "held": (moved[0] if moved else following) - close,
+                         "open": close - latch, "held": (following if moved is None else moved) - close,
                          "precharge": precharge - wordline_off}
     return figures
+
+
+def done_leads(table, vdd, sequence, marks):
+    """Time by which the read-done latch ends dlat before the clock falls at the control logic, each timed read.
+
+    The output latches close at whichever comes first, so a small or negative
+    lead means the clock's fall, not the done latch, ends the read.
+    """
+    needed = ["time", "xmac.dlat", "xmac.clk_ctrl"]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+    rises, _ = sequence.starts()
+    leads = {}
+    for name, (cycle, _) in marks.items():
+        if not name.endswith("_ns"):
+            continue
+        start = rises[cycle]
+        dlat_on = first_crossing(table, "xmac.dlat", vdd / 2, True, start)
+        dlat_off = first_crossing(table, "xmac.dlat", vdd / 2, False, dlat_on)
+        clock_fall = first_crossing(table, "xmac.clk_ctrl", vdd / 2, False, start)
+        leads[name] = clock_fall - dlat_off
+    return leads
+
+
+def write_precharge_margins(table, vdd, sequence, row=CRITICAL_ROW):
+    """pre_n's fall through 90% minus the row's wordline fall through 10%, in every write of the row.
+
+    A write's wordline stays on until the clock falls, so precharge races it
+    there and not in a read, whose wordline the tail cuts early. Each write is
+    named by the bit it writes to column 31 and by its cycle.
+    """
+    needed = ["time", "clk", "xmac.pre_n", f"xmac.wl{row}"]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+    rises, _ = sequence.starts()
+    margins = {}
+    for cycle, (settings, start) in enumerate(zip(sequence.cycles, rises)):
+        if not (settings["cs"] and settings["we"] and settings["address"] == row):
+            continue
+        clock_fall = first_crossing(table, "clk", vdd / 2, False, start)
+        wordline_on = first_crossing(table, f"xmac.wl{row}", vdd / 2, True, start)
+        if wordline_on > clock_fall:
+            raise waveform.WaveformError(f"write of row {row} in cycle {cycle}: the wordline rises only after "
+                                         "the clock has fallen")
+        wordline_off = first_crossing(table, f"xmac.wl{row}", 0.1 * vdd, False, wordline_on)
+        precharge = first_crossing(table, "xmac.pre_n", 0.9 * vdd, False, clock_fall - 0.5e-9)
+        margins[f"write{settings['data'] >> CRITICAL_BIT & 1}_cycle{cycle}"] = precharge - wordline_off
+    if not margins:
+        raise waveform.WaveformError(f"the sequence writes no word to row {row}")
+    return margins
+
+
+def worst_precharge(margins):
+    """The least precharge margin, as (cycle's name, seconds)."""
+    if not margins:
+        raise waveform.WaveformError("no read or write to take a precharge margin from")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
 
 
 def measure_reads(table, vdd, sequence, marks):
@@ -516,31 +616,60 @@ def worst_bitlines(figures):
             "kick_split": max(f["kick_split"] for f in figures.values())}
 
 
-def read_bench(mode):
+def read_bench(mode, low_hot=False):
+    """The timed reads of read_sequence, or of low_hot_sequence for the fast rows at 1.62 V and 85 C."""
     code = trim_code(mode, os.environ["SIGNOFF_PROCESS"])
     timing = FAST if mode == "fast" else LOW_POWER
-    sequence, marks = read_sequence(timing, MODES[mode])
+    if low_hot:
+        sequence, marks = low_hot_sequence()
+    else:
+        sequence, marks = read_sequence(timing, MODES[mode])
     saves = ["clk", f"dout{CRITICAL_BIT}", "xmac.xrows.d0"]
-    table, vdd, spent = simulate(sequence, code, saves, f"read_{mode}")
+    table, vdd, spent = simulate(sequence, code, saves, f"read_{mode}{'_low_hot' if low_hot else ''}",
+                                 max_step=LOW_POWER_MAX_STEP if mode == "low_power" else MAX_STEP)
     times = measure_reads(table, vdd, sequence, marks)
     for name, seconds in times.items():
         print(f"{name} = {seconds * 1e9:.4f}")
+
+    # Disturb and decode checks, where the sequence has them
     rises, _ = sequence.starts()
-    cycle, value = marks["row31_kept"]
-    kept = waveform.read_errors(table["time"], table["clk"], bit_traces(table, [CRITICAL_BIT]), vdd,
-                                [(rises[cycle] - 1e-9, {CRITICAL_BIT: value})])
-    print(f"disturb_errors = {len(kept)}")
-    print(f"d0_margin_ns = {decode_margin(table, vdd, sequence, marks) * 1e9:.4f}")
+    if "row31_kept" in marks:
+        cycle, value = marks["row31_kept"]
+        kept = waveform.read_errors(table["time"], table["clk"], bit_traces(table, [CRITICAL_BIT]), vdd,
+                                    [(rises[cycle] - 1e-9, {CRITICAL_BIT: value})])
+        print(f"disturb_errors = {len(kept)}")
+    if "write_after_row31" in marks:
+        print(f"d0_margin_ns = {decode_margin(table, vdd, sequence, marks) * 1e9:.4f}")
+
+    # Split, latch and hold of each timed read
     timing_figures = read_timing(table, vdd, sequence, marks, mode)
     splits = [figures["split"] for figures in timing_figures.values()]
     for name, figures in timing_figures.items():
         print(f"{name[:-3]}_split_mv = {figures['split'] * 1e3:.2f}")
     print(f"split_mv = {min(splits) * 1e3:.2f}")
     print(f"split_max_mv = {max(splits) * 1e3:.2f}")
+    for name, figures in timing_figures.items():
+        print(f"{name[:-3]}_latch_margin_ns = {figures['latch'] * 1e9:.4f}")
+        print(f"{name[:-3]}_latch_open_ns = {figures['open'] * 1e9:.4f}")
+        print(f"{name[:-3]}_output_held_ns = {figures['held'] * 1e9:.4f}")
     print(f"latch_margin_ns = {min(f['latch'] for f in timing_figures.values()) * 1e9:.4f}")
     print(f"latch_open_ns = {min(f['open'] for f in timing_figures.values()) * 1e9:.4f}")
     print(f"output_held_ns = {min(f['held'] for f in timing_figures.values()) * 1e9:.4f}")
-    print(f"precharge_margin_ns = {min(f['precharge'] for f in timing_figures.values()) * 1e9:.4f}")
+
+    # Lead of the read-done latch over the clock's fall
+    leads = done_leads(table, vdd, sequence, marks)
+    for name, seconds in leads.items():
+        print(f"{name[:-3]}_done_lead_ns = {seconds * 1e9:.4f}")
+    print(f"done_lead_ns = {min(leads.values()) * 1e9:.4f}")
+
+    # Precharge margin over the timed reads and the writes of row 31
+    precharge = {name[:-3]: figures["precharge"] for name, figures in timing_figures.items()}
+    precharge.update(write_precharge_margins(table, vdd, sequence))
+    for name, seconds in precharge.items():
+        print(f"{name}_precharge_margin_ns = {seconds * 1e9:.4f}")
+    name, least = worst_precharge(precharge)
+    log(f"least precharge margin in {name}")
+    print(f"precharge_margin_ns = {least * 1e9:.4f}")
     name, worst = waveform.worse_access(times)
     log(f"worse read is {name}")
     print(f"access_ns = {worst * 1e9:.4f}")
@@ -781,6 +910,7 @@ def trim_sweep_bench(mode):
 def main(argv):
     benches = {"array": lambda: array_bench(ARRAY), "array_converged": lambda: array_bench(TIMING),
                "read_fast": lambda: read_bench("fast"),
+               "read_fast_low_hot": lambda: read_bench("fast", low_hot=True),
                "read_lp": lambda: read_bench("low_power"), "energy": lambda: energy_bench("fast"),
                "energy_lp": lambda: energy_bench("low_power"), "full": full_bench, "trim": trim_bench,
                "trim_sweep": lambda: trim_sweep_bench("fast"), "trim_sweep_lp": lambda: trim_sweep_bench("low_power")}

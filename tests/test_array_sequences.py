@@ -203,3 +203,69 @@ def test_a_stop_past_the_sequence_stops_the_bench(tmp_path, monkeypatch):
     with pytest.raises(sram_bench.BenchError, match="outside the sequence"):
         sram_bench.simulate(sequence, None, ["clk"], "late", stop=end + 1e-9)
     assert not list(tmp_path.iterdir())
+
+
+def test_low_hot_sequence_keeps_its_reads_after_the_same_cycles_as_read_fast():
+    print("low-hot sequence: the reads it keeps follow the same two cycles as in read_fast's sequence")
+    full, full_marks = sram_bench.read_sequence(sram_bench.FAST, 1)
+    short, marks = sram_bench.low_hot_sequence()
+    assert sorted(marks) == ["read0_after_read_ns", "read0_after_write_ns", "read1_after_write_ns"]
+    keys = ("cs", "we", "address", "data", "mode", "period", "high")
+    for name, (index, value) in marks.items():
+        full_index, full_value = full_marks[name]
+        assert value == full_value
+        for back in range(3):
+            kept, original = short.cycles[index - back], full.cycles[full_index - back]
+            assert {key: kept[key] for key in keys} == {key: original[key] for key in keys}, (name, back)
+    assert len(short.cycles) < len(full.cycles)
+
+    # Each timed read moves dout31, and reads the word last written
+    memory, dout = {}, 0
+    timed = {index: value for index, value in marks.values()}
+    for index, cycle in enumerate(short.cycles):
+        if cycle["cs"] and cycle["we"]:
+            memory[cycle["address"]] = cycle["data"] >> sram_bench.CRITICAL_BIT & 1
+        elif cycle["cs"]:
+            value = memory[cycle["address"]]
+            if index in timed:
+                assert value == timed[index] and value != dout, index
+            dout = value
+
+
+def test_low_hot_sequence_writes_row_31_for_the_precharge_margin():
+    sequence, _ = sram_bench.low_hot_sequence()
+    writes = [cycle for cycle in sequence.cycles
+              if cycle["cs"] and cycle["we"] and cycle["address"] == sram_bench.CRITICAL_ROW]
+    assert sorted(cycle["data"] for cycle in writes) == [0, 0xFFFFFFFF]
+
+
+@pytest.mark.parametrize("max_step, text", [(None, " 0 100p"), (200e-12, " 0 200p")])
+def test_deck_takes_the_maximum_step_given(max_step, text, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    sequence, _ = sram_bench.read_sequence(sram_bench.LOW_POWER, 0)
+    deck = tmp_path / "deck.sp"
+    extra = {} if max_step is None else {"max_step": max_step}
+    sram_bench.write_deck(deck, sequence, 1, ["clk"], 100e-9, 1.8, "column", sram_bench.TIMING, **extra)
+    tran = [line for line in deck.read_text().splitlines() if line.startswith("tran ")]
+    print(tran)
+    assert tran == [f"tran 10p 100.000n{text}"]
+
+
+@pytest.mark.parametrize("bench, mode, step", [("read_fast", "fast", 100e-12),
+                                               ("read_fast_low_hot", "fast", 100e-12),
+                                               ("read_lp", "low_power", 200e-12)])
+def test_read_benches_run_at_their_own_maximum_step(bench, mode, step, monkeypatch):
+    print(f"{bench} simulates at a {step * 1e12:.0f} ps maximum step")
+    seen = {}
+
+    def stop(sequence, trim, saves, name, **settings):
+        seen.update(settings, name=name, cycles=len(sequence.cycles))
+        raise sram_bench.BenchError("stopped before ngspice")
+
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setattr(sram_bench, "simulate", stop)
+    with pytest.raises(sram_bench.BenchError, match="stopped"):
+        sram_bench.read_bench(mode, low_hot=bench.endswith("low_hot"))
+    assert seen["max_step"] == pytest.approx(step)
+    assert seen["name"] == bench.replace("_lp", "_low_power")
