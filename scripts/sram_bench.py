@@ -28,6 +28,9 @@ WORDS = 32
 CRITICAL_ROW = 31
 CRITICAL_BIT = 31
 EDGE = 100e-12
+# The array runs stop this long after the last read's clock falls, past the
+# buffered clock's fall at which read_errors samples dout
+CHECK_TAIL = 0.5e-9
 FAST = {"period": 10e-9, "high": 6e-9}
 LOW_POWER = {"period": 24e-9, "high": 20e-9}
 MODES = {"fast": 1, "low_power": 0}
@@ -266,20 +269,23 @@ def bit_traces(table, bits):
 
 
 def column_sequence():
-    """Checkerboard and its inverse on every row of the critical column, fast mode.
+    """Checkerboard and its inverse on rows 0 to 30 of the critical column, fast mode.
 
-    Each read follows a write of opposite data to the next row, which in a
-    checkerboard is that row's own word.
+    Each read follows a write of opposite data to another row: the next row,
+    whose checkerboard word is the opposite one, or at the turn of the patterns
+    row 0's inverse word. Row 31's cell is read in the row run in both modes,
+    so here it only takes the inverse word that the last read needs before it.
     """
     sequence, reads = Sequence(), []
     sequence.idle(FAST, 1)
-    for inverse in (False, True):
-        sequence.add(FAST, cs=1, we=1, address=0, data=checkerboard(0, inverse))
-        for address in range(WORDS):
-            following = (address + 1) % WORDS
-            sequence.add(FAST, cs=1, we=1, address=following, data=checkerboard(following, inverse))
-            sequence.add(FAST, cs=1, we=0, address=address)
-            reads.append((len(sequence.cycles) - 1, address, checkerboard(address, inverse)))
+    order = [(address, inverse) for inverse in (False, True) for address in range(CRITICAL_ROW)]
+    writes = order + [(CRITICAL_ROW, True)]
+    sequence.add(FAST, cs=1, we=1, address=0, data=checkerboard(0))
+    for index, (address, inverse) in enumerate(order):
+        following, following_inverse = writes[index + 1]
+        sequence.add(FAST, cs=1, we=1, address=following, data=checkerboard(following, following_inverse))
+        sequence.add(FAST, cs=1, we=0, address=address)
+        reads.append((len(sequence.cycles) - 1, address, checkerboard(address, inverse)))
     return sequence, reads
 
 
@@ -287,9 +293,9 @@ def row_sequence(codes):
     """Checkerboard and inverse on the critical row in all 32 columns, fast mode then low power.
 
     Each read follows a write of the neighbouring row. Mode and trim change
-    only after cs has been low for a whole cycle, as the pins require. Writes
-    take the fast mode's cycle in either mode, as in read_sequence, since the
-    mode pin steers only a read's tail; each read keeps its own mode's cycle.
+    at the end of one deselected cycle, as the pins allow. Writes take the
+    fast mode's cycle in either mode, as in read_sequence, since the mode pin
+    steers only a read's tail; each read keeps its own mode's cycle.
     """
     sequence, reads = Sequence(), {"fast": [], "low_power": []}
     sequence.idle(FAST, MODES["fast"], codes["fast"])
@@ -297,7 +303,6 @@ def row_sequence(codes):
         level, code = MODES[mode], codes[mode]
         if mode == "low_power":
             sequence.idle(FAST, MODES["fast"], codes["fast"])
-            sequence.idle(timing, level, code)
         for inverse in (False, True):
             sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=checkerboard(CRITICAL_ROW, inverse),
                          mode=level, trim=code)
@@ -306,6 +311,13 @@ def row_sequence(codes):
             sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)
             reads[mode].append((len(sequence.cycles) - 1, CRITICAL_ROW, checkerboard(CRITICAL_ROW, inverse)))
     return sequence, reads
+
+
+def last_check(sequence, reads):
+    """Time shortly after the clock falls in the last read, past which no check looks."""
+    rises, _ = sequence.starts()
+    cycle = max(index for index, _, _ in reads)
+    return rises[cycle] + sequence.cycles[cycle]["high"] + CHECK_TAIL
 
 
 def count_errors(table, vdd, sequence, reads, bits, label):
@@ -332,7 +344,7 @@ def array_bench(settings):
     # Critical column, every row
     sequence, reads = column_sequence()
     table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column", "column",
-                                 settings)
+                                 settings, last_check(sequence, reads))
     errors = count_errors(table, vdd, sequence, reads, [CRITICAL_BIT], "column")
     print(f"column_errors = {errors}")
     print(f"column_minutes = {spent / 60:.2f}")
@@ -341,7 +353,7 @@ def array_bench(settings):
     # Critical row, all 32 columns, both modes in one run
     sequence, reads = row_sequence(codes)
     table, vdd, spent = simulate(sequence, None, ["clk"] + [f"dout{i}" for i in range(BITS)],
-                                 "array_row", "row", settings)
+                                 "array_row", "row", settings, last_check(sequence, reads["fast"] + reads["low_power"]))
     for mode, label in (("fast", "row_fast"), ("low_power", "row_lp")):
         errors = count_errors(table, vdd, sequence, reads[mode], list(range(BITS)), label)
         print(f"{label}_errors = {errors}")

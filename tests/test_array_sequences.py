@@ -6,13 +6,83 @@ import sram_bench
 import waveform
 
 
-def test_column_reads_both_checkerboards_on_every_row():
+def test_column_reads_both_checkerboards_on_every_row_but_the_critical_one():
+    print("array column run: both checkerboards read once on rows 0 to 30, row 31 left to the row run")
     sequence, reads = sram_bench.column_sequence()
-    assert len(reads) == 2 * sram_bench.WORDS
-    seen = {(address, word) for _, address, word in reads}
-    for address in range(sram_bench.WORDS):
-        assert (address, sram_bench.checkerboard(address)) in seen
-        assert (address, sram_bench.checkerboard(address, inverse=True)) in seen
+    assert len(reads) == 2 * (sram_bench.WORDS - 1)
+    seen = sorted((address, word) for _, address, word in reads)
+    expected = sorted((address, sram_bench.checkerboard(address, inverse))
+                      for address in range(sram_bench.WORDS - 1) for inverse in (False, True))
+    assert seen == expected
+
+
+def written_and_read(sequence, reads, bits):
+    """(row, bit, value, mode) of every write and of every checked read, with a model of the memory.
+
+    A read must expect what the row holds, so the model checks each read's word as it goes.
+    """
+    memory, writes, checked = {}, set(), set()
+    expected = {index: word for index, _, word in reads}
+    for index, cycle in enumerate(sequence.cycles):
+        if cycle["cs"] and cycle["we"]:
+            memory[cycle["address"]] = cycle["data"]
+            writes |= {(cycle["address"], bit, cycle["data"] >> bit & 1, cycle["mode"]) for bit in bits}
+        elif cycle["cs"] and index in expected:
+            assert memory.get(cycle["address"]) == expected[index], f"cycle {index} expects what row {cycle['address']} lacks"
+            checked |= {(cycle["address"], bit, expected[index] >> bit & 1, cycle["mode"]) for bit in bits}
+    return writes, checked
+
+
+def test_both_runs_write_and_read_every_critical_cell_in_both_patterns():
+    print("array bench: every cell of row 31 and column 31 written and read as 0 and 1, row 31 in both modes")
+    column, column_reads = sram_bench.column_sequence()
+    row, row_reads = sram_bench.row_sequence({"fast": 2, "low_power": 1})
+    column_writes, column_checked = written_and_read(column, column_reads, [sram_bench.CRITICAL_BIT])
+    row_writes, row_checked = written_and_read(row, row_reads["fast"] + row_reads["low_power"],
+                                               range(sram_bench.BITS))
+    writes, checked = column_writes | row_writes, column_checked | row_checked
+    cells = {(address, sram_bench.CRITICAL_BIT) for address in range(sram_bench.WORDS)}
+    cells |= {(sram_bench.CRITICAL_ROW, bit) for bit in range(sram_bench.BITS)}
+    fast = sram_bench.MODES["fast"]
+    for address, bit in cells:
+        for value in (0, 1):
+            assert (address, bit, value, fast) in writes
+            assert (address, bit, value, fast) in checked
+    for bit in range(sram_bench.BITS):
+        for value in (0, 1):
+            assert (sram_bench.CRITICAL_ROW, bit, value, sram_bench.MODES["low_power"]) in row_writes
+            assert (sram_bench.CRITICAL_ROW, bit, value, sram_bench.MODES["low_power"]) in row_checked
+
+
+def test_column_run_writes_each_row_once_a_pattern():
+    sequence, _ = sram_bench.column_sequence()
+    writes = [(cycle["address"], cycle["data"]) for cycle in sequence.cycles if cycle["cs"] and cycle["we"]]
+    assert len(writes) == len(set(writes)) == 2 * (sram_bench.WORDS - 1) + 1
+    assert (sram_bench.CRITICAL_ROW, sram_bench.checkerboard(sram_bench.CRITICAL_ROW, inverse=True)) in writes
+
+
+@pytest.mark.parametrize("run", ["column", "row"])
+def test_each_run_ends_with_a_checked_read_and_holds_one_idle_at_a_time(run):
+    if run == "column":
+        sequence, reads = sram_bench.column_sequence()
+    else:
+        sequence, by_mode = sram_bench.row_sequence({"fast": 2, "low_power": 1})
+        reads = by_mode["fast"] + by_mode["low_power"]
+    assert max(index for index, _, _ in reads) == len(sequence.cycles) - 1
+    idles = [index for index, cycle in enumerate(sequence.cycles) if not cycle["cs"]]
+    assert idles[0] == 0
+    assert all(later - earlier > 1 for earlier, later in zip(idles, idles[1:]))
+
+
+def test_last_check_is_just_past_the_last_reads_falling_edge():
+    print("last_check: 0.5 ns after the source clock falls in the last read")
+    sequence = sram_bench.Sequence()
+    sequence.idle(sram_bench.FAST, 1)
+    sequence.add(sram_bench.FAST, cs=1, we=0, address=3)
+    sequence.add(sram_bench.LOW_POWER, cs=1, we=0, address=4, mode=0)
+    sequence.idle(sram_bench.FAST, 1)
+    reads = [(2, 4, 0), (1, 3, 0)]
+    assert sram_bench.last_check(sequence, reads) == pytest.approx(5e-9 + 20e-9 + 20e-9 + 0.5e-9)
 
 
 def test_column_read_follows_a_write_of_opposite_data_to_another_row():
@@ -49,13 +119,16 @@ def test_row_run_writes_at_the_fast_cycle_and_reads_at_each_modes_own():
 
 
 def test_mode_and_trim_change_only_after_a_whole_deselected_cycle():
+    print("array row run: mode and trim change at the end of a deselected cycle in the old mode")
     sequence, _ = sram_bench.row_sequence({"fast": 3, "low_power": 0})
     cycles = sequence.cycles
     changes = [i for i in range(1, len(cycles))
                if (cycles[i]["mode"], cycles[i]["trim"]) != (cycles[i - 1]["mode"], cycles[i - 1]["trim"])]
-    assert changes, "the row run must change mode once"
+    assert len(changes) == 1, "the row run must change mode once"
     for index in changes:
-        assert cycles[index - 1]["cs"] == 0 and cycles[index]["cs"] == 0
+        assert cycles[index - 1]["cs"] == 0
+        assert (cycles[index - 1]["mode"], cycles[index - 1]["trim"]) == (cycles[index - 2]["mode"],
+                                                                           cycles[index - 2]["trim"])
 
 
 def test_trim_pins_follow_the_cycles():
