@@ -2,8 +2,9 @@
 # Macro netlist generator
 """Type out the macro netlists from the blocks in cells/ and the synthesised logic.
 
-    make_netlists.py OUTDIR    write sram_macro_critical.spice, sram_macro_column.spice,
-                               sram_macro_reads.spice and sram_macro.spice in OUTDIR
+    make_netlists.py OUTDIR    write sram_macro_critical.spice, sram_macro_row_run.spice,
+                               sram_macro_column.spice, sram_macro_reads.spice and
+                               sram_macro.spice in OUTDIR
 
 The critical-path netlist keeps the critical row (row 31, the far end of every
 bitline) in all 32 columns and every cell of the critical column (column 31,
@@ -28,6 +29,13 @@ pull-down. In a group that is never selected no NAND4 output and no driver
 ever switches, so the read path and the shared nets carry the same devices and
 loads as in the critical-column netlist, with 228 fewer devices to evaluate
 (256 that never switch, in place of 28 lumped gates).
+
+The row-run netlist is the critical-row netlist for the array's row run,
+which addresses rows 30 and 31 only. Groups 0 to 2 are reduced as in the read
+netlist, and of group 3 only the drivers of rows 30 and 31 are kept. The
+gates that the six drivers left out put on group 3's enable, which switches,
+stay as one lumped kit device a model; the NAND4s of rows 24 to 29 stay too,
+since their inputs switch, but their outputs never do.
 """
 import os
 import re
@@ -60,6 +68,8 @@ SHARED_NETS = ["pre_n", "wr_en", "tail_fast", "tail_lp"]
 # wordline driver measured 131 ohm at tt, 1.8 V and 50 mV.
 READ_GROUPS = (0, 3)
 READ_ROWS = tuple(row for group in READ_GROUPS for row in range(8 * group, 8 * group + 8))
+# The array's row run writes row 30 and reads row 31
+ROW_RUN_ROWS = (CRITICAL_ROW - 1, CRITICAL_ROW)
 HELD_OHMS = 131
 # Devices of a wordline driver in cells/row_decoder.spice, by row
 DRIVER_DEVICE = re.compile(r"^x(?:w(\d+)(?:n0|n1|p0|p1)|d(\d+)[pn])$", re.IGNORECASE)
@@ -306,41 +316,51 @@ def unselected_decoder(decoder_text):
     return lines + [".ends decoder_3to8_unselected", ""]
 
 
-def read_decoder(decoder_text):
-    """row_decoder with the groups outside READ_GROUPS reduced as unselected_decoder, and their drivers left out."""
+def read_decoder(decoder_text, rows=READ_ROWS, name="row_decoder_reads"):
+    """row_decoder with the drivers of the rows outside rows left out, and the groups without such a row reduced as unselected_decoder."""
     ports, body = subckt_body(decoder_text, "row_decoder")
-    dropped_rows = [row for row in range(WORDS) if row not in READ_ROWS]
-    lines = [f".subckt row_decoder_reads {' '.join(ports)}"]
-    dropped = 0
+    groups = {row // 8 for row in rows}
+    dropped_rows = [row for row in range(WORDS) if row not in rows]
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    dropped = defaultdict(list)
     for line in body:
         fields = line.split("$")[0].split()
-        name = fields[0].lower() if fields else ""
-        match = DRIVER_DEVICE.match(name)
+        device = fields[0].lower() if fields else ""
+        match = DRIVER_DEVICE.match(device)
         if match and int(match.group(1) or match.group(2)) in dropped_rows:
-            dropped += 1
+            dropped[int(match.group(1) or match.group(2)) // 8].append(line)
             continue
-        group = re.match(r"^xdec(\d+)$", name)
-        if group and int(group.group(1)) not in READ_GROUPS:
+        group = re.match(r"^xdec(\d+)$", device)
+        if group and int(group.group(1)) not in groups:
             if fields[-1] != "decoder_3to8":
                 raise ValueError(f"{fields[0]} is not a decoder_3to8")
             lines.append(f"{fields[0]} {' '.join(fields[1:5])} {fields[-3]} {fields[-2]} decoder_3to8_unselected")
             continue
         lines.append(line)
-    if dropped != 6 * len(dropped_rows):
-        raise ValueError(f"found {dropped} wordline driver devices of rows {dropped_rows[0]} to {dropped_rows[-1]}, "
+    count = sum(len(devices) for devices in dropped.values())
+    if count != 6 * len(dropped_rows):
+        raise ValueError(f"found {count} wordline driver devices of the {len(dropped_rows)} rows left out, "
                          f"not {6 * len(dropped_rows)}")
+
+    # Keep the gates of the drivers left out on a group enable that switches
+    for group in sorted(groups & dropped.keys()):
+        widths = gates_on(dropped[group], f"e{group}")
+        if not widths:
+            raise ValueError(f"the wordline drivers of group {group} have no gate on e{group}")
+        lines += [f"* gates of the drivers left out on e{group}, which switches",
+                  *load_devices(f"load_e{group}_", f"e{group}", widths, 1)]
     lines += ["* wordlines of the rows left out, held low as their drivers' pull-downs would",
               *[f"rhold{row} wl{row} vss {HELD_OHMS}" for row in dropped_rows],
-              ".ends row_decoder_reads", ""]
+              f".ends {name}", ""]
     return lines
 
 
-def read_decoder_text(root=ROOT):
-    """row_decoder_reads and decoder_3to8_unselected from the blocks in root/cells, as one file's text."""
-    lines = ["* Row decoder of the read netlist, typed out by scripts/make_netlists.py (read_decoder_text)",
+def read_decoder_text(root=ROOT, rows=READ_ROWS, name="row_decoder_reads"):
+    """A reduced row decoder (read_decoder) and decoder_3to8_unselected from the blocks in root/cells, as one file's text."""
+    lines = [f"* Reduced row decoder {name}, typed out by scripts/make_netlists.py (read_decoder_text)",
              "* from cells/row_decoder.spice and cells/decoder_3to8.spice. Do not edit.", ""]
     lines += unselected_decoder((root / "cells/decoder_3to8.spice").read_text())
-    lines += read_decoder((root / "cells/row_decoder.spice").read_text())
+    lines += read_decoder((root / "cells/row_decoder.spice").read_text(), rows, name)
     return "\n".join(lines)
 
 
@@ -349,8 +369,14 @@ def column_instance(bit, kind="sram_column", rows=None):
     return f"xcol{bit} {wl} pre_n wr_en din_q{bit} tail_fast tail_lp sa_out{bit} bl{bit} blb{bit} vdd vss {kind}"
 
 
-def critical_netlist(model, size, wiring):
-    lines = header("SRAM 32x32 critical-path netlist")
+def critical_netlist(model, size, wiring, row_run=False):
+    if row_run:
+        lines = header("SRAM 32x32 row-run netlist: the critical-path netlist with the wordline drivers of rows 30 "
+                       "and 31 only")
+        lines += ["* row_decoder_row_run and decoder_3to8_unselected are typed out from cells/ for each",
+                  "* simulation (read_decoder_text), so that a change to a block reaches them at once.", ""]
+    else:
+        lines = header("SRAM 32x32 critical-path netlist")
     lines += lumped_column(model, size, wiring)
     lines += gate_load(model, size)
     others = BITS - 1
@@ -365,7 +391,10 @@ def critical_netlist(model, size, wiring):
     columns += [f"xwload{row} wl{row} vss wordline_load" for row in rows]
     columns += [f"cwload_wl{row} wl{row} vss {others * wiring['cap'][f'wl{row}']:.2f}f" for row in rows]
     columns += [""]
-    lines += top("sram_macro_critical", range(BITS), columns, wiring)
+    if row_run:
+        lines += top("sram_macro_row_run", range(BITS), columns, wiring, "row_decoder_row_run")
+    else:
+        lines += top("sram_macro_critical", range(BITS), columns, wiring)
     return "\n".join(lines)
 
 
@@ -424,6 +453,7 @@ def main(argv):
         sys.exit(f"make_netlists: {error}")
     model, size = access_device((ROOT / "cells/sram_cell.spice").read_text())
     texts = {"sram_macro_critical.spice": critical_netlist(model, size, wiring),
+             "sram_macro_row_run.spice": critical_netlist(model, size, wiring, row_run=True),
              "sram_macro_column.spice": column_netlist(model, size, ctrl_path.read_text(), KIT_SPICE.read_text(),
                                                        wiring),
              "sram_macro_reads.spice": column_netlist(model, size, ctrl_path.read_text(), KIT_SPICE.read_text(),

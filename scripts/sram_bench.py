@@ -65,10 +65,15 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 
 # Macro netlists: the critical column alone, the same with the decoder of the
 # read benches' rows only (make_netlists.READ_ROWS), the critical row in all
-# 32 columns, or every cell. The read netlist evaluates 228 fewer devices;
-# doc/macro_netlists.md compares it with the critical-column netlist.
+# 32 columns, the same with the drivers of the array's row run only, or every
+# cell. The read netlist evaluates 228 fewer devices; doc/macro_netlists.md
+# compares it with the critical-column netlist.
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "reads": ("sram_macro_reads", [CRITICAL_BIT]),
-            "row": ("sram_macro_critical", list(range(BITS))), "full": ("sram_macro", list(range(BITS)))}
+            "row": ("sram_macro_critical", list(range(BITS))), "row_run": ("sram_macro_row_run", list(range(BITS))),
+            "full": ("sram_macro", list(range(BITS)))}
+# Reduced row decoders, typed out into the run folder, and the rows whose drivers they keep
+DECODERS = {"reads": ("row_decoder_reads", make_netlists.READ_ROWS),
+            "row_run": ("row_decoder_row_run", make_netlists.ROW_RUN_ROWS)}
 
 
 class BenchError(RuntimeError):
@@ -171,8 +176,9 @@ def pwl(points, high):
 
 def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
     subckt, bits = NETLISTS[netlist]
-    if netlist == "reads":
-        (path.parent / "row_decoder_reads.spice").write_text(make_netlists.read_decoder_text(ROOT))
+    if netlist in DECODERS:
+        decoder, rows = DECODERS[netlist]
+        (path.parent / f"{decoder}.spice").write_text(make_netlists.read_decoder_text(ROOT, rows, decoder))
     waves, _ = sequence.pins(bits)
     options = " ".join(f"{name}={value:g}" for name, value in settings.items())
     din = " ".join(f"din{i}" for i in reversed(bits))
@@ -183,7 +189,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
              f".options {options} chgtol={CHGTOL:g} klu method={METHOD}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/row_decoder.spice",
-             *([f".include {path.parent / 'row_decoder_reads.spice'}"] if netlist == "reads" else []),
+             *([f".include {path.parent / (DECODERS[netlist][0] + '.spice')}"] if netlist in DECODERS else []),
              f".include {ROOT}/netlists/sram_clock_tree.spice",
              f".include {ROOT}/netlists/{subckt}.spice",
              "",
@@ -231,8 +237,9 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
 def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop=None):
     """Simulate the sequence, to its end or to an earlier stop; the pins keep every cycle's edges.
 
-    The read netlist holds the wordline drivers of make_netlists.READ_ROWS
-    only, so a sequence that selects another row must take the column netlist.
+    The read and row-run netlists hold the wordline drivers of their own rows
+    only (DECODERS), so a sequence that selects another row must take the
+    column or critical-row netlist.
     """
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -241,11 +248,11 @@ def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop
         stop = end
     elif not 0 < stop <= end:
         raise BenchError(f"{name}: the stop at {stop * 1e9:.3f} ns is outside the sequence's {end * 1e9:.3f} ns")
-    if netlist == "reads":
-        outside = sorted({cycle["address"] for cycle in sequence.cycles if cycle["cs"]} - set(make_netlists.READ_ROWS))
+    if netlist in DECODERS:
+        outside = sorted({cycle["address"] for cycle in sequence.cycles if cycle["cs"]} - set(DECODERS[netlist][1]))
         if outside:
-            raise BenchError(f"{name}: the read netlist has no wordline driver for row {outside[0]}; "
-                             "use the column netlist")
+            raise BenchError(f"{name}: the {netlist} netlist has no wordline driver for row {outside[0]}; "
+                             "use the column or critical-row netlist")
     per_cycle = any(cycle["trim"] is not None for cycle in sequence.cycles)
     if (trim is None) != per_cycle:
         raise BenchError(f"{name}: give the trim code either as a static code or in every cycle, not both or neither")
@@ -353,7 +360,7 @@ def array_bench(settings):
     # Critical row, all 32 columns, both modes in one run
     sequence, reads = row_sequence(codes)
     table, vdd, spent = simulate(sequence, None, ["clk"] + [f"dout{i}" for i in range(BITS)],
-                                 "array_row", "row", settings, last_check(sequence, reads["fast"] + reads["low_power"]))
+                                 "array_row", "row_run", settings, last_check(sequence, reads["fast"] + reads["low_power"]))
     for mode, label in (("fast", "row_fast"), ("low_power", "row_lp")):
         errors = count_errors(table, vdd, sequence, reads[mode], list(range(BITS)), label)
         print(f"{label}_errors = {errors}")

@@ -1,12 +1,13 @@
 # Macro netlists
 
-`scripts/make_netlists.py` types out four netlists of the macro from the blocks in `cells/` and the synthesised logic. Only the full netlist holds every cell; the others keep the cells that set the read timing and replace the rest with loads that weigh as much as the drawn array.
+`scripts/make_netlists.py` types out five netlists of the macro from the blocks in `cells/` and the synthesised logic. Only the full netlist holds every cell; the others keep the cells that set the read timing and replace the rest with loads that weigh as much as the drawn array.
 
 | netlist | contents | used by |
 |---|---|---|
 | `sram_macro_column.spice` | column 31 as the drawn column's extraction, and the other 31 columns as loads on the wordlines and the shared nets | array (column run) |
 | `sram_macro_reads.spice` | the critical-column netlist with the row decoder of rows 0 to 7 and 24 to 31 only (below) | read_fast, read_lp, model, model_split, the critical half of full_netlist, trim benches |
-| `sram_macro_critical.spice` | row 31 in all 32 columns: column 31 extracted, the other 31 as `sram_column_lumped` | energy, energy_lp, array (row run), leakage |
+| `sram_macro_critical.spice` | row 31 in all 32 columns: column 31 extracted, the other 31 as `sram_column_lumped` | energy, energy_lp, leakage |
+| `sram_macro_row_run.spice` | the critical-row netlist with the wordline drivers of rows 30 and 31 only (below) | array (row run) |
 | `sram_macro.spice` | all 32 columns as the drawn column's extraction, 1024 cells | full_netlist, outside CI |
 
 Run `make netlists` after a block changes. Sign-off compares the committed netlists with fresh ones.
@@ -59,6 +60,10 @@ On 2026-12-26 read_fast at tt and ss and read_lp at ss ran on both netlists with
 | ngspice time (s) | 293 / 274 | 317 / 269 | 373 / 323 |
 
 Every half-supply crossing of sa_out31, latch_en, tail_fast and dlat in read_fast at ss moved by 7 ps at most. The one larger change, sa_out held at ss (64 ps on 3.0 ns), is taken at the first time point after the latch closes at which sa_out has left its level by a tenth of the supply, with no interpolation, while sa_out drifts slowly as the amplifier resets, so it moves by about a time step. The model bench at tt (plain run and two mismatch samples, `signoff sim signoff/sram.toml model --corner tt --samples 2`) gave the same access figures to 0.6 ps and its split model to 0.1 mV on plain models; in the mismatch samples the cells and amplifiers of column 31 draw other mismatch values, since the netlist holds fewer devices before them, so sample 1's column split moved from 173.5 to 164.6 mV and sample 2's from 176.2 to 180.5 mV, as two other draws would; the offset ensembles, in their own deck, are unchanged. In a controlled pair run by hand at once on the tt read_fast deck (145 ns), a first and cruder reduction, with groups 1 and 2's decoders removed outright, took 199 s of analysis against 250 s; the netlist as built keeps their address buffers and lumped gates, and in the ss pairs above it took 15% (read_fast) and 13% (read_lp) less time.
+
+## The row-run netlist
+
+The array's row run writes row 30 and reads row 31 only, so on the critical-row netlist 30 of the 32 wordline drivers and three of the four group decoders never switch. `sram_macro_row_run.spice` is the critical-row netlist with `row_decoder_row_run` in place of `row_decoder`. Groups 0 to 2 take `decoder_3to8_unselected`, as in the read netlist. Group 3 keeps its decoder whole, since its address inputs switch, and the drivers of rows 30 and 31. The drivers of the other 30 rows are left out and their wordlines held at ground through 131 ohm, as in the read netlist. Unlike groups 1 and 2 there, group 3's enable switches in every access of the row run, so the gates that the six drivers of rows 24 to 29 put on it stay as one lumped kit device a model (12.6 um of nfet and 10.08 um of pfet). The row run evaluates 376 fewer transistors (4553 against 4929), counted through the kit cells. `sram_bench.simulate` refuses a sequence that selects another row on this netlist, and `tests/test_read_netlist.py` checks that it differs from the critical-row netlist in its decoder only.
 
 ## Full netlist against the critical-column netlist
 
