@@ -12,6 +12,7 @@ $SIGNOFF_PROCESS.
 """
 import concurrent.futures
 import os
+import resource
 import sys
 import time as clock_time
 import tomllib
@@ -337,39 +338,55 @@ def count_errors(table, vdd, sequence, reads, bits, label):
     return len(errors)
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def array_bench(settings):
     """The critical column in fast mode, then the critical row in both modes.
 
     The two runs go one after the other, so a corner holds at most one
     whole-row simulation (about 3.4 GB) at a time. Each mode reads at its own
-    trim code from trim.toml.
+    trim code from trim.toml. Besides the wall minutes of each run it prints
+    ngspice's CPU minutes and accepted time points, which compare across
+    runs on a loaded machine.
     """
     process = os.environ["SIGNOFF_PROCESS"]
     codes = {"fast": trim_code("fast", process), "low_power": trim_code("low_power", process)}
-    total, seconds = 0, 0.0
+    total, seconds, cpu = 0, 0.0, 0.0
 
-    # Critical column, every row
+    # Critical column, every row but the critical one
     sequence, reads = column_sequence()
+    before = child_cpu_seconds()
     table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column", "column",
                                  settings, last_check(sequence, reads))
+    used = child_cpu_seconds() - before
     errors = count_errors(table, vdd, sequence, reads, [CRITICAL_BIT], "column")
     print(f"column_errors = {errors}")
     print(f"column_minutes = {spent / 60:.2f}")
-    total, seconds = total + errors, seconds + spent
+    print(f"column_cpu_minutes = {used / 60:.2f}")
+    print(f"column_points = {len(table['time'])}")
+    total, seconds, cpu = total + errors, seconds + spent, cpu + used
 
     # Critical row, all 32 columns, both modes in one run
     sequence, reads = row_sequence(codes)
+    before = child_cpu_seconds()
     table, vdd, spent = simulate(sequence, None, ["clk"] + [f"dout{i}" for i in range(BITS)],
                                  "array_row", "row_run", settings, last_check(sequence, reads["fast"] + reads["low_power"]))
+    used = child_cpu_seconds() - before
     for mode, label in (("fast", "row_fast"), ("low_power", "row_lp")):
         errors = count_errors(table, vdd, sequence, reads[mode], list(range(BITS)), label)
         print(f"{label}_errors = {errors}")
         total += errors
     print(f"row_minutes = {spent / 60:.2f}")
-    seconds += spent
+    print(f"row_cpu_minutes = {used / 60:.2f}")
+    print(f"row_points = {len(table['time'])}")
+    seconds, cpu = seconds + spent, cpu + used
 
     print(f"errors = {total}")
     print(f"run_minutes = {seconds / 60:.2f}")
+    print(f"cpu_minutes = {cpu / 60:.2f}")
 
 
 def read_sequence(timing, mode):

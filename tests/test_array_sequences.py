@@ -276,3 +276,13 @@ def test_a_stop_past_the_sequence_stops_the_bench(tmp_path, monkeypatch):
     with pytest.raises(sram_bench.BenchError, match="outside the sequence"):
         sram_bench.simulate(sequence, None, ["clk"], "late", stop=end + 1e-9)
     assert not list(tmp_path.iterdir())
+
+
+def test_child_cpu_seconds_counts_a_finished_child():
+    print("child_cpu_seconds: a child that spins for about 0.3 s of CPU adds at least 0.2 s")
+    import subprocess
+    import sys
+    before = sram_bench.child_cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    assert 0.2 < sram_bench.child_cpu_seconds() - before < 5
