@@ -10,7 +10,8 @@ build/try/array_before_tt/spec/array/tt). The script reads each run's deck
 pairs the cycles of the two runs that do the same access in the same order,
 and compares the crossings of the signals of scripts/array_settings.py in
 each pair of cycles, timed from the cycle's own rising edge. It prints the
-largest shift of each signal, the largest of all, and the cycles that one
+largest shift of each signal, the largest of all, the largest over the
+cycles that both runs reach from the same access, and the cycles that one
 run has and the other has not. A pair of cycles whose crossings differ in
 number is reported as such, not as a shift.
 """
@@ -100,18 +101,25 @@ def pairs(before, after):
     return paired, left, right
 
 
+def same_history(paired):
+    """The pairs whose cycle before is paired too, so that both runs reach them the same way."""
+    kept = set(paired)
+    return [(a, b) for a, b in paired if (a - 1, b - 1) in kept]
+
+
 def window(table, signal, level, start, stop):
     return [when - start for when in waveform.crossings(table["time"], table[signal], level) if start <= when < stop]
 
 
-def compare(before, after, table_before, table_after, level, signals=array_settings.SIGNALS):
-    """Largest crossing shift of each signal over the paired cycles.
+def compare(before, after, table_before, table_after, level, signals=array_settings.SIGNALS, paired=None):
+    """Largest crossing shift of each signal over the paired cycles, or over the given pairs.
 
     Returns ({signal: (shift, before_index, after_index)}, [(signal, before_index, after_index, counts)]),
     the second for paired cycles whose crossings differ in number. A cycle
     runs from its rising edge to the next, or to the end of the shorter trace.
     """
-    paired, _, _ = pairs(before, after)
+    if paired is None:
+        paired, _, _ = pairs(before, after)
     largest, unequal = {}, []
     for signal in signals:
         for side, table in (("before", table_before), ("after", table_after)):
@@ -171,9 +179,15 @@ def main(argv):
         sys.exit("array_compare: no crossing was compared")
     signal, (shift, a, b) = max(largest.items(), key=lambda item: item[1][0])
     print(f"largest_shift_ps = {shift * 1e12:.1f} ({signal}, cycle {a} before, {b} after)")
+
+    # The same over the cycles that both runs reach from the same access
+    steady, steady_unequal = compare(before, after, tables[0], tables[1], level, paired=same_history(paired))
+    if steady:
+        signal, (shift, a, b) = max(steady.items(), key=lambda item: item[1][0])
+        print(f"same_history_shift_ps = {shift * 1e12:.1f} ({signal}, cycle {a} before, {b} after)")
+    print(f"same_history_unequal = {len(steady_unequal)}")
     if unequal:
         sys.exit(f"array_compare: {len(unequal)} paired cycles differ in their number of crossings")
-
 
 if __name__ == "__main__":
     main(sys.argv)

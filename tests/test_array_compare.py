@@ -95,3 +95,8 @@ def test_compare_stops_on_an_unsaved_signal():
     table_before, table_after = tables([6e-9], [6e-9])
     with pytest.raises(array_compare.CompareError, match="saved no xmac.dse"):
         array_compare.compare(before, before, table_before, table_after, 0.9, ["xmac.dse"])
+
+
+def test_same_history_keeps_pairs_whose_cycle_before_is_paired_too():
+    paired = [(0, 0), (1, 1), (3, 2), (4, 3), (6, 5)]
+    assert array_compare.same_history(paired) == [(1, 1), (4, 3)]
