@@ -31,11 +31,8 @@ loads as in the critical-column netlist, with 228 fewer devices to evaluate
 (256 that never switch, in place of 28 lumped gates).
 
 The row-run netlist is the critical-row netlist for the array's row run,
-which addresses rows 30 and 31 only. Groups 0 to 2 are reduced as in the read
-netlist, and of group 3 only the drivers of rows 30 and 31 are kept. The
-gates that the six drivers left out put on group 3's enable, which switches,
-stay as one lumped kit device a model; the NAND4s of rows 24 to 29 stay too,
-since their inputs switch, but their outputs never do.
+which addresses rows 30 and 31 only, both in group 3. Groups 0 to 2 are
+reduced as in the read netlist, and group 3 is kept whole.
 """
 import os
 import re
@@ -69,7 +66,8 @@ SHARED_NETS = ["pre_n", "wr_en", "tail_fast", "tail_lp"]
 READ_GROUPS = (0, 3)
 READ_ROWS = tuple(row for group in READ_GROUPS for row in range(8 * group, 8 * group + 8))
 # The array's row run writes row 30 and reads row 31
-ROW_RUN_ROWS = (CRITICAL_ROW - 1, CRITICAL_ROW)
+ROW_RUN_GROUPS = (3,)
+ROW_RUN_ROWS = tuple(row for group in ROW_RUN_GROUPS for row in range(8 * group, 8 * group + 8))
 HELD_OHMS = 131
 # Devices of a wordline driver in cells/row_decoder.spice, by row
 DRIVER_DEVICE = re.compile(r"^x(?:w(\d+)(?:n0|n1|p0|p1)|d(\d+)[pn])$", re.IGNORECASE)
@@ -316,19 +314,18 @@ def unselected_decoder(decoder_text):
     return lines + [".ends decoder_3to8_unselected", ""]
 
 
-def read_decoder(decoder_text, rows=READ_ROWS, name="row_decoder_reads"):
-    """row_decoder with the drivers of the rows outside rows left out, and the groups without such a row reduced as unselected_decoder."""
+def read_decoder(decoder_text, groups=READ_GROUPS, name="row_decoder_reads"):
+    """row_decoder with the groups outside groups reduced as unselected_decoder, and their drivers left out."""
     ports, body = subckt_body(decoder_text, "row_decoder")
-    groups = {row // 8 for row in rows}
-    dropped_rows = [row for row in range(WORDS) if row not in rows]
+    dropped_rows = [row for row in range(WORDS) if row // 8 not in groups]
     lines = [f".subckt {name} {' '.join(ports)}"]
-    dropped = defaultdict(list)
+    dropped = 0
     for line in body:
         fields = line.split("$")[0].split()
         device = fields[0].lower() if fields else ""
         match = DRIVER_DEVICE.match(device)
         if match and int(match.group(1) or match.group(2)) in dropped_rows:
-            dropped[int(match.group(1) or match.group(2)) // 8].append(line)
+            dropped += 1
             continue
         group = re.match(r"^xdec(\d+)$", device)
         if group and int(group.group(1)) not in groups:
@@ -337,30 +334,21 @@ def read_decoder(decoder_text, rows=READ_ROWS, name="row_decoder_reads"):
             lines.append(f"{fields[0]} {' '.join(fields[1:5])} {fields[-3]} {fields[-2]} decoder_3to8_unselected")
             continue
         lines.append(line)
-    count = sum(len(devices) for devices in dropped.values())
-    if count != 6 * len(dropped_rows):
-        raise ValueError(f"found {count} wordline driver devices of the {len(dropped_rows)} rows left out, "
+    if dropped != 6 * len(dropped_rows):
+        raise ValueError(f"found {dropped} wordline driver devices of the {len(dropped_rows)} rows left out, "
                          f"not {6 * len(dropped_rows)}")
-
-    # Keep the gates of the drivers left out on a group enable that switches
-    for group in sorted(groups & dropped.keys()):
-        widths = gates_on(dropped[group], f"e{group}")
-        if not widths:
-            raise ValueError(f"the wordline drivers of group {group} have no gate on e{group}")
-        lines += [f"* gates of the drivers left out on e{group}, which switches",
-                  *load_devices(f"load_e{group}_", f"e{group}", widths, 1)]
     lines += ["* wordlines of the rows left out, held low as their drivers' pull-downs would",
               *[f"rhold{row} wl{row} vss {HELD_OHMS}" for row in dropped_rows],
               f".ends {name}", ""]
     return lines
 
 
-def read_decoder_text(root=ROOT, rows=READ_ROWS, name="row_decoder_reads"):
+def read_decoder_text(root=ROOT, groups=READ_GROUPS, name="row_decoder_reads"):
     """A reduced row decoder (read_decoder) and decoder_3to8_unselected from the blocks in root/cells, as one file's text."""
     lines = [f"* Reduced row decoder {name}, typed out by scripts/make_netlists.py (read_decoder_text)",
              "* from cells/row_decoder.spice and cells/decoder_3to8.spice. Do not edit.", ""]
     lines += unselected_decoder((root / "cells/decoder_3to8.spice").read_text())
-    lines += read_decoder((root / "cells/row_decoder.spice").read_text(), rows, name)
+    lines += read_decoder((root / "cells/row_decoder.spice").read_text(), groups, name)
     return "\n".join(lines)
 
 
@@ -371,8 +359,8 @@ def column_instance(bit, kind="sram_column", rows=None):
 
 def critical_netlist(model, size, wiring, row_run=False):
     if row_run:
-        lines = header("SRAM 32x32 row-run netlist: the critical-path netlist with the wordline drivers of rows 30 "
-                       "and 31 only")
+        lines = header("SRAM 32x32 row-run netlist: the critical-path netlist with the decoder of rows 24 to 31 "
+                       "only")
         lines += ["* row_decoder_row_run and decoder_3to8_unselected are typed out from cells/ for each",
                   "* simulation (read_decoder_text), so that a change to a block reaches them at once.", ""]
     else:

@@ -66,15 +66,15 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 
 # Macro netlists: the critical column alone, the same with the decoder of the
 # read benches' rows only (make_netlists.READ_ROWS), the critical row in all
-# 32 columns, the same with the drivers of the array's row run only, or every
+# 32 columns, the same with the decoder of the array's row run only, or every
 # cell. The read netlist evaluates 228 fewer devices; doc/macro_netlists.md
 # compares it with the critical-column netlist.
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "reads": ("sram_macro_reads", [CRITICAL_BIT]),
             "row": ("sram_macro_critical", list(range(BITS))), "row_run": ("sram_macro_row_run", list(range(BITS))),
             "full": ("sram_macro", list(range(BITS)))}
-# Reduced row decoders, typed out into the run folder, and the rows whose drivers they keep
-DECODERS = {"reads": ("row_decoder_reads", make_netlists.READ_ROWS),
-            "row_run": ("row_decoder_row_run", make_netlists.ROW_RUN_ROWS)}
+# Reduced row decoders, typed out into the run folder, with the decoder groups and rows that they keep
+DECODERS = {"reads": ("row_decoder_reads", make_netlists.READ_GROUPS, make_netlists.READ_ROWS),
+            "row_run": ("row_decoder_row_run", make_netlists.ROW_RUN_GROUPS, make_netlists.ROW_RUN_ROWS)}
 
 
 class BenchError(RuntimeError):
@@ -178,8 +178,8 @@ def pwl(points, high):
 def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings):
     subckt, bits = NETLISTS[netlist]
     if netlist in DECODERS:
-        decoder, rows = DECODERS[netlist]
-        (path.parent / f"{decoder}.spice").write_text(make_netlists.read_decoder_text(ROOT, rows, decoder))
+        decoder, groups, _ = DECODERS[netlist]
+        (path.parent / f"{decoder}.spice").write_text(make_netlists.read_decoder_text(ROOT, groups, decoder))
     waves, _ = sequence.pins(bits)
     options = " ".join(f"{name}={value:g}" for name, value in settings.items())
     din = " ".join(f"din{i}" for i in reversed(bits))
@@ -250,7 +250,7 @@ def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop
     elif not 0 < stop <= end:
         raise BenchError(f"{name}: the stop at {stop * 1e9:.3f} ns is outside the sequence's {end * 1e9:.3f} ns")
     if netlist in DECODERS:
-        outside = sorted({cycle["address"] for cycle in sequence.cycles if cycle["cs"]} - set(DECODERS[netlist][1]))
+        outside = sorted({cycle["address"] for cycle in sequence.cycles if cycle["cs"]} - set(DECODERS[netlist][2]))
         if outside:
             raise BenchError(f"{name}: the {netlist} netlist has no wordline driver for row {outside[0]}; "
                              "use the column or critical-row netlist")

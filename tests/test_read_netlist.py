@@ -107,30 +107,22 @@ def test_a_change_to_the_row_decoder_reaches_the_read_decoder(tmp_path):
     assert re.search(r"^xd31p wl31 w31b vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 ", text, re.M)
 
 
-def test_row_run_decoder_keeps_the_drivers_of_rows_30_and_31_and_their_group_enable_load():
-    print("row_decoder_row_run: drivers of rows 30 and 31 only, group 3 whole, the others' gates on e3 lumped")
-    lines = make_netlists.read_decoder(ROWS, make_netlists.ROW_RUN_ROWS, "row_decoder_row_run")
+def test_row_run_decoder_keeps_group_3_whole_and_reduces_the_others():
+    print("row_decoder_row_run: rows 0 to 23 held low with groups 0 to 2 unselected, group 3 as drawn")
+    lines = make_netlists.read_decoder(ROWS, make_netlists.ROW_RUN_GROUPS, "row_decoder_row_run")
     names = set(devices(lines))
     for row in range(32):
         driver = {f"xw{row}n0", f"xw{row}n1", f"xw{row}p0", f"xw{row}p1", f"xd{row}p", f"xd{row}n"}
-        if row in (30, 31):
+        if row >= 24:
             assert driver <= names
+            assert not [line for line in lines if line.startswith(f"rhold{row} ")]
         else:
             assert not driver & names
             assert f"rhold{row} wl{row} vss {make_netlists.HELD_OHMS}" in lines
     kinds = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("xdec")}
     assert kinds == {"xdec0": "decoder_3to8_unselected", "xdec1": "decoder_3to8_unselected",
                      "xdec2": "decoder_3to8_unselected", "xdec3": "decoder_3to8"}
-    # Six drivers of group 3 left out, each with a 2.1 um nfet and a 1.68 um pfet on e3
-    loads = {line.split()[5]: float(re.search(r" w=([\d.]+)", line).group(1))
-             for line in lines if line.startswith("xload_e")}
-    assert loads == {"sky130_fd_pr__nfet_01v8": pytest.approx(12.6), "sky130_fd_pr__pfet_01v8": pytest.approx(10.08)}
-    assert all(line.split()[2] == "e3" for line in lines if line.startswith("xload_e"))
-
-
-def test_read_decoder_puts_no_load_on_the_enables_of_its_unselected_groups():
-    lines = make_netlists.read_decoder(ROWS)
-    assert not [line for line in lines if line.startswith("xload_e")]
+    assert lines[0].startswith(".subckt row_decoder_row_run ") and lines[-2] == ".ends row_decoder_row_run"
 
 
 def test_row_run_netlist_differs_from_the_critical_row_netlist_only_in_its_decoder():
@@ -146,16 +138,16 @@ def test_row_run_netlist_differs_from_the_critical_row_netlist_only_in_its_decod
 
 def test_the_array_row_run_selects_only_rows_of_its_netlist():
     sequence, _ = sram_bench.row_sequence({"fast": 1, "low_power": 1})
-    assert {cycle["address"] for cycle in sequence.cycles if cycle["cs"]} == set(make_netlists.ROW_RUN_ROWS)
+    assert {cycle["address"] for cycle in sequence.cycles if cycle["cs"]} <= set(make_netlists.ROW_RUN_ROWS)
 
 
-def test_a_row_run_sequence_outside_rows_30_and_31_stops_before_a_deck(tmp_path, monkeypatch):
+def test_a_row_run_sequence_outside_rows_24_to_31_stops_before_a_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     sequence = sram_bench.Sequence()
     sequence.idle(sram_bench.FAST, 1)
-    sequence.add(sram_bench.FAST, cs=1, we=0, address=29)
-    with pytest.raises(sram_bench.BenchError, match="no wordline driver for row 29"):
+    sequence.add(sram_bench.FAST, cs=1, we=0, address=23)
+    with pytest.raises(sram_bench.BenchError, match="no wordline driver for row 23"):
         sram_bench.simulate(sequence, 1, ["clk"], "case", "row_run")
     assert not list(tmp_path.iterdir())
 
@@ -169,6 +161,6 @@ def test_the_row_run_deck_types_out_its_decoder_beside_it(tmp_path, monkeypatch)
     sram_bench.write_deck(deck, sequence, None, ["clk"], 10e-9, 1.8, "row_run", sram_bench.ARRAY)
     decoder = tmp_path / "row_decoder_row_run.spice"
     assert f".include {decoder}" in deck.read_text().splitlines()
-    assert decoder.read_text() == make_netlists.read_decoder_text(rows=make_netlists.ROW_RUN_ROWS,
+    assert decoder.read_text() == make_netlists.read_decoder_text(groups=make_netlists.ROW_RUN_GROUPS,
                                                                   name="row_decoder_row_run")
     assert "sram_macro_row_run" in deck.read_text() and not (tmp_path / "row_decoder_reads.spice").exists()

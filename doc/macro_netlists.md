@@ -7,7 +7,7 @@
 | `sram_macro_column.spice` | column 31 as the drawn column's extraction, and the other 31 columns as loads on the wordlines and the shared nets | array (column run) |
 | `sram_macro_reads.spice` | the critical-column netlist with the row decoder of rows 0 to 7 and 24 to 31 only (below) | read_fast, read_lp, model, model_split, the critical half of full_netlist, trim benches |
 | `sram_macro_critical.spice` | row 31 in all 32 columns: column 31 extracted, the other 31 as `sram_column_lumped` | energy, energy_lp, leakage |
-| `sram_macro_row_run.spice` | the critical-row netlist with the wordline drivers of rows 30 and 31 only (below) | array (row run) |
+| `sram_macro_row_run.spice` | the critical-row netlist with the row decoder of rows 24 to 31 only (below) | array (row run) |
 | `sram_macro.spice` | all 32 columns as the drawn column's extraction, 1024 cells | full_netlist, outside CI |
 
 Run `make netlists` after a block changes. Sign-off compares the committed netlists with fresh ones.
@@ -63,7 +63,7 @@ Every half-supply crossing of sa_out31, latch_en, tail_fast and dlat in read_fas
 
 ## The row-run netlist
 
-The array's row run writes row 30 and reads row 31 only, so on the critical-row netlist 30 of the 32 wordline drivers and three of the four group decoders never switch. `sram_macro_row_run.spice` is the critical-row netlist with `row_decoder_row_run` in place of `row_decoder`. Groups 0 to 2 take `decoder_3to8_unselected`, as in the read netlist. Group 3 keeps its decoder whole, since its address inputs switch, and the drivers of rows 30 and 31. The drivers of the other 30 rows are left out and their wordlines held at ground through 131 ohm, as in the read netlist. Unlike groups 1 and 2 there, group 3's enable switches in every access of the row run, so the gates that the six drivers of rows 24 to 29 put on it stay as one lumped kit device a model (12.6 um of nfet and 10.08 um of pfet). The row run evaluates 376 fewer transistors (4553 against 4929), counted through the kit cells. `sram_bench.simulate` refuses a sequence that selects another row on this netlist, and `tests/test_read_netlist.py` checks that it differs from the critical-row netlist in its decoder only.
+The array's row run writes row 30 and reads row 31 only, both in the row decoder's group 3, so on the critical-row netlist the decoders of groups 0 to 2 and the 24 wordline drivers of rows 0 to 23 never switch. `sram_macro_row_run.spice` is the critical-row netlist with `row_decoder_row_run` in place of `row_decoder`, built as the read netlist's decoder is: groups 0 to 2 take `decoder_3to8_unselected`, their drivers are left out and their wordlines are held at ground through 131 ohm, and group 3 is kept as drawn. The row run then evaluates 342 fewer transistors (4587 against 4929, counted through the kit cells). `sram_bench.simulate` refuses a sequence that selects a row outside group 3 on this netlist, and `tests/test_read_netlist.py` checks that it differs from the critical-row netlist in its decoder only. doc/convergence.md compares the array runs on both netlists.
 
 ## Full netlist against the critical-column netlist
 
