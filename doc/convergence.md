@@ -39,7 +39,7 @@ The array's setting was chosen on the first 85 ns of its column run at tt (the i
 
 trtol 15 cuts the iterations by a fifth and bypass cuts the cost of an iteration by about a quarter, and together they move no crossing further than reltol 1e-3 alone does. In scratch runs of the same stretch by hand (build/prof, not kept), the trapezoidal rule at reltol 1e-3 moved crossings by up to 228 ps and a 1 ns maximum step by up to 777 ps, so neither is used. The margins that the array's reads depend on are set out under the second table below.
 
-With this setting the whole array bench at tt (both checkerboards on all 32 rows of the critical column, then both checkerboards on the critical row in both modes in one run) read 0 errors in 13.4 minutes (column run 8.7, row run 4.6) in the run named above. At the timing setting the same checks (`signoff sim signoff/sram.toml array_converged --corner tt --out build/try/array_converged`, started beside the run above, same commit) also read 0 errors, in 49.1 minutes (column run 37.1, row run 12.0). array_converged has run at tt only.
+With this setting the whole array bench at tt (then both checkerboards on all 32 rows of the critical column, then both checkerboards on the critical row in both modes in one run) read 0 errors in 13.4 minutes (column run 8.7, row run 4.6) in the run named above. At the timing setting the same checks (`signoff sim signoff/sram.toml array_converged --corner tt --out build/try/array_converged`, started beside the run above, same commit) also read 0 errors, in 49.1 minutes (column run 37.1, row run 12.0). array_converged has run at tt only.
 
 ### Looser settings tried for CI's budget (2026-12-26)
 
@@ -59,6 +59,44 @@ For CI's time budget the same stretch was run again on 2026-12-26 with the circu
 None of the looser settings is taken. A longer maximum step saves little, since the edges, not the step, set the points, and moves edges by up to 206 ps. chgtol 1e-13, reltol 2e-3 and trtol 30 each cut the iterations by a quarter or more, but at ff they run the delay line's tracking stage fast: with chgtol 1e-13 the whole array run at ff read 0 errors, yet its dse came on average 71 ps and its dout 308 ps (at most 376 ps) earlier than with the array's setting (`--out /tmp/arrn_ff` against `/tmp/arro_ff`, 2026-12-26), and the stretch above moved an edge by 413 ps. Device bypass at the timing setting's reltol 1e-4 (a scratch run by hand of the tt stretch, build/array_settings/bp, not kept) moved every crossing by under 1 ps except sa_out31's rise, which came 73 ps later, so the timing benches keep it off.
 
 Halving the array setting's step from 100 to 50 ps moves an edge by up to 110 ps at tt and 82 ps at ff, while each run stays within 70 ps of the timing setting: at this reltol the error control, not the step, sets the edges, and the edges wander by about a tenth of a nanosecond around the timing setting's. The error count does not depend on edges that close: a read goes wrong in the array bench only if sa_out switches after the output latch closes, or the decode misses d0. In the clean-clone CI run at d183ed4 the smallest of those margins at the timing setting is 0.727 ns (sa_out held after the latches close, low-power mode at ff); the latch's open window plus the latch margin is at least 0.886 ns (fast mode at ff), and d0 comes at least 1.200 ns after the decode (ss). Each is more than six times the largest shift above.
+
+### Cheaper array runs (2026-12-26)
+
+The array bench writes and reads each cell of the critical row and column once a pattern. The column run reads rows 0 to 30 of column 31 with both checkerboards in 126 cycles, in place of all 32 rows in 131. Row 31's cell of that column is read in the row run, in both modes, and row 0 is no longer written a second time at the end of each pattern. Each read still follows a write of the opposite word to another row: the next row, or row 0's inverse word at the turn of the patterns, or row 31's inverse word before the last read. The row run changes mode and trim at the end of one deselected cycle, as the pins allow, without the low-power deselected cycle of 24 ns that followed it. Both runs stop 0.5 ns after the last read's clock falls, since no check looks later. The row run takes the row-run netlist (doc/macro_netlists.md), whose decoder holds groups 0 to 2 as unselected loads, 342 transistors fewer. `tests/test_array_sequences.py` checks with a model of the memory that the two runs together write and read 0 and 1 in every cell of row 31 and column 31, in both modes on row 31.
+
+The table compares the bench at commit 322caba (before) with commit 6b0b863 (after). Both print ngspice's CPU minutes (user and system time of the simulator) and its accepted time points since commit 4877542, and the before runs used a copy of 322caba's tree with those print lines added, which change no deck. The commands were `signoff sim signoff/sram.toml array --corner tt --out build/try/array_before_tt`, and the same with `array_after_tt`, `array_before_ss` and `array_after_ss`. The ss pair ran side by side. At tt the before run ran beside an after run with an earlier row-run netlist (below), and the after run 40 minutes later beside the runs by hand named below. The machine ran five to twenty other simulations at the time, so the CPU minutes compare to within about 7%, while the points are exact.
+
+| | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| errors (column, row fast, row low power) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| column run, cycles and simulated ns | 131, 1315 | 126, 1261.5 | 131, 1315 | 126, 1261.5 |
+| column run, accepted points | 21498 | 20639 | 20078 | 19255 |
+| column run, CPU minutes | 13.94 | 14.04 | 14.46 | 14.77 |
+| row run, cycles and simulated ns | 15, 197 | 14, 169.5 | 15, 197 | 14, 169.5 |
+| row run, accepted points | 2746 | 2433 | 2616 | 2305 |
+| row run, CPU minutes | 5.11 | 4.30 | 5.41 | 4.51 |
+| bench, CPU minutes | 19.05 | 18.34 | 19.87 | 19.28 |
+| largest crossing shift, column run (ps) | | 33.6 | | 100.7 |
+| largest crossing shift, row run (ps) | | 72.2 | | 82.7 |
+
+The column run takes 4.0% (tt) and 4.1% (ss) fewer points and the row run 11% and 12% fewer, as the shorter sequences give, and the row run's points cost less on the smaller netlist, so its CPU time falls by 16% (tt) and 17% (ss). The column run's CPU minutes did not fall with its points, since on this machine they vary by about 7%: the same column deck of the after run took 13.13 CPU minutes in the run at tt with the earlier row-run netlist and 14.04 in the one above. The bench's CPU time fell by 3.7% at tt and 3.0% at ss.
+
+The shifts are the largest of any half-supply crossing of dout31, d0, dse, dlat, pre_n, tail_fast, sa_out31, latch_en, wr_en and row_en, timed from each cycle's rising edge, over the cycles that both runs hold in the same order (`scripts/array_compare.py BEFORE_DIR AFTER_DIR column`, and `row`). They exceed 10 ps, for three reasons.
+
+- Some reads now come from another access. In the column run the read of row 30 with the checkerboard follows the write of row 0's inverse word in place of row 31's checkerboard word, so its decode starts from another address; its row_en and d0 moved by 34 and 23 ps at tt, and by 31 and 28 ps at ss. The inverse pattern's first read (row 0) now moves dout31, which it did not before, so that cycle holds one dout31 crossing more.
+- The rest is the array setting's own wander. The first 62 cycles of the column run have the same pins in both runs up to the last one's falling edge, and there no crossing moved by more than 4.4 ps (tt) or 3.5 ps (ss). The cycles of the inverse pattern, with the same pins but reached 50 ns sooner, moved by up to 7.8 ps at tt and 100.7 ps at ss (sa_out31 in the last read). In the row run the fast cycles have the same pins in both runs and differ only in the decoder of groups 0 to 2, which never switches. They moved by up to 6.9 ps at tt and 37.0 ps at ss (row_en and dlat), while the same first 45 ns at ss at the timing setting (reltol 1e-4 without bypass, run by hand on copies of the after deck on both netlists, /tmp/prof/tim, not kept) moved by 2.0 ps at most. Halving the array setting's step moves edges by up to 110 ps (above), which is the same size.
+- The low-power reads of the row run now come 24 ns sooner after the mode change. Their crossings moved by up to 72.2 ps at tt (sa_out31 in the first low-power read) and 82.7 ps at ss (row_en in the same read). That part was not rerun at the timing setting, so how much of it is wander and how much the low-power mode's settling is not known.
+
+Every shift is at most 0.11 ns, against the reads' margins of at least 0.7 ns named above, and every read gave the right bit at tt and ss. The other three corners were not run.
+
+Where the time goes, measured on the runs before the change: the column run takes about 164 points a 10 ns cycle, of which 100 are set by the 100 ps maximum step, and the rest sit in the 1.5 ns after the rising edge (34 points) and the 1 ns after the falling edge (33). On the first 45 ns of the row run at tt (ngspice's rusage, run by hand) device evaluation took 62 of the 83 s of analysis, at 5.6 Newton iterations a point. The column netlist holds 1690 transistors (row decoder 628, control core 277, extracted column 242, clock tree 132) and the critical-row netlist 4929 (data bits 2048, lumped columns 1271, row decoder 628). Device bypass halves the cost of a device that holds still but does not remove it: on that stretch, the 342 decoder transistors that the row-run netlist leaves out (7% of the netlist) took 5% of the analysis time (79.2 against 83.4 s, 678 points either way).
+
+The bench does not reach the 40% cut that CI's budget asked for. The column run, three quarters of the bench, reads 62 cells and needs at least 63 writes before them, every device of its netlist switches in some read, and two thirds of its points are set by the maximum step that the array's setting fixes. Tried and not kept:
+
+| change | measured | why not kept |
+|---|---|---|
+| row-run decoder with the drivers of rows 30 and 31 only, the gates of the other six drivers of group 3 lumped on its enable (376 transistors fewer) | row run at tt 4.35 CPU minutes and 2467 points (`--out build/try/array_elump_tt`, beside the before run); its fast cycles moved by up to 28.8 ps (dlat), where a whole group 3 moved them by 2.1 ps at most on the first 45 ns | moves edges for 34 transistors more saved |
+| clock edges 50 ps later, so that the clock's corners fall on those of the inputs, which halves the pwl breakpoints at each falling edge | on the first 85 ns of the column deck at tt (before run's deck, by hand): 1270 against 1343 points, 7229 against 7419 iterations, 47.6 against 49.3 s | 3% for moving every input 50 ps against the clock |
 
 ## The model bench
 
