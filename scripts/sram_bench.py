@@ -28,6 +28,9 @@ WORDS = 32
 CRITICAL_ROW = 31
 CRITICAL_BIT = 31
 EDGE = 100e-12
+# The array runs stop this long after the last read's clock falls, past the
+# buffered clock's fall at which read_errors samples dout
+CHECK_TAIL = 0.5e-9
 FAST = {"period": 10e-9, "high": 6e-9}
 LOW_POWER = {"period": 24e-9, "high": 20e-9}
 MODES = {"fast": 1, "low_power": 0}
@@ -69,10 +72,15 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 
 # Macro netlists: the critical column alone, the same with the decoder of the
 # read benches' rows only (make_netlists.READ_ROWS), the critical row in all
-# 32 columns, or every cell. The read netlist evaluates 228 fewer devices;
-# doc/macro_netlists.md compares it with the critical-column netlist.
+# 32 columns, the same with the decoder of the array's row run only, or every
+# cell. The read netlist evaluates 228 fewer devices; doc/macro_netlists.md
+# compares it with the critical-column netlist.
 NETLISTS = {"column": ("sram_macro_column", [CRITICAL_BIT]), "reads": ("sram_macro_reads", [CRITICAL_BIT]),
-            "row": ("sram_macro_critical", list(range(BITS))), "full": ("sram_macro", list(range(BITS)))}
+            "row": ("sram_macro_critical", list(range(BITS))), "row_run": ("sram_macro_row_run", list(range(BITS))),
+            "full": ("sram_macro", list(range(BITS)))}
+# Reduced row decoders, typed out into the run folder, with the decoder groups and rows that they keep
+DECODERS = {"reads": ("row_decoder_reads", make_netlists.READ_GROUPS, make_netlists.READ_ROWS),
+            "row_run": ("row_decoder_row_run", make_netlists.ROW_RUN_GROUPS, make_netlists.ROW_RUN_ROWS)}
 
 
 class BenchError(RuntimeError):
@@ -175,8 +183,9 @@ def pwl(points, high):
 
 def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings, max_step=MAX_STEP):
     subckt, bits = NETLISTS[netlist]
-    if netlist == "reads":
-        (path.parent / "row_decoder_reads.spice").write_text(make_netlists.read_decoder_text(ROOT))
+    if netlist in DECODERS:
+        decoder, groups, _ = DECODERS[netlist]
+        (path.parent / f"{decoder}.spice").write_text(make_netlists.read_decoder_text(ROOT, groups, decoder))
     waves, _ = sequence.pins(bits)
     options = " ".join(f"{name}={value:g}" for name, value in settings.items())
     din = " ".join(f"din{i}" for i in reversed(bits))
@@ -187,7 +196,7 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings, max_st
              f".options {options} chgtol={CHGTOL:g} klu method={METHOD}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/cells/row_decoder.spice",
-             *([f".include {path.parent / 'row_decoder_reads.spice'}"] if netlist == "reads" else []),
+             *([f".include {path.parent / (DECODERS[netlist][0] + '.spice')}"] if netlist in DECODERS else []),
              f".include {ROOT}/netlists/sram_clock_tree.spice",
              f".include {ROOT}/netlists/{subckt}.spice",
              "",
@@ -235,8 +244,9 @@ def write_deck(path, sequence, trim, saves, stop, vdd, netlist, settings, max_st
 def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop=None, max_step=MAX_STEP):
     """Simulate the sequence, to its end or to an earlier stop; the pins keep every cycle's edges.
 
-    The read netlist holds the wordline drivers of make_netlists.READ_ROWS
-    only, so a sequence that selects another row must take the column netlist.
+    The read and row-run netlists hold the wordline drivers of their own rows
+    only (DECODERS), so a sequence that selects another row must take the
+    column or critical-row netlist.
     """
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -245,11 +255,11 @@ def simulate(sequence, trim, saves, name, netlist="reads", settings=TIMING, stop
         stop = end
     elif not 0 < stop <= end:
         raise BenchError(f"{name}: the stop at {stop * 1e9:.3f} ns is outside the sequence's {end * 1e9:.3f} ns")
-    if netlist == "reads":
-        outside = sorted({cycle["address"] for cycle in sequence.cycles if cycle["cs"]} - set(make_netlists.READ_ROWS))
+    if netlist in DECODERS:
+        outside = sorted({cycle["address"] for cycle in sequence.cycles if cycle["cs"]} - set(DECODERS[netlist][2]))
         if outside:
-            raise BenchError(f"{name}: the read netlist has no wordline driver for row {outside[0]}; "
-                             "use the column netlist")
+            raise BenchError(f"{name}: the {netlist} netlist has no wordline driver for row {outside[0]}; "
+                             "use the column or critical-row netlist")
     per_cycle = any(cycle["trim"] is not None for cycle in sequence.cycles)
     if (trim is None) != per_cycle:
         raise BenchError(f"{name}: give the trim code either as a static code or in every cycle, not both or neither")
@@ -273,20 +283,23 @@ def bit_traces(table, bits):
 
 
 def column_sequence():
-    """Checkerboard and its inverse on every row of the critical column, fast mode.
+    """Checkerboard and its inverse on rows 0 to 30 of the critical column, fast mode.
 
-    Each read follows a write of opposite data to the next row, which in a
-    checkerboard is that row's own word.
+    Each read follows a write of opposite data to another row: the next row,
+    whose checkerboard word is the opposite one, or at the turn of the patterns
+    row 0's inverse word. Row 31's cell is read in the row run in both modes,
+    so here it only takes the inverse word that the last read needs before it.
     """
     sequence, reads = Sequence(), []
     sequence.idle(FAST, 1)
-    for inverse in (False, True):
-        sequence.add(FAST, cs=1, we=1, address=0, data=checkerboard(0, inverse))
-        for address in range(WORDS):
-            following = (address + 1) % WORDS
-            sequence.add(FAST, cs=1, we=1, address=following, data=checkerboard(following, inverse))
-            sequence.add(FAST, cs=1, we=0, address=address)
-            reads.append((len(sequence.cycles) - 1, address, checkerboard(address, inverse)))
+    order = [(address, inverse) for inverse in (False, True) for address in range(CRITICAL_ROW)]
+    writes = order + [(CRITICAL_ROW, True)]
+    sequence.add(FAST, cs=1, we=1, address=0, data=checkerboard(0))
+    for index, (address, inverse) in enumerate(order):
+        following, following_inverse = writes[index + 1]
+        sequence.add(FAST, cs=1, we=1, address=following, data=checkerboard(following, following_inverse))
+        sequence.add(FAST, cs=1, we=0, address=address)
+        reads.append((len(sequence.cycles) - 1, address, checkerboard(address, inverse)))
     return sequence, reads
 
 
@@ -294,9 +307,9 @@ def row_sequence(codes):
     """Checkerboard and inverse on the critical row in all 32 columns, fast mode then low power.
 
     Each read follows a write of the neighbouring row. Mode and trim change
-    only after cs has been low for a whole cycle, as the pins require. Writes
-    take the fast mode's cycle in either mode, as in read_sequence, since the
-    mode pin steers only a read's tail; each read keeps its own mode's cycle.
+    at the end of one deselected cycle, as the pins allow. Writes take the
+    fast mode's cycle in either mode, as in read_sequence, since the mode pin
+    steers only a read's tail; each read keeps its own mode's cycle.
     """
     sequence, reads = Sequence(), {"fast": [], "low_power": []}
     sequence.idle(FAST, MODES["fast"], codes["fast"])
@@ -304,7 +317,6 @@ def row_sequence(codes):
         level, code = MODES[mode], codes[mode]
         if mode == "low_power":
             sequence.idle(FAST, MODES["fast"], codes["fast"])
-            sequence.idle(timing, level, code)
         for inverse in (False, True):
             sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=checkerboard(CRITICAL_ROW, inverse),
                          mode=level, trim=code)
@@ -313,6 +325,13 @@ def row_sequence(codes):
             sequence.add(timing, cs=1, we=0, address=CRITICAL_ROW, mode=level, trim=code)
             reads[mode].append((len(sequence.cycles) - 1, CRITICAL_ROW, checkerboard(CRITICAL_ROW, inverse)))
     return sequence, reads
+
+
+def last_check(sequence, reads):
+    """Time shortly after the clock falls in the last read, past which no check looks."""
+    rises, _ = sequence.starts()
+    cycle = max(index for index, _, _ in reads)
+    return rises[cycle] + sequence.cycles[cycle]["high"] + CHECK_TAIL
 
 
 def count_errors(table, vdd, sequence, reads, bits, label):
@@ -330,34 +349,34 @@ def array_bench(settings):
 
     The two runs go one after the other, so a corner holds at most one
     whole-row simulation (about 3.4 GB) at a time. Each mode reads at its own
-    trim code from trim.toml.
+    trim code from trim.toml. Each run's CPU minutes and accepted time points
+    are printed, since wall time varies with the machine's load.
     """
     process = os.environ["SIGNOFF_PROCESS"]
     codes = {"fast": trim_code("fast", process), "low_power": trim_code("low_power", process)}
-    total, seconds = 0, 0.0
 
-    # Critical column, every row
+    # Critical column, every row but the critical one
     sequence, reads = column_sequence()
-    table, vdd, spent = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column", "column",
-                                 settings)
-    errors = count_errors(table, vdd, sequence, reads, [CRITICAL_BIT], "column")
-    print(f"column_errors = {errors}")
-    print(f"column_minutes = {spent / 60:.2f}")
-    total, seconds = total + errors, seconds + spent
+    table, vdd, column_cpu = simulate(sequence, codes["fast"], ["clk", f"dout{CRITICAL_BIT}"], "array_column",
+                                      "column", settings, last_check(sequence, reads))
+    total = count_errors(table, vdd, sequence, reads, [CRITICAL_BIT], "column")
+    print(f"column_errors = {total}")
+    print(f"column_cpu_minutes = {column_cpu / 60:.2f}")
+    print(f"column_points = {len(table['time'])}")
 
     # Critical row, all 32 columns, both modes in one run
     sequence, reads = row_sequence(codes)
-    table, vdd, spent = simulate(sequence, None, ["clk"] + [f"dout{i}" for i in range(BITS)],
-                                 "array_row", "row", settings)
+    table, vdd, row_cpu = simulate(sequence, None, ["clk"] + [f"dout{i}" for i in range(BITS)], "array_row",
+                                   "row_run", settings, last_check(sequence, reads["fast"] + reads["low_power"]))
     for mode, label in (("fast", "row_fast"), ("low_power", "row_lp")):
         errors = count_errors(table, vdd, sequence, reads[mode], list(range(BITS)), label)
         print(f"{label}_errors = {errors}")
         total += errors
-    print(f"row_minutes = {spent / 60:.2f}")
-    seconds += spent
+    print(f"row_cpu_minutes = {row_cpu / 60:.2f}")
+    print(f"row_points = {len(table['time'])}")
 
     print(f"errors = {total}")
-    print(f"run_minutes = {seconds / 60:.2f}")
+    print(f"cpu_minutes = {(column_cpu + row_cpu) / 60:.2f}")
 
 
 def read_sequence(timing, mode):
