@@ -78,10 +78,11 @@ test: synth built-netlists layout
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	# Run the column's configuration beside the macro's, on a core of its own
-	# The macro's takes five jobs at most, since each whole-macro simulation
-	# takes about 3.4 GB. The column's log is printed once both have ended.
+	# The macro's takes six jobs at most: its heaviest simulations take up to
+	# 3.6 GB and the one leakage run 4.4 GB (doc/ci_cost.md), so six at once
+	# stay within 24 GB. The column's log is printed once both have ended.
 	signoff run signoff/sram_column.toml > build/sram_column_signoff.log 2>&1 & column=$$!; \
-	signoff run -j 5 signoff/sram.toml; macro=$$?; \
+	signoff run -j 6 signoff/sram.toml; macro=$$?; \
 	wait $$column; column_status=$$?; \
 	cat build/sram_column_signoff.log; \
 	exit $$(( macro || column_status ))

@@ -59,10 +59,10 @@ xtree vss dgates vdd_clock_tree vss sram_clock_tree
 set num_threads=1
 * The macro's current has settled by 30 ns: at ff and 85 C its average over
 * 30-45, 40-60, 60-90 and 90-120 ns agrees within 0.01% (doc/convergence.md),
-* so the run stops at 60 ns and averages over its last 20 ns.
-tran 0.1n 60n
-meas tran macro_a avg i(vmacro) from=40n to=60n
-meas tran cell_a avg i(vcell) from=40n to=60n
+* so the run stops at 45 ns and averages over its last 15 ns.
+tran 0.1n 45n
+meas tran macro_a avg i(vmacro) from=30n to=45n
+meas tran cell_a avg i(vcell) from=30n to=45n
 * The critical-path netlist holds 63 whole cells and the access devices of the
 * other 961 as lumped loads, so only those cells' own inverters are added here.
 let cell_na = -cell_a * 1e9
@@ -74,7 +74,7 @@ echo "standby_ua = $&standby_ua"
 
 * breakdown, in uA for the whole macro
 foreach source vcell_bitline vcell_core vamp vwrite vwrite_bitline vdecoder vtiming vcontrol vdata vdrivers vclock_tree
-  meas tran i_$source avg i($source) from=40n to=60n
+  meas tran i_$source avg i($source) from=30n to=45n
 end
 let cells_ua = -(i_vcell_bitline + i_vcell_core) * 1024e6
 let amplifiers_ua = -i_vamp * 32e6

@@ -218,6 +218,8 @@ The leakage bench averages the macro's supply current over the end of a transien
 
 The four agree within 0.01%, so the bench now stops at 60 ns and averages from 40 to 60 ns, in place of 120 ns and 90 to 120 ns. The single cell's own current, which the bench scales by 961, was not compared by window: in the clean-clone CI run at d183ed4 the cells' share came out 0.04 uA against 0.07 uA at baa2598 (120 ns), and the macro's standby figure 70.17 against 70.24 uA, 0.1% apart. The bench took 4.7 minutes in that run against 5.3 minutes at baa2598, on a machine that ran every other bench slower than at baa2598.
 
+A second check on 2026-12-26, with the replica's NAND3 group enable (merged circuits of commit 5172b9b), ran the same copy with the four windows to 120 ns and the bench cut to 45 ns with its average over 30 to 45 ns, both at ff (`signoff sim signoff/sram.toml leakage --corner ff --out build/try/leak120`, and `leak45`). The macro current came out 68.959 uA in all four windows of the long run and over 30 to 45 ns in the short one, and the standby figure 69.007 uA (40 to 60 ns) against 68.984 uA (30 to 45 ns), 0.03% apart, since the single cell's current moves slightly between windows. The bench now stops at 45 ns and averages from 30 to 45 ns, which takes a quarter fewer time points. A run with a 1 ns maximum step (`tran 0.1n 60n 0 1n`, 322caba's circuits, `leak_after`) was tried and not kept: the lone cell and the data bits' latches stayed near their metastable operating point, so the cell drew 26 uA and the standby figure came out 26912 uA against 70.17 uA at the bench's 0.1 ns step, while saving only 40% of the run.
+
 ## The read benches' write margin, hold and cost (2026-12-26)
 
 Five changes to the read benches and the replica were compared before and after on the same circuits. Every run below is `signoff sim signoff/sram.toml BENCH --corner C -j 1 --out build/try/NAME` of 2026-12-26, with `--at vdd=1.62 --at temp=85` for the points at 1.62 V and 85 C and `SRAM_BENCH_MAX_STEP` set for the step series, on the circuits of commit 322caba (the replica wordline's group enable a NAND2) or of 7ed514e (a copy of the row decoder's NAND3):
