@@ -471,11 +471,12 @@ unless it names another run.
        offset bench and the model's offset ensemble bisect each offset by
        operating points, and the model's plain run reads low power without
        writing again (doc/convergence.md).
-     - .ci/run's closing line: 41.2 minutes and 191.2 core-minutes, within
-       both, against 46.0 and 217.3 at d183ed4 on the same circuits; two
-       later runs on the same circuits (e284080, fd895f2) took 43.0 and 39.8
-       minutes, 198.6 and 184.2 core-minutes. The slowest left 1.4
-       core-minutes. Closed.
+     - .ci/run's closing line: 40.6 minutes and 210.3 core-minutes in the
+       clean-clone run at b50b485, against a budget since tightened to 35
+       minutes and 140 core-minutes; the machine ran the same benches at
+       least 10% slower than the one that landed 322caba (39.8 minutes,
+       185.5 core-minutes). doc/ci_cost.md gives the cost of each bench and
+       the cuts tried. Open, listed in signoff/pending as ci_core_minutes.
    * - T11
      - The full netlist read 0.44 ns slower at tt than the critical-row
        netlist, and at ss dout moved after the clock had fallen.
@@ -536,3 +537,42 @@ unless it names another run.
      - breaks CI
      - Not built yet.
      - Open, with the sleep state's work.
+
+Findings of the review of the read-done latch and the cut
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - V1
+     - precharge_after_wordline_fast and _lp were taken in reads only,
+       whose wordline the cut ends about 1.6 ns after it rises, so they
+       read 4.5 to 5.3 ns whatever precharge did. The hazard is in a
+       write, whose wordline stays on until the clock falls. The replica
+       wordline's group enable was a NAND2, while the real one is a NAND3.
+     - a row that can't fail
+     - The read benches take the margin over the writes of row 31 as well
+       as the timed reads and report the least, printing each cycle's
+       margin. The replica's group enable is a copy of the decoder's NAND3,
+       its third input tied on.
+     - read_fast and read_lp at every corner (CI run at b50b485): a write
+       sets the margin everywhere, at least 0.531 ns (ff), and
+       read_fast_low_hot prints it at 1.62 V and 85 C. Closed.
+   * - V2
+     - The read-done latch and the clock's fall race to end a read inside
+       the specified range. At ss, 1.62 V and 85 C dlat ends only 0.11 ns
+       before the clock falls at the pin, and latch_en falls after it. The
+       datasheet placed the race outside the range, and the latch rows ran
+       at the five corners only.
+     - document wrong, check missing
+     - Rows latch_open_fast_low_hot and output_held_fast_low_hot at 1.62 V
+       and 85 C at tt, ss and ff. The datasheet's operation gives the edges
+       that end a read and says where the two paths race.
+     - read_fast_low_hot at tt, ss and ff (CI run at b50b485): open at
+       least 0.914 ns (ff), sa_out held at least 1.859 ns (ff). Closed.

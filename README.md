@@ -47,9 +47,9 @@ The project's sign-off is the `signoff` command. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which CI prints.
 
-In the clean-clone CI run of 2026-12-26 at commit 647515c, `signoff run
+In the clean-clone CI run of 2026-12-26 at commit b50b485, `signoff run
 signoff/sram_column.toml` ended in `SIGNOFF PASS` and `signoff run
-signoff/sram.toml` in `SIGNOFF OPEN`, with 32 of its 33 rows met, its
+signoff/sram.toml` in `SIGNOFF OPEN`, with 34 of its 35 rows met, its
 locked limits equal to the shared lock, its rebuilt netlists equal to fresh
 ones and its three planted faults caught. The
 one open row is the project's own low-power read energy row (15.95 pJ against
@@ -58,7 +58,8 @@ is out of reach with the drawn column's amplifier (`doc/energy_attempts.md`;
 the row's `out_of_reach` in `signoff/sram.toml` names the three attempts'
 records in `doc/energy_attempts/`).
 The standby leakage stretch row is missed and printed; it gates nothing.
-`signoff/pending` lists both with their best figures.
+CI's own budget of 35 minutes and 140 core-minutes was missed in that run
+(below). `signoff/pending` lists all three with their best figures.
 
 ## Results
 
@@ -69,20 +70,21 @@ and the runs outside CI.
 | row | limit | worst figure | at | source |
 |---|---|---|---|---|
 | function, read errors of the critical row and column, both modes | 0 | 0 at every corner | | array bench, extracted column |
-| fast-mode access time, address to data | at most 6 ns | 4.830 ns | ss | read_fast, extracted column |
-| the same at 1.62 V and 85 C (own row) | at most 6 ns | 5.188 ns | ss | read_fast, extracted column |
-| low-power access time | at most 20 ns | 9.742 ns | ss | read_lp, extracted column |
+| fast-mode access time, address to data | at most 6 ns | 4.828 ns | ss | read_fast, extracted column |
+| the same at 1.62 V and 85 C (own row) | at most 6 ns | 5.186 ns | ss | read_fast_low_hot, extracted column |
+| low-power access time | at most 20 ns | 9.744 ns | ss | read_lp, extracted column |
 | read static noise margin | at least 150 mV | 447.8 mV | sf | rsnm, schematic cell |
 | read static noise margin, mean minus 3 sigma | at least 50 mV | 503.1 mV | fs | rsnm, schematic cell |
-| sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.18 mV | sf | sa_offset, extracted column |
+| sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.18 mV | ss | sa_offset, extracted column |
 | fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 16.71 pJ | tt | energy, critical-row netlist with the drawn column's wiring |
 | low-power read energy, one word at a 24 ns cycle (own row) | at most 8.7 pJ | 15.95 pJ, missed after three attempts | tt | energy_lp, same netlist |
-| fast-mode read-failure probability per bit | below 1e-6 | 2.2e-45 | sf | model, extracted offset |
-| model access time against the extracted column | within 10% | 3.94% | ss | model |
-| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 123.2 to 202.7 mV at the corners, 133.6 to 158.6 mV at 1.62 V and 85 C | | read_fast |
-| lowest read bitline, fast mode (own row) | at least 0.05 V | 0.622 V | ss | read_fast |
-| output latches open, and sa_out held after they close (own rows) | at least 0.6 ns, at least 0 ns | 0.707 ns, 0.727 ns | ff | read_fast, read_lp |
-| standby leakage, whole macro (stretch) | at most 2 uA | 70.2 uA, missed | ff, 85 C | leakage, schematic |
+| fast-mode read-failure probability per bit | below 1e-6 | 2.7e-44 | sf | model, extracted offset |
+| model access time against the extracted column | within 10% | 3.90% | ss | model |
+| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 122.9 to 203.1 mV at the corners, 133.5 to 158.6 mV at 1.62 V and 85 C | | read_fast, read_fast_low_hot |
+| lowest read bitline, fast mode (own row) | at least 0.05 V | 0.621 V | ss | read_fast |
+| output latches open, and sa_out held after they close (own rows, also at 1.62 V and 85 C) | at least 0.6 ns, at least 0 ns | 0.708 ns, 0.713 ns | ff | read_fast, read_lp, read_fast_low_hot |
+| precharge after the wordline has fallen, worse of the reads and the writes of row 31 (own rows) | above 0 ns | 0.531 ns | ff | read_fast, read_lp |
+| standby leakage, whole macro (stretch) | at most 2 uA | 69.0 uA, missed | ff, 85 C | leakage, schematic |
 | control logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | flow: routing violations, setup and hold slack | 0, at least 0 | 0, 0.055 ns, 0.149 ns | | OpenROAD flow |
 
@@ -109,20 +111,27 @@ tree, draws the column into `build/layout/`, runs the tests, and runs
 `netlists/` again after a block changes; signoff compares them with a fresh
 copy on every run.
 
-That clean-clone `.ci/run` took 41.2 minutes on 8 cores and 191.2
-core-minutes, which `.ci/run` prints at its end, within CI's budget of 45
-minutes and 200 core-minutes (200 keep a 2-core machine within CI's 120
-minutes). Two later clean-clone runs on the same circuits, at e284080 and
-fd895f2 (the row's attempt records and docs), took 43.0 minutes and 198.6
-core-minutes, and 39.8 minutes and 184.2 core-minutes. The run before it, at d183ed4, took 46.0 minutes and 217.3
-core-minutes on the same circuits. Between the two, the read benches and the
-model moved to the read netlist, which leaves out the row decoder's parts
-that their rows never switch (`doc/macro_netlists.md`), the offset bench's
-sweeps were halved and its step doubled, and the model's offset ensemble runs
-with device bypass (`doc/convergence.md`, each with the runs that compare
-its figures before and after). Looser array settings were tried and not taken. The
-three runs spread by 8%, and the slowest left 1.4 core-minutes, so a slower
-machine may miss the budget; a new bench has to bring its own cut.
+That clean-clone `.ci/run` took 40.6 minutes on 8 cores and 210.3
+core-minutes, which `.ci/run` prints at its end. CI's budget is 35 minutes and
+140 core-minutes on the machine that lands a change, so that a machine with
+2 cores still finishes within CI's 120 minutes with room for the benches
+still to come, and that run missed both; `signoff/pending` lists it as
+ci_core_minutes. `doc/ci_cost.md` gives each bench's CPU minutes at each
+corner in that run, what dominates each, and the cuts made for the budget,
+each shown to leave its figures equal in `doc/convergence.md`: the offset
+benches bisect each offset by operating points, the model's plain read and
+its stage decks stop after their last needed event, the array writes and
+reads each critical cell once a pattern and runs its row run on a netlist
+without the decoder groups it never selects, the rows at 1.62 V and 85 C run
+the three reads that set them, read_lp steps at most 200 ps, and the leakage
+bench stops at 45 ns. They took 3 to 36% off the benches that they touched,
+but the array bench, 80 core-minutes of the run, fell by only 3 to 4%. The
+runs before them, at 647515c and 322caba (the same circuits but for the
+replica's NAND3), took 41.2 and 39.8 minutes and 191.2 and 185.5
+core-minutes on the machine that landed them. The array took 13.4 to 14.9
+minutes of wall time a corner there (647515c), which bounds its CPU time,
+against 15.0 to 17.2 minutes of CPU here with 3 to 4% less work, so this
+machine ran the same benches at least 10% slower.
 
 These targets run outside CI, and their results are recorded in `doc/`:
 
@@ -142,6 +151,9 @@ These targets run outside CI, and their results are recorded in `doc/`:
 
 The datasheet's curves are drawn from finished runs by
 `scripts/datasheet_plots.py build/signoff/sram/spec build/trim_run/spec doc`.
+The offset histogram and the bitline split were redrawn from the clean-clone
+CI run at b50b485 by that script's offset_histogram and split_curve alone;
+the trim curves and the butterfly were not redrawn.
 
 ## Files
 
@@ -152,11 +164,12 @@ The datasheet's curves are drawn from finished runs by
 | tb/ | the control logic's self-checking testbench and reset test, for Icarus |
 | flow/ | the OpenROAD flow's configuration and constraints for sram_ctrl |
 | layout/ | the column's gdstk script |
-| netlists/ | critical-column, critical-row and full macro netlists, generated by scripts/make_netlists.py, and the routed clock tree, generated by scripts/clock_tree.py |
+| netlists/ | critical-column, read, critical-row, row-run and full macro netlists, generated by scripts/make_netlists.py, and the routed clock tree, generated by scripts/clock_tree.py |
 | layout/column_wiring.tsv | the drawn column's wiring per net, generated by scripts/column_wiring.py, which the macro netlists put on every lumped column |
 | model/sram_model.py | the read model |
 | benches/ | ngspice decks of the blocks and of the column |
-| scripts/sram_bench.py | whole-macro benches (array, array_converged, read_fast, read_lp, energy, trim) |
+| scripts/sram_bench.py | whole-macro benches (array, array_converged, read_fast, read_fast_low_hot, read_lp, energy, trim) |
+| scripts/array_compare.py, array_settings.py | crossing shifts between two array runs, and the array's integration settings |
 | scripts/model_bench.py | the model bench and its split-only run |
 | scripts/logic_bench.sh, flow.sh | the logic benches in Icarus and the flow with its timing |
 | scripts/rsnm.py | read static noise margin bench |
@@ -166,5 +179,6 @@ The datasheet's curves are drawn from finished runs by
 | tests/ | tests of the measuring scripts, their cases and the planted faults |
 | doc/datasheet.md | the datasheet |
 | doc/design_review.rst | review findings and the runs that cover them |
+| doc/ci_cost.md | CI's cost by bench and corner, the cuts made for its budget and those tried and not kept |
 | doc/convergence.md, crossings.md, column_layout.md, flow_attempts.md, macro_netlists.md | integration settings, range crossings, the drawn column, the flow's attempts and the macro netlists with their wiring |
 | doc/failures/ | design failures met, with cause and fix |

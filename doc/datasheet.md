@@ -4,7 +4,7 @@ The macro is a 1 Kbit static RAM of 32 words by 32 bits for SKY130 at 1.8 V (1.6
 
 Each bit has its own column of 32 six-transistor cells with a precharge, a write driver and a current-mirror sense amplifier, so a word is one row and there is no column multiplexer. A static 5-to-32 decoder drives the wordlines. An inverter-chain delay line, started by the clock's rising edge, times the wordline (d0) and the amplifier's tail (dse, chosen by the trim); a replica of the amplifier times the output latch (dlat), and a read-done latch then turns the tails off. The control logic is synthesised to sky130_fd_sc_hd cells and placed and routed by the stock OpenROAD flow.
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit 647515c (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit b50b485 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
 
 ## Pins
 
@@ -75,7 +75,7 @@ pre_n (low = precharge)  ''''''''''''''''''''''''''\____/'''''''''''''''''''''''
 | inputs | change at the falling edge before the access | same |
 | mode or trim change | after a whole deselected cycle | same |
 
-At tt the read path's edges fall as below, after the clock's rising edge at the macro's pin (read_fast and read_lp at tt, the timed reads of the CI run; each row gives the range over those reads).
+At tt the read path's edges fall as below, after the clock's rising edge at the macro's pin (read_fast and read_lp at tt, the timed reads of the clean-clone CI run at 647515c, on the circuits before the replica's NAND3, which moved no read's time by more than 7 ps at tt and ss (`doc/convergence.md`); each row gives the range over those reads).
 
 | event | fast mode | low-power mode |
 |---|---|---|
@@ -99,15 +99,15 @@ Binding rows of the specification, at every corner (tt 1.8 V 27 C; ss 1.62 V -40
 | row | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse on the critical row and column, both modes | 0 | 0 | 0 | 0 | 0 | 0 | array bench, extracted column |
-| fast-mode access time, address to data | at most 6 ns | 3.161 | 4.830 | 2.363 | 4.032 | 4.034 | read_fast, extracted column |
-| low-power access time | at most 20 ns | 5.014 | 9.742 | 2.749 | 7.067 | 5.597 | read_lp, extracted column |
-| read static noise margin | at least 150 mV | 533.3 | 499.6 | 537.1 | 447.8 | 521.2 | rsnm, schematic cell |
+| fast-mode access time, address to data | at most 6 ns | 3.160 | 4.828 | 2.364 | 4.032 | 4.032 | read_fast, extracted column |
+| low-power access time | at most 20 ns | 5.013 | 9.743 | 2.749 | 7.065 | 5.596 | read_lp, extracted column |
+| read static noise margin | at least 150 mV | 533.3 | 499.6 | 537.1 | 447.8 | 521.1 | rsnm, schematic cell |
 | read static noise margin, mean minus 3 sigma, 30 samples | at least 50 mV | | | | | 503.1 | rsnm, schematic cell |
 | sense-amplifier offset sigma, 30 samples, untrimmed | at most 12 mV | 6.88 | 7.18 | 6.58 | 7.18 | 6.47 | sa_offset, extracted column |
 | fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 16.71 | | | | | energy, critical-row netlist |
-| fast-mode read-failure probability per bit, worse of two samples | below 1e-6 | 2.4e-93 | 6.0e-72 | 5.1e-100 | 2.2e-45 | 5.6e-68 | model, extracted offset |
-| model access time against the column, worse mode | within 10% | 3.13% | 3.94% | 3.35% | 2.83% | 2.86% | model against extracted column |
-| standby leakage of the whole macro (stretch) | at most 2 uA | | | 70.2, missed | | | leakage, schematic, 85 C |
+| fast-mode read-failure probability per bit, worse of two samples | below 1e-6 | 3.2e-92 | 2.6e-71 | 7.8e-99 | 2.6e-44 | 7.6e-67 | model, extracted offset |
+| model access time against the column, worse mode | within 10% | 3.15% | 3.90% | 3.36% | 2.85% | 2.84% | model against extracted column |
+| standby leakage of the whole macro (stretch) | at most 2 uA | | | 69.0, missed | | | leakage, schematic, 85 C |
 
 The energy benches run on the critical-row netlist, whose column 31 is the extraction and whose other 31 columns are lumped schematic columns carrying the drawn column's extracted wiring on every net (`doc/macro_netlists.md`). The figure is that netlist's supply charge over one read cycle, all 32 bits simulated, not scaled.
 
@@ -115,35 +115,35 @@ The project's own rows, at the same corners and from the same run:
 
 | row | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
-| d0 after the decode of row 31 to row 0 | at least 0.1 ns | 2.330 | 1.200 | 2.786 | 1.804 | 2.003 | read_fast |
+| d0 after the decode of row 31 to row 0 | at least 0.1 ns | 2.327 | 1.193 | 2.784 | 1.800 | 1.998 | read_fast |
 | row 31 kept after a write to row 0 | 0 errors | 0 | 0 | 0 | 0 | 0 | read_fast |
-| split where the tail enable crosses half supply, fast mode, least of five reads | at least 100 mV | 178.0 | 185.7 | 163.3 | 123.2 | 143.0 | read_fast |
-| the same, greatest of five reads | at most 250 mV | 194.1 | 202.7 | 176.3 | 136.7 | 157.1 | read_fast |
-| lowest read bitline, fast mode | at least 0.05 V | 0.907 | 0.622 | 1.116 | 0.831 | 1.004 | read_fast |
-| latch enable after sa_out has switched, fast mode | above 0 ns | 0.257 | 0.557 | 0.176 | 0.327 | 0.169 | read_fast |
-| the same, low-power mode | above 0 ns | 0.792 | 1.721 | 0.442 | 1.121 | 0.292 | read_lp |
-| output latches open, fast mode | at least 0.6 ns | 0.995 | 1.632 | 0.709 | 1.182 | 1.242 | read_fast |
-| the same, low-power mode | at least 0.6 ns | 0.997 | 1.631 | 0.707 | 1.183 | 1.241 | read_lp |
-| sa_out held after the output latches close, fast mode | at least 0 ns | 2.152 | 3.004 | 1.542 | 2.836 | 1.999 | read_fast |
-| the same, low-power mode | at least 0 ns | 0.916 | 1.741 | 0.727 | 1.254 | 1.083 | read_lp |
-| precharge after the wordline is below 10%, fast mode | above 0 ns | 4.961 | 4.582 | 5.156 | 4.768 | 4.674 | read_fast |
-| the same, low-power mode | above 0 ns | 18.946 | 18.559 | 19.145 | 18.751 | 18.661 | read_lp |
+| split where the tail enable crosses half supply, fast mode, least of five reads | at least 100 mV | 178.1 | 184.6 | 162.9 | 122.9 | 143.2 | read_fast |
+| the same, greatest of five reads | at most 250 mV | 194.2 | 203.1 | 177.4 | 136.8 | 156.9 | read_fast |
+| lowest read bitline, fast mode | at least 0.05 V | 0.907 | 0.621 | 1.115 | 0.831 | 1.004 | read_fast |
+| latch enable after sa_out has switched, fast mode | above 0 ns | 0.257 | 0.557 | 0.176 | 0.326 | 0.169 | read_fast |
+| the same, low-power mode | above 0 ns | 0.789 | 1.722 | 0.437 | 1.114 | 0.289 | read_lp |
+| output latches open, fast mode | at least 0.6 ns | 0.995 | 1.629 | 0.709 | 1.182 | 1.244 | read_fast |
+| the same, low-power mode | at least 0.6 ns | 0.997 | 1.632 | 0.708 | 1.185 | 1.242 | read_lp |
+| sa_out held after the output latches close, fast mode | at least 0 ns | 2.142 | 2.962 | 1.481 | 2.828 | 1.990 | read_fast |
+| the same, low-power mode | at least 0 ns | 0.907 | 1.688 | 0.713 | 1.182 | 1.046 | read_lp |
+| precharge after the wordline is below 10%, fast mode | above 0 ns | 0.810 | 1.447 | 0.531 | 1.064 | 1.018 | read_fast |
+| the same, low-power mode | above 0 ns | 0.810 | 1.433 | 0.531 | 1.064 | 1.018 | read_lp |
 | low-power read energy, one word at a 24 ns cycle | at most 8.7 pJ | 15.95, missed | | | | | energy_lp, critical-row netlist |
-| model split at the tail, fast read of 0 after a write | at least 81 mV | 206.2 | | | | | model_split, model |
+| model split at the tail, fast read of 0 after a write | at least 81 mV | 206.4 | | | | | model_split, model |
 
-At 1.62 V and 85 C, where the cell reads least, the fast reads run again at tt, ss and ff (sf and fs already run there). In that run read_fast's five timed reads ran there; read_fast_low_hot now runs the three of them that set these rows (`doc/convergence.md`):
+At 1.62 V and 85 C, where the cell reads least, the fast reads run again at tt, ss and ff (sf and fs already run there). read_fast_low_hot runs the three of read_fast's five timed reads that set these rows there (`doc/convergence.md`):
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| fast-mode access time | at most 6 ns | 4.008 | 5.188 | 3.224 | read_fast |
-| split at the tail, least of five reads | at least 100 mV | 140.8 | 143.3 | 133.6 | read_fast |
-| the same, greatest of five reads | at most 250 mV | 155.2 | 158.6 | 145.9 | read_fast |
+| fast-mode access time | at most 6 ns | 4.008 | 5.186 | 3.223 | read_fast_low_hot |
+| split at the tail, least of three reads | at least 100 mV | 140.8 | 143.3 | 133.5 | read_fast_low_hot |
+| the same, greatest of three reads | at most 250 mV | 155.4 | 158.6 | 146.1 | read_fast_low_hot |
+| output latches open, fast mode | at least 0.6 ns | 1.186 | 1.568 | 0.914 | read_fast_low_hot |
+| sa_out held after the output latches close, fast mode | at least 0 ns | 2.282 | 2.357 | 1.859 | read_fast_low_hot |
 
-The output latches' open time and sa_out31's hold at 1.62 V and 85 C became rows after that run (latch_open_fast_low_hot and output_held_fast_low_hot). read_fast_low_hot gave 1.186, 1.568 and 0.914 ns open and 2.282, 2.357 and 1.859 ns held at tt, ss and ff (runs of 2026-12-26 on the circuits of 7ed514e).
+The precharge rows take the writes of row 31 as well as the timed reads. A write's wordline stays on until the clock falls, while a read's falls soon after the tail turns on, so a write sets them at every corner. Before this release they took the reads only and read 4.6 to 5.2 ns (fast) and 18.6 to 19.1 ns (low power), whatever precharge did. At 1.62 V and 85 C read_fast_low_hot prints the same margin, 1.028 (tt), 1.344 (ss) and 0.814 ns (ff) in runs of 2026-12-26 on the circuits of 7ed514e (`doc/convergence.md`); no row holds it there.
 
-In that run the precharge rows took the timed reads only, whose wordline falls soon after the tail turns on, long before the clock falls, which is why they are large. They now take the writes of row 31 as well, whose wordline stays on until the clock falls, and a write sets them at every corner: 0.810 (tt), 1.447 (ss), 0.532 (ff), 1.064 (sf) and 1.018 ns (fs) in read_fast, within 14 ps of those in read_lp, and 0.814 to 1.344 ns at 1.62 V and 85 C (runs of 2026-12-26 on the circuits of 7ed514e, `doc/convergence.md`).
-
-The array bench took 13.4 to 14.9 minutes a corner in that run (the column's run 9.5 to 10.8, the row's 3.9 to 4.2). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
+The array bench took 15.0 to 17.2 CPU minutes a corner in that run (the column's run 11.2 to 12.8, the row's 3.9 to 4.4; `doc/ci_cost.md`). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
 
 ## Read energy and the floating bitlines
 
@@ -158,16 +158,16 @@ The low-power read now costs less than the fast one, where before this release i
 
 | figure, worst of the five timed reads | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| lowest read bitline, fast mode (V) | 0.907 | 0.622 | 1.116 | 0.831 | 1.004 |
-| lowest read bitline, low-power mode (V) | 0.915 | 0.610 | 1.123 | 0.852 | 0.998 |
-| kick on the floating bitlines, fast mode (mV) | 207 | 203 | 180 | 194 | 111 |
+| lowest read bitline, fast mode (V) | 0.907 | 0.621 | 1.115 | 0.831 | 1.004 |
+| lowest read bitline, low-power mode (V) | 0.915 | 0.609 | 1.123 | 0.852 | 0.998 |
+| kick on the floating bitlines, fast mode (mV) | 207 | 204 | 180 | 194 | 111 |
 | kick on the floating bitlines, low-power mode (mV) | 65 | 47 | 78 | 61 | 53 |
 
 The kick is the largest move of either bitline or of the split from the wordline's fall to the clock's. It comes from the input device on the bl side going into triode once the amplifier has resolved to 1, which draws its channel charge from the floating bl (`doc/macro_netlists.md`); bl recovers most of it once the tails turn off (read_fast at tt: bl31 falls from 1.73 to 1.55 V while the tail stays on after the amplifier has resolved, and is back at 1.76 V before the clock falls). It comes after the decision. The latch rows show that the output latches open after sa_out has switched and close before it moves again, at every corner.
 
 ## Read model
 
-The read model in `model/sram_model.py` works from four parameters that the model bench (`scripts/model_bench.py`) simulates at each corner: the cell's read current against its wordline's level (64 separately placed cells, and one more swept from 0 to vdd), the bitline capacitance of the extracted column (a 1 MHz small-signal current into bl with every wordline, the precharge, the write driver and both tails off), the time from the clock edge to the far wordline and to the tail enable at column 31 (a read on the read netlist, `doc/macro_netlists.md`), and the amplifier's offset (16 amplifiers, each in its own extracted column, swept both ways).
+The read model in `model/sram_model.py` works from four parameters that the model bench (`scripts/model_bench.py`) simulates at each corner: the cell's read current against its wordline's level (64 separately placed cells, and one more swept from 0 to vdd), the bitline capacitance of the extracted column (a 1 MHz small-signal current into bl with every wordline, the precharge, the write driver and both tails off), the time from the clock edge to the far wordline and to the tail enable at column 31 (a read on the read netlist, `doc/macro_netlists.md`), and the amplifier's offset (16 amplifiers, each in its own extracted column, bisected by operating points to the split at which the output sits at half supply).
 
 | equation | model |
 |---|---|
@@ -183,15 +183,15 @@ The model's parameters and results in the CI run, fast mode. Each corner has one
 
 | corner | C_bl (fF) | I_cell (uA) | split at the tail, model / column (mV) | sample: I_cell sigma (uA), offset mean and sigma (mV), split model / column (mV), failure probability | access, model / column, fast (ns) | low power (ns) |
 |---|---|---|---|---|---|---|
-| tt | 36.65 | 73.2 | 200.8 / 177.7 | 1: 1.67, -3.59, 7.90, 187.1 / 164.6, 2.4e-93; 2: 1.82, -4.41, 6.41, 205.7 / 180.5, 9.9e-134 | 2.998 / 3.095 | 4.536 / 4.628 |
-| ss | 37.33 | 60.5 | 205.3 / 184.4 | 1: 1.67, -5.88, 8.48, 182.6 / 162.2, 6.0e-72; 2: 1.83, -6.68, 6.72, 213.8 / 190.1, 7.5e-110 | 4.557 / 4.744 | 9.153 / 9.331 |
-| ff | 36.19 | 88.7 | 187.1 / 162.8 | 1: 1.73, -3.55, 7.27, 173.6 / 151.3, 5.1e-100; 2: 1.90, -4.27, 6.10, 193.5 / 166.9, 9.5e-146 | 2.243 / 2.317 | 2.438 / 2.523 |
-| sf | 35.98 | 52.9 | 144.6 / 123.1 | 1: 1.27, -4.56, 8.48, 132.0 / 112.6, 2.2e-45; 2: 1.39, -5.34, 6.68, 150.9 / 129.3, 7.6e-79 | 3.830 / 3.941 | 6.702 / 6.800 |
-| fs | 37.70 | 43.3 | 165.1 / 143.2 | 1: 1.17, -5.06, 7.16, 147.4 / 130.6, 5.6e-68; 2: 1.28, -5.46, 6.10, 159.0 / 139.0, 3.6e-89 | 3.759 / 3.870 | 4.665 / 4.765 |
+| tt | 36.65 | 73.2 | 201.2 / 177.5 | 1: 1.67, -3.69, 7.89, 185.7 / 177.8, 3.2e-92; 2: 1.82, -4.50, 6.41, 197.5 / 180.1, 6.4e-127 | 2.998 / 3.095 | 4.536 / 4.628 |
+| ss | 37.33 | 60.5 | 205.9 / 184.4 | 1: 1.67, -6.12, 8.50, 182.2 / 179.9, 2.6e-71; 2: 1.83, -6.92, 6.72, 202.7 / 189.0, 2.9e-103 | 4.557 / 4.741 | 9.153 / 9.332 |
+| ff | 36.19 | 88.7 | 187.3 / 163.0 | 1: 1.73, -3.62, 7.26, 172.2 / 161.7, 7.8e-99; 2: 1.90, -4.34, 6.10, 186.9 / 166.7, 9.1e-139 | 2.243 / 2.317 | 2.438 / 2.523 |
+| sf | 35.98 | 52.9 | 145.1 / 123.0 | 1: 1.27, -4.80, 8.48, 130.5 / 122.2, 2.6e-44; 2: 1.39, -5.60, 6.69, 145.1 / 129.8, 8.5e-74 | 3.830 / 3.942 | 6.702 / 6.801 |
+| fs | 37.70 | 43.3 | 164.5 / 142.6 | 1: 1.17, -4.99, 7.13, 145.1 / 141.3, 7.6e-67; 2: 1.28, -5.38, 6.08, 150.3 / 136.9, 2.9e-83 | 3.759 / 3.869 | 4.665 / 4.764 |
 
-The model's split is 11 to 18% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 21 to 24 mV from the split by the time the tail is on in the plain runs (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 112.6 mV against an offset of -4.6 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference.
+The model's split is 11 to 18% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 21 to 24 mV from the split by the time the tail is on in the plain runs (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 122.2 mV against an offset of -4.8 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference.
 
-The access model sums stage delays from runs of the blocks without the array, with the 32 drawn columns' wiring on the tails and outputs as in the macro netlists, and agrees with the column within 2.8 to 3.9% in fast mode and 1.4 to 3.3% in low-power mode. The latch opening, which the replica times, ends the access in both modes while the amplifier resolves first, so the access time does not move with the cell current; the read benches' latch rows check that order at every corner.
+The access model sums stage delays from runs of the blocks without the array, with the 32 drawn columns' wiring on the tails and outputs as in the macro netlists, and agrees with the column within 2.8 to 3.9% in fast mode and 1.5 to 3.4% in low-power mode. The latch opening, which the replica times, ends the access in both modes while the amplifier resolves first, so the access time does not move with the cell current; the read benches' latch rows check that order at every corner.
 
 ![Bitline split, model against the extracted column](bitline_split.png)
 
@@ -242,7 +242,7 @@ Every low-power code holds at every extreme: access at most 9.75 ns against 20 n
 
 ## Standby leakage
 
-With the clock stopped low and the macro deselected, the whole macro draws 70.2 uA at ff and 85 C, against the stretch row's 2 uA, which it misses. The leakage bench measures the critical-row netlist and adds the inverters of the 961 cells that it holds only as lumped access devices. Its breakdown puts one copy of each block on its own supply with its inputs at their standby levels and scales it to the macro:
+With the clock stopped low and the macro deselected, the whole macro draws 69.0 uA at ff and 85 C, against the stretch row's 2 uA, which it misses. The leakage bench measures the critical-row netlist and adds the inverters of the 961 cells that it holds only as lumped access devices. Its breakdown puts one copy of each block on its own supply with its inputs at their standby levels and scales it to the macro:
 
 | block | count | standby current at ff, 85 C |
 |---|---|---|
@@ -251,11 +251,11 @@ With the clock stopped low and the macro deselected, the whole macro draws 70.2 
 | write drivers | 32 | 6.1 uA |
 | delay line, sense enable and wordline replica | 1 | 5.5 uA |
 | cells, inverters and bitline side | 1024 | 0.04 uA |
-| control logic and data bits | 1 | 0.04 uA |
+| control logic and data bits | 1 | 0.03 uA |
 | clock tree and column-wide drivers | 1 | 0.01 uA |
 | sum | | 68.6 uA |
 
-The sum is 2.2% under the macro's figure, against 0.6% before this release's changes to sense_enable, the row decoder and the replica; where the extra 1 uA of the macro sits was not traced. The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. The bench averages from 40 to 60 ns of its transient (doc/convergence.md). A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
+The sum is 0.5% under the macro's figure. In the runs before the replica's group enable became a NAND3 it was 2.2% under, and the macro drew 70.2 uA; the 1.2 uA that the change removed was not traced further. The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. The bench averages from 30 to 45 ns of its transient (doc/convergence.md). A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
 
 ## Control logic
 
