@@ -434,24 +434,31 @@ def low_hot_sequence():
     the read of 0 after a deselected cycle were never the worst, and are left
     out with the read of row 30 and the deselected cycle before them.
     """
-    sequence = Sequence()
-    sequence.idle(FAST, 1)
-    marks = {}
+    sequence, marks = fast_reads_after_writes()
 
-    # Read 1 after writes of 1 to row 31 and 0 to row 30
+    # Read 0 after a read of row 0
+    sequence.add(FAST, cs=1, we=0, address=0)
+    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
+    marks["read0_after_read_ns"] = (len(sequence.cycles) - 1, 0)
+    return sequence, marks
+
+
+def fast_reads_after_writes():
+    """Fast reads of 1 and then 0 on row 31, each right after writes of its word and of the opposite word elsewhere.
+
+    An idle cycle comes first. The read of 0 follows a write of 1s to row 0,
+    so every address bit changes into it.
+    """
+    sequence, marks = Sequence(), {}
+    sequence.idle(FAST, 1)
     sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0xFFFFFFFF)
     sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1, data=0)
     sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
     marks["read1_after_write_ns"] = (len(sequence.cycles) - 1, 1)
-
-    # Read 0 after writes of 0 to row 31 and 1s to row 0, and after a read of row 0
     sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0)
     sequence.add(FAST, cs=1, we=1, address=0, data=0xFFFFFFFF)
     sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
     marks["read0_after_write_ns"] = (len(sequence.cycles) - 1, 0)
-    sequence.add(FAST, cs=1, we=0, address=0)
-    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
-    marks["read0_after_read_ns"] = (len(sequence.cycles) - 1, 0)
     return sequence, marks
 
 
@@ -741,16 +748,7 @@ def full_sequence():
 
     Every bit of the word moves in each timed read.
     """
-    sequence, marks = Sequence(), {}
-    sequence.idle(FAST, 1)
-    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0xFFFFFFFF)
-    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW - 1, data=0)
-    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
-    marks["read1_after_write_ns"] = (len(sequence.cycles) - 1, 1)
-    sequence.add(FAST, cs=1, we=1, address=CRITICAL_ROW, data=0)
-    sequence.add(FAST, cs=1, we=1, address=0, data=0xFFFFFFFF)
-    sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
-    marks["read0_after_write_ns"] = (len(sequence.cycles) - 1, 0)
+    sequence, marks = fast_reads_after_writes()
     sequence.add(FAST, cs=1, we=0, address=0)
     sequence.idle(FAST, 1)
     sequence.add(FAST, cs=1, we=0, address=CRITICAL_ROW)
