@@ -357,12 +357,16 @@ def column_instance(bit, kind="sram_column", rows=None):
     return f"xcol{bit} {wl} pre_n wr_en din_q{bit} tail_fast tail_lp sa_out{bit} bl{bit} blb{bit} vdd vss {kind}"
 
 
+def reduced_header(title, decoder):
+    """header(title) for a netlist whose reduced row decoder is typed out beside each simulation."""
+    return header(title) + [f"* {decoder} and decoder_3to8_unselected are typed out from cells/ for each",
+                            "* simulation (read_decoder_text), so that a change to a block reaches them at once.", ""]
+
+
 def critical_netlist(model, size, wiring, row_run=False):
     if row_run:
-        lines = header("SRAM 32x32 row-run netlist: the critical-path netlist with the decoder of rows 24 to 31 "
-                       "only")
-        lines += ["* row_decoder_row_run and decoder_3to8_unselected are typed out from cells/ for each",
-                  "* simulation (read_decoder_text), so that a change to a block reaches them at once.", ""]
+        lines = reduced_header("SRAM 32x32 row-run netlist: the critical-path netlist with the decoder of rows 24 "
+                               "to 31 only", "row_decoder_row_run")
     else:
         lines = header("SRAM 32x32 critical-path netlist")
     lines += lumped_column(model, size, wiring)
@@ -388,10 +392,8 @@ def critical_netlist(model, size, wiring, row_run=False):
 
 def column_netlist(model, size, ctrl_text, kit_text, wiring, reads=False):
     if reads:
-        lines = header("SRAM 32x32 read netlist: the critical-column netlist with the decoder of rows 0 to 7 "
-                       "and 24 to 31 only")
-        lines += ["* row_decoder_reads and decoder_3to8_unselected are typed out from cells/ for each",
-                  "* simulation (read_decoder_text), so that a change to a block reaches them at once.", ""]
+        lines = reduced_header("SRAM 32x32 read netlist: the critical-column netlist with the decoder of rows 0 "
+                               "to 7 and 24 to 31 only", "row_decoder_reads")
     else:
         lines = header("SRAM 32x32 critical-column netlist")
     lines += gate_load(model, size)

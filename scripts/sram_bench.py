@@ -462,6 +462,13 @@ def fast_reads_after_writes():
     return sequence, marks
 
 
+def require_traces(table, names):
+    """Raise WaveformError naming every trace of names that the waveform table lacks."""
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+
+
 def first_crossing(table, trace, level, rising, after):
     """First crossing of level by trace after a time."""
     found = [t for t in waveform.crossings(table["time"], table[trace], level, rising) if t > after]
@@ -536,10 +543,7 @@ def done_leads(table, vdd, sequence, marks):
     The output latches close at whichever comes first, so a small or negative
     lead means the clock's fall, not the done latch, ends the read.
     """
-    needed = ["time", "xmac.dlat", "xmac.clk_ctrl"]
-    missing = [name for name in needed if name not in table]
-    if missing:
-        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+    require_traces(table, ["time", "xmac.dlat", "xmac.clk_ctrl"])
     rises, _ = sequence.starts()
     leads = {}
     for name, (cycle, _) in marks.items():
@@ -560,10 +564,7 @@ def write_precharge_margins(table, vdd, sequence, row=CRITICAL_ROW):
     there and not in a read, whose wordline the tail cuts early. Each write is
     named by the bit it writes to column 31 and by its cycle.
     """
-    needed = ["time", "clk", "xmac.pre_n", f"xmac.wl{row}"]
-    missing = [name for name in needed if name not in table]
-    if missing:
-        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+    require_traces(table, ["time", "clk", "xmac.pre_n", f"xmac.wl{row}"])
     rises, _ = sequence.starts()
     margins = {}
     for cycle, (settings, start) in enumerate(zip(sequence.cycles, rises)):
@@ -609,10 +610,7 @@ def bitline_figures(table, vdd, sequence, marks):
     from where wordline 31 falls below 10% until the clock falls, so the
     wordline must fall within the high phase.
     """
-    needed = ["time", "clk", f"xmac.bl{CRITICAL_BIT}", f"xmac.blb{CRITICAL_BIT}", f"xmac.wl{CRITICAL_ROW}"]
-    missing = [name for name in needed if name not in table]
-    if missing:
-        raise waveform.WaveformError(f"the waveform table has no {', '.join(missing)}")
+    require_traces(table, ["time", "clk", f"xmac.bl{CRITICAL_BIT}", f"xmac.blb{CRITICAL_BIT}", f"xmac.wl{CRITICAL_ROW}"])
     rises, _ = sequence.starts()
     time = table["time"]
     bl, blb = table[f"xmac.bl{CRITICAL_BIT}"], table[f"xmac.blb{CRITICAL_BIT}"]

@@ -71,14 +71,16 @@ def test_the_read_benches_sequences_select_only_rows_of_the_read_netlist():
         assert {cycle["address"] for cycle in sequence.cycles if cycle["cs"]} <= set(make_netlists.READ_ROWS)
 
 
-def test_a_sequence_outside_the_read_rows_stops_before_a_deck(tmp_path, monkeypatch):
+@pytest.mark.parametrize("netlist, row", [("reads", 12), ("row_run", 23)])
+def test_a_sequence_outside_its_netlists_rows_stops_before_a_deck(netlist, row, tmp_path, monkeypatch):
+    print(f"{netlist} netlist: a read of row {row}, whose driver it leaves out, is refused")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     sequence = sram_bench.Sequence()
     sequence.idle(sram_bench.FAST, 1)
-    sequence.add(sram_bench.FAST, cs=1, we=0, address=12)
-    with pytest.raises(sram_bench.BenchError, match="no wordline driver for row 12"):
-        sram_bench.simulate(sequence, 1, ["clk"], "case")
+    sequence.add(sram_bench.FAST, cs=1, we=0, address=row)
+    with pytest.raises(sram_bench.BenchError, match=f"no wordline driver for row {row}"):
+        sram_bench.simulate(sequence, 1, ["clk"], "case", netlist)
     assert not list(tmp_path.iterdir())
 
 
@@ -139,17 +141,6 @@ def test_row_run_netlist_differs_from_the_critical_row_netlist_only_in_its_decod
 def test_the_array_row_run_selects_only_rows_of_its_netlist():
     sequence, _ = sram_bench.row_sequence({"fast": 1, "low_power": 1})
     assert {cycle["address"] for cycle in sequence.cycles if cycle["cs"]} <= set(make_netlists.ROW_RUN_ROWS)
-
-
-def test_a_row_run_sequence_outside_rows_24_to_31_stops_before_a_deck(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    sequence = sram_bench.Sequence()
-    sequence.idle(sram_bench.FAST, 1)
-    sequence.add(sram_bench.FAST, cs=1, we=0, address=23)
-    with pytest.raises(sram_bench.BenchError, match="no wordline driver for row 23"):
-        sram_bench.simulate(sequence, 1, ["clk"], "case", "row_run")
-    assert not list(tmp_path.iterdir())
 
 
 def test_the_row_run_deck_types_out_its_decoder_beside_it(tmp_path, monkeypatch):
