@@ -53,7 +53,7 @@ xtod1 off_d1 done_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xtod1n off_d1 done_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtod2 tails_on off_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the two enable nands
 xtod2n tails_on off_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-ctod1 off_d1 vss 5f
+xctod1 vss off_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, about 0.1 ns more at tt, so the output latches close before the tails turn off
 * fast_on = fast_en and tails_on; lp_on likewise
 xfap1 fast_on_n fast_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the static enable and tails_on
 xfap2 fast_on_n tails_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
