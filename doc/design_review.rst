@@ -576,3 +576,10 @@ Findings of the review of the read-done latch and the cut
        that end a read and says where the two paths race.
      - read_fast_low_hot at tt, ss and ff (CI run at b50b485): open at
        least 0.914 ns (ff), sa_out held at least 1.859 ns (ff). Closed.
+   * - V4
+     - The split's 100 to 250 mV range omitted that the kit cells lack
+       layout parasitics, and no dout load was named.
+     - document misleads
+     - The datasheet, trim.toml and README say so, and the Pins table names
+       one inv_1 on each dout.
+     - doc/datasheet.md. Done.

@@ -80,7 +80,7 @@ and the runs outside CI.
 | low-power read energy, one word at a 24 ns cycle (own row) | at most 8.7 pJ | 15.95 pJ, missed after three attempts | tt | energy_lp, same netlist |
 | fast-mode read-failure probability per bit | below 1e-6 | 2.7e-44 | sf | model, extracted offset |
 | model access time against the extracted column | within 10% | 3.90% | ss | model |
-| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 122.9 to 203.1 mV at the corners, 133.5 to 158.6 mV at 1.62 V and 85 C | | read_fast, read_fast_low_hot |
+| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 122.9 to 203.1 mV at the corners, 133.5 to 158.6 mV at 1.62 V and 85 C | | read_fast, read_fast_low_hot; kit cells without layout parasitics, smaller with them |
 | lowest read bitline, fast mode (own row) | at least 0.05 V | 0.621 V | ss | read_fast |
 | output latches open, and sa_out held after they close (own rows, also at 1.62 V and 85 C) | at least 0.6 ns, at least 0 ns | 0.708 ns, 0.713 ns | ff | read_fast, read_lp, read_fast_low_hot |
 | precharge after the wordline has fallen, worse of the reads and the writes of row 31 (own rows) | above 0 ns | 0.531 ns | ff | read_fast, read_lp |

@@ -16,7 +16,7 @@ Unless a figure names another run, it comes from the clean-clone CI run of 2026-
 | we | input | 1 writes din, 0 reads, held from the rising edge |
 | addr[4:0] | input | word address, held from the rising edge |
 | din[31:0] | input | write data, held from the rising edge of a write |
-| dout[31:0] | output | read data, valid by the access time and held until the next read |
+| dout[31:0] | output | read data, valid by the access time and held until the next read. Access times are for one sky130_fd_sc_hd__inv_1 input on each dout. Buffer dout before a longer wire, since a few tens of fF can take the fast access past 6 ns at ss, 1.62 V and 85 C |
 | mode | input | 1 fast, 0 low power, static |
 | trim[1:0] | input | sense-enable delay code, static, from the trim table below |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -25,7 +25,7 @@ Unless a figure names another run, it comes from the clean-clone CI run of 2026-
 
 A cycle is the clock's high phase, in which the macro reads or writes, followed by its low phase, in which the bitlines precharge. cs, we, the address and din are held in latches that are open only in the low phase, once the clock, the delay line's taps and a replica wordline are all low, and that close at the rising edge. The inputs may therefore change at the falling edge before the access, the decode settles while precharge is on, and no address moves while a wordline is on. din is loaded only on a write, so the write data latch holds still during reads. A deselected cycle (cs low) leaves the array and dout untouched.
 
-In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV. The tail driver's nand also pulls cut_n low, which ends the read's wordline at the row decoder's group enables, so the amplifier senses the split held on the floating bitlines and a bitline stops well above ground (at least 0.91 V at tt and 0.62 V at ss). The output latches open at dlat, once the replica of the amplifier has resolved. dlat also sets a read-done latch in sense_enable, which after a short delay ends dlat, so the output latches close, and then turns the tails off, so the amplifiers reset and stop drawing. dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
+In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV in the project's benches, which simulate the kit's standard cells without junction areas or cell wiring. With the cells' layout parasitics the wordline rises later and the split at the tail is smaller, and it can fall below 100 mV. Reads still resolve, because the wordline stays on after the tail turns on. The tail driver's nand also pulls cut_n low, which ends the read's wordline at the row decoder's group enables, so the amplifier senses the split held on the floating bitlines and a bitline stops well above ground (at least 0.91 V at tt and 0.62 V at ss). The output latches open at dlat, once the replica of the amplifier has resolved. dlat also sets a read-done latch in sense_enable, which after a short delay ends dlat, so the output latches close, and then turns the tails off, so the amplifiers reset and stop drawing. dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
 
 The clock's fall also ends a read, since latch_en needs the clock at the control logic and dse's fall turns the tails off, and the two paths race inside the specified range. The table gives the edges that end a fast read, in ns after the clock's rise at the macro's pin, over the timed reads of read_fast (tt, ss) and of read_fast_low_hot (1.62 V, 85 C), read from the waveform tables of runs of 2026-12-26 on the circuits of commit 7ed514e (`doc/convergence.md`). The last two rows are the benches' latch_open_ns and output_held_ns.
 
@@ -189,7 +189,7 @@ The model's parameters and results in the CI run, fast mode. Each corner has one
 | sf | 35.98 | 52.9 | 145.1 / 123.0 | 1: 1.27, -4.80, 8.48, 130.5 / 122.2, 2.6e-44; 2: 1.39, -5.60, 6.69, 145.1 / 129.8, 8.5e-74 | 3.830 / 3.942 | 6.702 / 6.801 |
 | fs | 37.70 | 43.3 | 164.5 / 142.6 | 1: 1.17, -4.99, 7.13, 145.1 / 141.3, 7.6e-67; 2: 1.28, -5.38, 6.08, 150.3 / 136.9, 2.9e-83 | 3.759 / 3.869 | 4.665 / 4.764 |
 
-The model's split is 11 to 18% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 21 to 24 mV from the split by the time the tail is on in the plain runs (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 122.2 mV against an offset of -4.8 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference.
+The model's split is 11 to 18% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 21 to 24 mV from the split by the time the tail is on in the plain runs (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 122.2 mV against an offset of -4.8 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference. These figures come from kit cells without layout parasitics, which make the split smaller (Operation).
 
 The access model sums stage delays from runs of the blocks without the array, with the 32 drawn columns' wiring on the tails and outputs as in the macro netlists, and agrees with the column within 2.8 to 3.9% in fast mode and 1.5 to 3.4% in low-power mode. The latch opening, which the replica times, ends the access in both modes while the amplifier resolves first, so the access time does not move with the cell current; the read benches' latch rows check that order at every corner.
 
@@ -224,7 +224,7 @@ The table comes from `make trim-sweep` (`TRIM_SWEEP_JOBS=6`), run on 2026-12-26 
 | sf | 165, 204, 249, 290 | 124, 155, 184, 217 | 196, 251, 302, 358 | 149, 188, 222, 266 | 0 |
 | fs | 152, 197, 243, 292 | 111, 144, 172, 208 | 168, 221, 269, 326 | 126, 164, 195, 239 | 1 |
 
-At the chosen codes the least split over the 20 extremes is 123.6 mV (sf, 1.62 V, 85 C) and the greatest 235.3 mV (tt, 1.98 V, -40 C, the read of 1). A code step is 23 to 66 mV. The read-done latch's gates on dse moved every split up by about 10 mV against the earlier sweep (117.6 to 225.0 mV at 761ba3d), and no code changed. Before the tracking stage, the split at tt's code fell to 67.6 mV at 1.62 V and 85 C (design review, T4).
+At the chosen codes the least split over the 20 extremes is 123.6 mV (sf, 1.62 V, 85 C) and the greatest 235.3 mV (tt, 1.98 V, -40 C, the read of 1). These figures come from kit cells without layout parasitics, which make the split smaller (Operation). A code step is 23 to 66 mV. The read-done latch's gates on dse moved every split up by about 10 mV against the earlier sweep (117.6 to 225.0 mV at 761ba3d), and no code changed. Before the tracking stage, the split at tt's code fell to 67.6 mV at 1.62 V and 85 C (design review, T4).
 
 ![Split at the tail against trim code at the four extremes](trim_split.png)
 
