@@ -111,14 +111,14 @@ The tracking stage is 10% slower at slow and hot than at slow and cold, where a 
 
 ## Sense enable (sense_enable)
 
-The bench drives 32 amplifiers at the far end of the tail nets, each reading 1 and then 0 at a 100 or 250 mV split, through the output latches. The tail delay is from dse to the tail at half supply, the worse of the two modes. dlat is timed from dse, and the latch margin is from the last amplifier output crossing half supply to dlat rising. The read-done latch ends dlat after its pulse and turns the tail off; the pulse and the tail's fall after dlat's are the shorter and the longer of the two reads, and the bits are checked after each clock's fall. Run of 2026-12-26 (`make crossings`) on commit 53c919a:
+The bench drives 32 amplifiers at the far end of the tail nets, each reading 1 and then 0 at a 100 or 250 mV split, through the output latches. The tail delay is from dse to the tail at half supply, the worse of the two modes. dlat is timed from dse, and the latch margin is from the last amplifier output crossing half supply to dlat rising. The read-done latch ends dlat after its pulse and turns the tail off; the pulse and the tail's fall after dlat's are the shorter and the longer of the two reads, and the bits are checked after each clock's fall. Runs of 2026-12-27 on commit fcd5548, the sense_enable bench alone with the same `signoff sim` command that `make crossings` gives it:
 
 | Crossing | Tail (ns) | Amplifier, fast (ns) | Amplifier, low power (ns) | dlat, fast (ns) | dlat, low power (ns) | Latch margin, fast (ns) | Latch margin, low power (ns) | dlat pulse, fast / low power (ns) | Tail off after dlat (ns) | Bits latched wrong |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow and cold | 0.193 | 1.152 | 2.997 | 2.167 | 7.866 | 0.823 | 4.481 | 1.696 / 1.701 | 0.702 | 0 |
-| slow and hot | 0.185 | 1.569 | 3.638 | 2.639 | 8.697 | 0.886 | 4.226 | 1.618 / 1.616 | 0.639 | 0 |
-| fast and hot at low supply | 0.140 | 0.903 | 0.715 | 1.537 | 2.879 | 0.495 | 1.781 | 0.957 / 0.966 | 0.439 | 0 |
-| slow NMOS, fast PMOS, cold | 0.154 | 0.915 | 1.315 | 1.675 | 4.315 | 0.607 | 2.848 | 1.283 / 1.291 | 0.518 | 0 |
+| slow and cold | 0.193 | 1.152 | 2.995 | 2.167 | 7.865 | 0.823 | 4.481 | 1.697 / 1.701 | 0.696 | 0 |
+| slow and hot | 0.185 | 1.569 | 3.639 | 2.639 | 8.698 | 0.886 | 4.226 | 1.618 / 1.616 | 0.639 | 0 |
+| fast and hot at low supply | 0.140 | 0.903 | 0.715 | 1.537 | 2.879 | 0.495 | 1.781 | 0.957 / 0.966 | 0.441 | 0 |
+| slow NMOS, fast PMOS, cold | 0.154 | 0.915 | 1.315 | 1.675 | 4.315 | 0.607 | 2.848 | 1.283 / 1.291 | 0.517 | 0 |
 
 The bench's amplifiers are the schematic, with fixed bitline levels, so its amplifier delays are shorter than those of the periphery bench on the extracted column. The tail delay is 4 to 6 ps longer than in the first run (0.179 to 0.187 ns), from the read-done latch's gates on dse and the static enables' new nand. The low-power amplifier and dlat come earlier than in the first run, because the tails now turn off after each read and the amplifiers start every read from their idle reset.
 
