@@ -228,17 +228,17 @@ At the chosen codes the least split over the 20 extremes is 123.6 mV (sf, 1.62 V
 
 ![Split at the tail against trim code at the four extremes](trim_split.png)
 
-The low-power codes were checked at the same 20 extremes with read_lp, the read_lp half of `make trim-extremes` (the same `signoff sim signoff/sram.toml read_lp --corner P --at vdd=V --at temp=T --out build/trim_extremes/...` runs, 2026-12-26 at commit b05144e, the circuits of this release; the read_fast half is the trim sweep above). Each cell gives the access time, the latch margin (latch_en after sa_out31 has switched), the output latches' open time and how long sa_out31 holds after they close, in ns, worst of the five timed reads:
+The low-power codes were checked at the same 20 extremes with read_lp, the read_lp half of `make trim-extremes` (the same `signoff sim signoff/sram.toml read_lp --corner P --at vdd=V --at temp=T --out build/trim_extremes/...` runs, 2026-12-27 at commit fcd5548, the circuits of this release; the read_fast half is the trim sweep above). Each cell gives the access time, the latch margin (latch_en after sa_out31 has switched), the output latches' open time and how long sa_out31 holds after they close, in ns, worst of the five timed reads:
 
 | process | 1.62 V, -40 C | 1.62 V, 85 C | 1.98 V, -40 C | 1.98 V, 85 C | code |
 |---|---|---|---|---|---|
-| tt | 6.92, 1.24, 1.22, 1.33 | 6.16, 0.56, 1.19, 1.05 | 3.95, 0.84, 0.84, 0.86 | 3.72, 0.56, 0.90, 0.83 | 1 |
-| ss | 9.75, 1.72, 1.63, 1.74 | 8.98, 0.77, 1.57, 1.25 | 5.31, 1.11, 1.06, 1.04 | 5.19, 0.74, 1.14, 0.95 | 0 |
-| ff | 5.01, 0.90, 0.92, 0.99 | 4.31, 0.50, 0.91, 0.90 | 3.00, 0.64, 0.66, 0.70 | 2.75, 0.44, 0.71, 0.73 | 2 |
-| sf | 7.68, 1.68, 1.32, 1.86 | 7.07, 1.11, 1.18, 1.24 | 4.42, 1.09, 0.86, 1.04 | 4.32, 0.92, 0.89, 0.93 | 0 |
-| fs | 6.37, 0.78, 1.23, 1.01 | 5.60, 0.29, 1.24, 1.07 | 3.58, 0.59, 0.85, 0.76 | 3.25, 0.33, 0.93, 0.83 | 1 |
+| tt | 6.92, 1.24, 1.22, 1.26 | 6.16, 0.56, 1.19, 1.02 | 3.95, 0.82, 0.84, 0.84 | 3.72, 0.55, 0.90, 0.80 | 1 |
+| ss | 9.74, 1.72, 1.64, 1.68 | 8.98, 0.77, 1.57, 1.22 | 5.32, 1.11, 1.06, 1.02 | 5.18, 0.73, 1.14, 0.93 | 0 |
+| ff | 5.01, 0.90, 0.92, 0.96 | 4.31, 0.50, 0.91, 0.89 | 3.00, 0.64, 0.66, 0.69 | 2.75, 0.44, 0.71, 0.72 | 2 |
+| sf | 7.68, 1.68, 1.32, 1.81 | 7.06, 1.11, 1.18, 1.18 | 4.42, 1.09, 0.86, 1.03 | 4.32, 0.90, 0.89, 0.88 | 0 |
+| fs | 6.36, 0.77, 1.23, 1.00 | 5.60, 0.29, 1.24, 1.05 | 3.58, 0.58, 0.85, 0.74 | 3.25, 0.33, 0.93, 0.81 | 1 |
 
-Every low-power code holds at every extreme: access at most 9.75 ns against 20 ns, the latch opening at least 0.29 ns after the amplifier has switched, open at least 0.66 ns against 0.6 ns, and sa_out31 held at least 0.70 ns after the close.
+Every low-power code holds at every extreme: access at most 9.74 ns against 20 ns, the latch opening at least 0.29 ns after the amplifier has switched, open at least 0.66 ns against 0.6 ns, and sa_out31 held at least 0.69 ns after the close.
 
 ## Standby leakage
 
