@@ -576,6 +576,13 @@ Findings of the review of the read-done latch and the cut
        that end a read and says where the two paths race.
      - read_fast_low_hot at tt, ss and ff (CI run at b50b485): open at
        least 0.914 ns (ff), sa_out held at least 1.859 ns (ff). Closed.
+   * - V3
+     - A plain 5 fF capacitor, no kit device or wire estimate, set part of
+       the tails-off delay.
+     - ideal element
+     - A 1/0.9 nfet_01v8 gate load, within 8 ps of the old delay.
+     - tests/test_cell_capacitors.py; output_held rows (CI run at ce834dd).
+       Closed.
    * - V4
      - The split's 100 to 250 mV range omitted that the kit cells lack
        layout parasitics, and no dout load was named.

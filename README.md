@@ -47,7 +47,7 @@ The project's sign-off is the `signoff` command. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which CI prints.
 
-In the clean-clone CI run of 2026-12-26 at commit b50b485, `signoff run
+In the clean-clone CI run of 2026-12-27 at commit ce834dd, `signoff run
 signoff/sram_column.toml` ended in `SIGNOFF PASS` and `signoff run
 signoff/sram.toml` in `SIGNOFF OPEN`, with 34 of its 35 rows met, its
 locked limits equal to the shared lock, its rebuilt netlists equal to fresh
@@ -70,21 +70,21 @@ and the runs outside CI.
 | row | limit | worst figure | at | source |
 |---|---|---|---|---|
 | function, read errors of the critical row and column, both modes | 0 | 0 at every corner | | array bench, extracted column |
-| fast-mode access time, address to data | at most 6 ns | 4.828 ns | ss | read_fast, extracted column |
-| the same at 1.62 V and 85 C (own row) | at most 6 ns | 5.186 ns | ss | read_fast_low_hot, extracted column |
-| low-power access time | at most 20 ns | 9.744 ns | ss | read_lp, extracted column |
+| fast-mode access time, address to data | at most 6 ns | 4.829 ns | ss | read_fast, extracted column |
+| the same at 1.62 V and 85 C (own row) | at most 6 ns | 5.187 ns | ss | read_fast_low_hot, extracted column |
+| low-power access time | at most 20 ns | 9.743 ns | ss | read_lp, extracted column |
 | read static noise margin | at least 150 mV | 447.8 mV | sf | rsnm, schematic cell |
 | read static noise margin, mean minus 3 sigma | at least 50 mV | 503.1 mV | fs | rsnm, schematic cell |
 | sense-amplifier offset sigma, untrimmed | at most 12 mV | 7.18 mV | ss | sa_offset, extracted column |
 | fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 16.71 pJ | tt | energy, critical-row netlist with the drawn column's wiring |
 | low-power read energy, one word at a 24 ns cycle (own row) | at most 8.7 pJ | 15.95 pJ, missed after three attempts | tt | energy_lp, same netlist |
-| fast-mode read-failure probability per bit | below 1e-6 | 2.7e-44 | sf | model, extracted offset |
-| model access time against the extracted column | within 10% | 3.90% | ss | model |
-| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 122.9 to 203.1 mV at the corners, 133.5 to 158.6 mV at 1.62 V and 85 C | | read_fast, read_fast_low_hot; kit cells without layout parasitics, smaller with them |
+| fast-mode read-failure probability per bit | below 1e-6 | 2.1e-44 | sf | model, extracted offset |
+| model access time against the extracted column | within 10% | 3.89% | ss | model |
+| split at the tail, fast mode, at 1.62 to 1.98 V and -40 to 85 C (own rows at the corners and at 1.62 V, 85 C) | 100 to 250 mV | 123.3 to 203.3 mV at the corners, 133.6 to 158.5 mV at 1.62 V and 85 C | | read_fast, read_fast_low_hot; kit cells without layout parasitics, smaller with them |
 | lowest read bitline, fast mode (own row) | at least 0.05 V | 0.621 V | ss | read_fast |
-| output latches open, and sa_out held after they close (own rows, also at 1.62 V and 85 C) | at least 0.6 ns, at least 0 ns | 0.708 ns, 0.713 ns | ff | read_fast, read_lp, read_fast_low_hot |
+| output latches open, and sa_out held after they close (own rows, also at 1.62 V and 85 C) | at least 0.6 ns, at least 0 ns | 0.708 ns, 0.718 ns | ff | read_fast, read_lp, read_fast_low_hot |
 | precharge after the wordline has fallen, worse of the reads and the writes of row 31 (own rows) | above 0 ns | 0.531 ns | ff | read_fast, read_lp |
-| standby leakage, whole macro (stretch) | at most 2 uA | 69.0 uA, missed | ff, 85 C | leakage, schematic |
+| standby leakage, whole macro (stretch) | at most 2 uA | 70.2 uA, missed | ff, 85 C | leakage, schematic |
 | control logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | flow: routing violations, setup and hold slack | 0, at least 0 | 0, 0.055 ns, 0.149 ns | | OpenROAD flow |
 
@@ -111,13 +111,17 @@ tree, draws the column into `build/layout/`, runs the tests, and runs
 `netlists/` again after a block changes; signoff compares them with a fresh
 copy on every run.
 
-That clean-clone `.ci/run` took 40.6 minutes on 8 cores and 210.3
+That clean-clone `.ci/run` took 56.0 minutes on 8 cores and 293.1
 core-minutes, which `.ci/run` prints at its end. CI's budget is 35 minutes and
 140 core-minutes on the machine that lands a change, so that a machine with
 2 cores still finishes within CI's 120 minutes with room for the benches
-still to come, and that run missed both; `signoff/pending` lists it as
-ci_core_minutes. `doc/ci_cost.md` gives each bench's CPU minutes at each
-corner in that run, what dominates each, and the cuts made for the budget,
+still to come. That run missed both, and at 293.1 core-minutes a machine with
+2 cores would need about 147 minutes, past CI's 120; `signoff/pending` lists
+it as ci_core_minutes. The clean-clone run at b50b485, whose circuits differ
+only in the tails-off load, took 40.6 minutes and 210.3 core-minutes, and its
+array bench 80.2 core-minutes against 117.4 here, so the same benches ran
+about 40% slower in the later run. `doc/ci_cost.md` gives each bench's
+CPU minutes at each corner in the run at b50b485, what dominates each, and the cuts made for the budget,
 each shown to leave its figures equal in `doc/convergence.md`: the offset
 benches bisect each offset by operating points, the model's plain read and
 its stage decks stop after their last needed event, the array writes and
@@ -130,8 +134,8 @@ runs before them, at 647515c and 322caba (the same circuits but for the
 replica's NAND3), took 41.2 and 39.8 minutes and 191.2 and 185.5
 core-minutes on the machine that landed them. The array took 13.4 to 14.9
 minutes of wall time a corner there (647515c), which bounds its CPU time,
-against 15.0 to 17.2 minutes of CPU here with 3 to 4% less work, so this
-machine ran the same benches at least 10% slower.
+against 15.0 to 17.2 minutes of CPU at b50b485 with 3 to 4% less work, so
+the machine of that run ran the same benches at least 10% slower.
 
 These targets run outside CI, and their results are recorded in `doc/`:
 
@@ -152,7 +156,7 @@ These targets run outside CI, and their results are recorded in `doc/`:
 The datasheet's curves are drawn from finished runs by
 `scripts/datasheet_plots.py build/signoff/sram/spec build/trim_run/spec doc`.
 The offset histogram and the bitline split were redrawn from the clean-clone
-CI run at b50b485 by that script's offset_histogram and split_curve alone;
+CI run at ce834dd by that script's offset_histogram and split_curve alone;
 the trim curves and the butterfly were not redrawn.
 
 ## Files

@@ -4,7 +4,7 @@ The macro is a 1 Kbit static RAM of 32 words by 32 bits for SKY130 at 1.8 V (1.6
 
 Each bit has its own column of 32 six-transistor cells with a precharge, a write driver and a current-mirror sense amplifier, so a word is one row and there is no column multiplexer. A static 5-to-32 decoder drives the wordlines. An inverter-chain delay line, started by the clock's rising edge, times the wordline (d0) and the amplifier's tail (dse, chosen by the trim); a replica of the amplifier times the output latch (dlat), and a read-done latch then turns the tails off. The control logic is synthesised to sky130_fd_sc_hd cells and placed and routed by the stock OpenROAD flow.
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 at commit b50b485 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-27 at commit ce834dd (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml`). The source column says where a figure comes from: the extracted column (a macro bench whose column 31 is the drawn column's capacitance-only extraction, the other blocks schematics with estimated wire loads, and the control logic the kit cells of its synthesised netlist behind the routed clock tree with its wire loads), the schematic, or the model. signoff labels every figure of a command bench "schematic", because it takes such figures as printed.
 
 ## Pins
 
@@ -27,20 +27,20 @@ A cycle is the clock's high phase, in which the macro reads or writes, followed 
 
 In a read, the wordline rises at d0, which the delay line takes from its fourth stage. The selected mode's tail turns on one driver after dse, which the trim places where the bitline split has grown to 100 to 250 mV in the project's benches, which simulate the kit's standard cells without junction areas or cell wiring. With the cells' layout parasitics the wordline rises later and the split at the tail is smaller, and it can fall below 100 mV. Reads still resolve, because the wordline stays on after the tail turns on. The tail driver's nand also pulls cut_n low, which ends the read's wordline at the row decoder's group enables, so the amplifier senses the split held on the floating bitlines and a bitline stops well above ground (at least 0.91 V at tt and 0.62 V at ss). The output latches open at dlat, once the replica of the amplifier has resolved. dlat also sets a read-done latch in sense_enable, which after a short delay ends dlat, so the output latches close, and then turns the tails off, so the amplifiers reset and stop drawing. dout must be valid within the high phase and then holds until the next read. In a write, the write drivers pull the chosen bitline of each column low from d0 until the clock falls, and the wordline stays on for the whole high phase. Precharge starts after the clock has fallen, d0 has fallen and a replica wordline, driven and loaded as a real one, is off.
 
-The clock's fall also ends a read, since latch_en needs the clock at the control logic and dse's fall turns the tails off, and the two paths race inside the specified range. The table gives the edges that end a fast read, in ns after the clock's rise at the macro's pin, over the timed reads of read_fast (tt, ss) and of read_fast_low_hot (1.62 V, 85 C), read from the waveform tables of runs of 2026-12-26 on the circuits of commit 7ed514e (`doc/convergence.md`). The last two rows are the benches' latch_open_ns and output_held_ns.
+The clock's fall also ends a read, since latch_en needs the clock at the control logic and dse's fall turns the tails off, and the two paths race inside the specified range. The table gives the edges that end a fast read, in ns after the clock's rise at the macro's pin, over the timed reads of read_fast (tt, ss) and of read_fast_low_hot (1.62 V, 85 C), read from the benches' waveform tables in the CI run. The last two rows are the benches' latch_open_ns and output_held_ns.
 
 | edge | tt | ss | tt, 1.62 V, 85 C | ss, 1.62 V, 85 C | ff, 1.62 V, 85 C |
 |---|---|---|---|---|---|
-| dlat ends (read-done latch) | 3.54 to 3.60 | 5.44 to 5.53 | 4.40 to 4.53 | 5.71 to 5.89 | 3.51 to 3.59 |
-| latch_en falls at the far end | 3.80 to 3.87 | 5.85 to 5.94 | 4.72 to 4.84 | 6.11 to 6.29 | 3.77 to 3.86 |
-| tail enable at column 31 falls | 4.06 to 4.12 | 6.23 to 6.31 | 5.01 to 5.14 | 6.38 to 6.46 | 4.03 to 4.11 |
-| clock falls at the pin | 6.00 | 5.99 | 6.00 | 6.00 | 5.99 |
-| dse falls | 6.11 | 6.16 | 6.13 | 6.17 | 6.11 |
-| clock falls at the control logic | 6.23 | 6.39 | 6.29 | 6.35 | 6.23 |
-| output latches open, shortest | 0.995 | 1.629 | 1.186 | 1.568 | 0.914 |
-| sa_out31 held after the close, shortest | 2.142 | 2.962 | 2.282 | 2.357 | 1.859 |
+| dlat ends (read-done latch) | 3.53 to 3.60 | 5.43 to 5.52 | 4.40 to 4.52 | 5.71 to 5.89 | 3.50 to 3.59 |
+| latch_en falls at the far end | 3.80 to 3.87 | 5.85 to 5.93 | 4.72 to 4.84 | 6.10 to 6.29 | 3.77 to 3.85 |
+| tail enable at column 31 falls | 4.05 to 4.12 | 6.22 to 6.30 | 5.01 to 5.13 | 6.37 to 6.45 | 4.02 to 4.11 |
+| clock falls at the pin | 5.99 | 5.99 | 6.00 | 5.99 | 5.98 to 5.99 |
+| dse falls | 6.11 | 6.16 | 6.13 to 6.14 | 6.16 | 6.10 |
+| clock falls at the control logic | 6.23 | 6.39 | 6.28 | 6.35 | 6.23 |
+| output latches open, shortest | 0.996 | 1.631 | 1.186 | 1.569 | 0.915 |
+| sa_out31 held after the close, shortest | 2.143 | 2.963 | 2.284 | 2.357 | 1.861 |
 
-The done latch closes the output latches before the clock falls at the control logic at every point, but in the slow process the race is close. At ss (1.62 V, -40 C) dlat ends 0.46 to 0.55 ns before the clock falls at the pin, and the tails turn off 0.07 to 0.15 ns after dse has fallen, so dse's fall and the done latch reach the tail drivers together. At ss, 1.62 V and 85 C dlat ends only 0.11 ns before the clock falls at the pin and 0.46 ns before it falls at the control logic, latch_en falls after the pin's clock has fallen, and dse's fall turns the tails off first. The output latches still stay open 1.57 ns there and sa_out31 holds 2.36 ns after they close, so no read is lost. The rows latch_open_fast_low_hot and output_held_fast_low_hot check both at 1.62 V and 85 C at tt, ss and ff.
+The done latch closes the output latches before the clock falls at the control logic at every point, but in the slow process the race is close. At ss (1.62 V, -40 C) dlat ends 0.47 to 0.56 ns before the clock falls at the pin, and the tails turn off 0.06 to 0.14 ns after dse has fallen, so dse's fall and the done latch reach the tail drivers together. At ss, 1.62 V and 85 C dlat ends only 0.10 ns before the clock falls at the pin and 0.46 ns before it falls at the control logic, latch_en falls after the pin's clock has fallen, and dse's fall turns the tails off first. The output latches still stay open 1.57 ns there and sa_out31 holds 2.36 ns after they close, so no read is lost. The rows latch_open_fast_low_hot and output_held_fast_low_hot check both at 1.62 V and 85 C at tt, ss and ff.
 
 mode and trim are static. Change them only after cs has been low for a whole cycle, and stop the clock low. A write needs only the fast mode's cycle (6 ns high, 4 ns low) in either mode, since the mode steers only the read's tail.
 
@@ -99,15 +99,15 @@ Binding rows of the specification, at every corner (tt 1.8 V 27 C; ss 1.62 V -40
 | row | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse on the critical row and column, both modes | 0 | 0 | 0 | 0 | 0 | 0 | array bench, extracted column |
-| fast-mode access time, address to data | at most 6 ns | 3.160 | 4.828 | 2.364 | 4.032 | 4.032 | read_fast, extracted column |
+| fast-mode access time, address to data | at most 6 ns | 3.160 | 4.829 | 2.364 | 4.032 | 4.033 | read_fast, extracted column |
 | low-power access time | at most 20 ns | 5.013 | 9.743 | 2.749 | 7.065 | 5.596 | read_lp, extracted column |
 | read static noise margin | at least 150 mV | 533.3 | 499.6 | 537.1 | 447.8 | 521.1 | rsnm, schematic cell |
 | read static noise margin, mean minus 3 sigma, 30 samples | at least 50 mV | | | | | 503.1 | rsnm, schematic cell |
 | sense-amplifier offset sigma, 30 samples, untrimmed | at most 12 mV | 6.88 | 7.18 | 6.58 | 7.18 | 6.47 | sa_offset, extracted column |
 | fast-mode read energy, one word at a 10 ns cycle | at most 30 pJ | 16.71 | | | | | energy, critical-row netlist |
-| fast-mode read-failure probability per bit, worse of two samples | below 1e-6 | 3.2e-92 | 2.6e-71 | 7.8e-99 | 2.6e-44 | 7.6e-67 | model, extracted offset |
-| model access time against the column, worse mode | within 10% | 3.15% | 3.90% | 3.36% | 2.85% | 2.84% | model against extracted column |
-| standby leakage of the whole macro (stretch) | at most 2 uA | | | 69.0, missed | | | leakage, schematic, 85 C |
+| fast-mode read-failure probability per bit, worse of two samples | below 1e-6 | 4.5e-92 | 1.3e-72 | 2.3e-98 | 2.1e-44 | 3.6e-66 | model, extracted offset |
+| model access time against the column, worse mode | within 10% | 3.14% | 3.89% | 3.37% | 2.85% | 2.87% | model against extracted column |
+| standby leakage of the whole macro (stretch) | at most 2 uA | | | 70.2, missed | | | leakage, schematic, 85 C |
 
 The energy benches run on the critical-row netlist, whose column 31 is the extraction and whose other 31 columns are lumped schematic columns carrying the drawn column's extracted wiring on every net (`doc/macro_netlists.md`). The figure is that netlist's supply charge over one read cycle, all 32 bits simulated, not scaled.
 
@@ -115,19 +115,19 @@ The project's own rows, at the same corners and from the same run:
 
 | row | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
-| d0 after the decode of row 31 to row 0 | at least 0.1 ns | 2.327 | 1.193 | 2.784 | 1.800 | 1.998 | read_fast |
+| d0 after the decode of row 31 to row 0 | at least 0.1 ns | 2.326 | 1.193 | 2.784 | 1.800 | 1.999 | read_fast |
 | row 31 kept after a write to row 0 | 0 errors | 0 | 0 | 0 | 0 | 0 | read_fast |
-| split where the tail enable crosses half supply, fast mode, least of five reads | at least 100 mV | 178.1 | 184.6 | 162.9 | 122.9 | 143.2 | read_fast |
-| the same, greatest of five reads | at most 250 mV | 194.2 | 203.1 | 177.4 | 136.8 | 156.9 | read_fast |
-| lowest read bitline, fast mode | at least 0.05 V | 0.907 | 0.621 | 1.115 | 0.831 | 1.004 | read_fast |
-| latch enable after sa_out has switched, fast mode | above 0 ns | 0.257 | 0.557 | 0.176 | 0.326 | 0.169 | read_fast |
-| the same, low-power mode | above 0 ns | 0.789 | 1.722 | 0.437 | 1.114 | 0.289 | read_lp |
-| output latches open, fast mode | at least 0.6 ns | 0.995 | 1.629 | 0.709 | 1.182 | 1.244 | read_fast |
-| the same, low-power mode | at least 0.6 ns | 0.997 | 1.632 | 0.708 | 1.185 | 1.242 | read_lp |
-| sa_out held after the output latches close, fast mode | at least 0 ns | 2.142 | 2.962 | 1.481 | 2.828 | 1.990 | read_fast |
-| the same, low-power mode | at least 0 ns | 0.907 | 1.688 | 0.713 | 1.182 | 1.046 | read_lp |
+| split where the tail enable crosses half supply, fast mode, least of five reads | at least 100 mV | 178.0 | 183.2 | 163.0 | 123.3 | 142.9 | read_fast |
+| the same, greatest of five reads | at most 250 mV | 194.2 | 203.3 | 177.4 | 136.8 | 156.8 | read_fast |
+| lowest read bitline, fast mode | at least 0.05 V | 0.907 | 0.621 | 1.114 | 0.831 | 1.004 | read_fast |
+| latch enable after sa_out has switched, fast mode | above 0 ns | 0.257 | 0.557 | 0.176 | 0.326 | 0.170 | read_fast |
+| the same, low-power mode | above 0 ns | 0.789 | 1.722 | 0.437 | 1.114 | 0.290 | read_lp |
+| output latches open, fast mode | at least 0.6 ns | 0.996 | 1.631 | 0.709 | 1.181 | 1.243 | read_fast |
+| the same, low-power mode | at least 0.6 ns | 0.997 | 1.635 | 0.708 | 1.185 | 1.242 | read_lp |
+| sa_out held after the output latches close, fast mode | at least 0 ns | 2.143 | 2.963 | 1.487 | 2.824 | 1.996 | read_fast |
+| the same, low-power mode | at least 0 ns | 0.907 | 1.680 | 0.718 | 1.178 | 1.051 | read_lp |
 | precharge after the wordline is below 10%, fast mode | above 0 ns | 0.810 | 1.447 | 0.531 | 1.064 | 1.018 | read_fast |
-| the same, low-power mode | above 0 ns | 0.810 | 1.433 | 0.531 | 1.064 | 1.018 | read_lp |
+| the same, low-power mode | above 0 ns | 0.811 | 1.433 | 0.532 | 1.064 | 1.018 | read_lp |
 | low-power read energy, one word at a 24 ns cycle | at most 8.7 pJ | 15.95, missed | | | | | energy_lp, critical-row netlist |
 | model split at the tail, fast read of 0 after a write | at least 81 mV | 206.4 | | | | | model_split, model |
 
@@ -135,15 +135,15 @@ At 1.62 V and 85 C, where the cell reads least, the fast reads run again at tt, 
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| fast-mode access time | at most 6 ns | 4.008 | 5.186 | 3.223 | read_fast_low_hot |
-| split at the tail, least of three reads | at least 100 mV | 140.8 | 143.3 | 133.5 | read_fast_low_hot |
-| the same, greatest of three reads | at most 250 mV | 155.4 | 158.6 | 146.1 | read_fast_low_hot |
-| output latches open, fast mode | at least 0.6 ns | 1.186 | 1.568 | 0.914 | read_fast_low_hot |
-| sa_out held after the output latches close, fast mode | at least 0 ns | 2.282 | 2.357 | 1.859 | read_fast_low_hot |
+| fast-mode access time | at most 6 ns | 4.008 | 5.187 | 3.223 | read_fast_low_hot |
+| split at the tail, least of three reads | at least 100 mV | 140.9 | 143.3 | 133.6 | read_fast_low_hot |
+| the same, greatest of three reads | at most 250 mV | 155.5 | 158.5 | 146.0 | read_fast_low_hot |
+| output latches open, fast mode | at least 0.6 ns | 1.186 | 1.569 | 0.915 | read_fast_low_hot |
+| sa_out held after the output latches close, fast mode | at least 0 ns | 2.284 | 2.357 | 1.861 | read_fast_low_hot |
 
-The precharge rows take the writes of row 31 as well as the timed reads. A write's wordline stays on until the clock falls, while a read's falls soon after the tail turns on, so a write sets them at every corner. Before this release they took the reads only and read 4.6 to 5.2 ns (fast) and 18.6 to 19.1 ns (low power), whatever precharge did. At 1.62 V and 85 C read_fast_low_hot prints the same margin, 1.028 (tt), 1.344 (ss) and 0.814 ns (ff) in runs of 2026-12-26 on the circuits of 7ed514e (`doc/convergence.md`); no row holds it there.
+The precharge rows take the writes of row 31 as well as the timed reads. A write's wordline stays on until the clock falls, while a read's falls soon after the tail turns on, so a write sets them at every corner. Before this release they took the reads only and read 4.6 to 5.2 ns (fast) and 18.6 to 19.1 ns (low power), whatever precharge did. At 1.62 V and 85 C read_fast_low_hot prints the same margin, 1.026 (tt), 1.344 (ss) and 0.814 ns (ff); no row holds it there.
 
-The array bench took 15.0 to 17.2 CPU minutes a corner in that run (the column's run 11.2 to 12.8, the row's 3.9 to 4.4; `doc/ci_cost.md`). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on this release's circuits (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
+The array bench took 22.0 to 24.3 CPU minutes a corner in that run (the column's run 17.1 to 19.0, the row's 4.9 to 5.4), where the same work took 15.0 to 17.2 in the run at b50b485 (`doc/ci_cost.md`). The drawn column's own configuration passed DRC (Magic and the kit's KLayout deck), LVS and extraction, caught its planted layout fault, and met its read_split row on the extraction. The planted circuit, cell and logic faults were caught. Outside CI, the full 1024-cell netlist, with all 32 columns as the drawn column's extraction, read 5 ps (tt), 12 ps (ss), 3 ps (ff), 5 ps (sf) and 4 ps (fs) slower than the critical-column netlist that read_fast used then, within 0.3%, on circuits that differ from this release's only in the replica wordline's group enable (a NAND2 there) and the tails-off load (a 5 fF capacitor there) (runs of 2026-12-26, `doc/macro_netlists.md`); read_fast now runs on the read netlist, the same with the row decoder of its rows only, which reads within 7 ps of it.
 
 ## Read energy and the floating bitlines
 
@@ -158,12 +158,12 @@ The low-power read now costs less than the fast one, where before this release i
 
 | figure, worst of the five timed reads | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| lowest read bitline, fast mode (V) | 0.907 | 0.621 | 1.115 | 0.831 | 1.004 |
+| lowest read bitline, fast mode (V) | 0.907 | 0.621 | 1.114 | 0.831 | 1.004 |
 | lowest read bitline, low-power mode (V) | 0.915 | 0.609 | 1.123 | 0.852 | 0.998 |
-| kick on the floating bitlines, fast mode (mV) | 207 | 204 | 180 | 194 | 111 |
+| kick on the floating bitlines, fast mode (mV) | 207 | 203 | 180 | 194 | 111 |
 | kick on the floating bitlines, low-power mode (mV) | 65 | 47 | 78 | 61 | 53 |
 
-The kick is the largest move of either bitline or of the split from the wordline's fall to the clock's. It comes from the input device on the bl side going into triode once the amplifier has resolved to 1, which draws its channel charge from the floating bl (`doc/macro_netlists.md`); bl recovers most of it once the tails turn off (read_fast at tt: bl31 falls from 1.73 to 1.55 V while the tail stays on after the amplifier has resolved, and is back at 1.76 V before the clock falls). It comes after the decision. The latch rows show that the output latches open after sa_out has switched and close before it moves again, at every corner.
+The kick is the largest move of either bitline or of the split from the wordline's fall to the clock's. It comes from the input device on the bl side going into triode once the amplifier has resolved to 1, which draws its channel charge from the floating bl (`doc/macro_netlists.md`); bl recovers most of it once the tails turn off (read_fast at tt, the read of 1 after a write: bl31 falls from 1.71 to 1.55 V while the tail stays on after the amplifier has resolved, and is back at 1.77 V before the clock falls). It comes after the decision. The latch rows show that the output latches open after sa_out has switched and close before it moves again, at every corner.
 
 ## Read model
 
@@ -183,13 +183,13 @@ The model's parameters and results in the CI run, fast mode. Each corner has one
 
 | corner | C_bl (fF) | I_cell (uA) | split at the tail, model / column (mV) | sample: I_cell sigma (uA), offset mean and sigma (mV), split model / column (mV), failure probability | access, model / column, fast (ns) | low power (ns) |
 |---|---|---|---|---|---|---|
-| tt | 36.65 | 73.2 | 201.2 / 177.5 | 1: 1.67, -3.69, 7.89, 185.7 / 177.8, 3.2e-92; 2: 1.82, -4.50, 6.41, 197.5 / 180.1, 6.4e-127 | 2.998 / 3.095 | 4.536 / 4.628 |
-| ss | 37.33 | 60.5 | 205.9 / 184.4 | 1: 1.67, -6.12, 8.50, 182.2 / 179.9, 2.6e-71; 2: 1.83, -6.92, 6.72, 202.7 / 189.0, 2.9e-103 | 4.557 / 4.741 | 9.153 / 9.332 |
-| ff | 36.19 | 88.7 | 187.3 / 163.0 | 1: 1.73, -3.62, 7.26, 172.2 / 161.7, 7.8e-99; 2: 1.90, -4.34, 6.10, 186.9 / 166.7, 9.1e-139 | 2.243 / 2.317 | 2.438 / 2.523 |
-| sf | 35.98 | 52.9 | 145.1 / 123.0 | 1: 1.27, -4.80, 8.48, 130.5 / 122.2, 2.6e-44; 2: 1.39, -5.60, 6.69, 145.1 / 129.8, 8.5e-74 | 3.830 / 3.942 | 6.702 / 6.801 |
-| fs | 37.70 | 43.3 | 164.5 / 142.6 | 1: 1.17, -4.99, 7.13, 145.1 / 141.3, 7.6e-67; 2: 1.28, -5.38, 6.08, 150.3 / 136.9, 2.9e-83 | 3.759 / 3.869 | 4.665 / 4.764 |
+| tt | 36.65 | 73.2 | 201.4 / 177.7 | 1: 1.67, -3.69, 7.89, 185.5 / 161.1, 4.5e-92; 2: 1.82, -4.50, 6.41, 197.4 / 183.2, 7.1e-127 | 2.998 / 3.095 | 4.534 / 4.628 |
+| ss | 37.33 | 60.5 | 206.1 / 183.7 | 1: 1.67, -6.12, 8.50, 184.4 / 161.6, 1.3e-72; 2: 1.83, -6.92, 6.72, 204.6 / 195.0, 2.3e-104 | 4.557 / 4.742 | 9.154 / 9.332 |
+| ff | 36.19 | 88.7 | 187.2 / 162.9 | 1: 1.73, -3.62, 7.26, 171.7 / 147.4, 2.3e-98; 2: 1.90, -4.34, 6.10, 186.3 / 168.6, 3.8e-138 | 2.241 / 2.316 | 2.438 / 2.523 |
+| sf | 35.98 | 52.9 | 145.2 / 123.3 | 1: 1.27, -4.80, 8.48, 130.7 / 109.4, 2.1e-44; 2: 1.39, -5.60, 6.69, 144.8 / 131.8, 1.5e-73 | 3.830 / 3.942 | 6.701 / 6.801 |
+| fs | 37.70 | 43.3 | 164.4 / 143.2 | 1: 1.17, -4.99, 7.13, 144.1 / 125.9, 3.6e-66; 2: 1.28, -5.38, 6.08, 150.4 / 139.8, 2.3e-83 | 3.759 / 3.870 | 4.665 / 4.764 |
 
-The model's split is 11 to 18% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 21 to 24 mV from the split by the time the tail is on in the plain runs (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 122.2 mV against an offset of -4.8 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference. These figures come from kit cells without layout parasitics, which make the split smaller (Operation).
+The model's split is 12 to 18% above the column's. It leaves out the wordline's coupling into the bitlines while it rises and the amplifier's kick into blb when its tail turns on, which together take 21 to 24 mV from the split by the time the tail is on in the plain runs (bitline_split.png). With the column's split in place of the model's, the worst sample (sf, 109.4 mV against an offset of -4.8 mV and 8.5 mV sigma) still fails with a probability far below 1e-6, so the row's margin does not rest on that difference. These figures come from kit cells without layout parasitics, which make the split smaller (Operation).
 
 The access model sums stage delays from runs of the blocks without the array, with the 32 drawn columns' wiring on the tails and outputs as in the macro netlists, and agrees with the column within 2.8 to 3.9% in fast mode and 1.5 to 3.4% in low-power mode. The latch opening, which the replica times, ends the access in both modes while the amplifier resolves first, so the access time does not move with the cell current; the read benches' latch rows check that order at every corner.
 
@@ -214,7 +214,7 @@ signoff sim signoff/sram.toml trim_sweep --corner tt --at vdd=1.62 --at temp=85
 
 The sweep reads 1 and 0 on the extracted column at every code in one simulation, each read right after a write of the opposite word to another row, and prints for each code the lesser and greater split where column 31's tail enable crosses half supply (`split_mv_N`, `split_max_mv_N`), the latch margin and the access time. `make trim-sweep` runs all 20 extremes into `build/trim_sweep` and summarises them. Enter the code whose splits stay from 100 to 250 mV at all four extremes of the process, and at tt one with a code free on each side. The low-power codes are the same, since both tails are enabled by the same dse.
 
-The table comes from `make trim-sweep` (`TRIM_SWEEP_JOBS=6`), run on 2026-12-26 at commit 53c919a, whose circuits are those of this release (the wordline cut at the group enables, the read-done latch and the quarter-scale replica), beside the crossings run. It gives the lesser split of the two reads in mV, codes 0 to 3, and the chosen code.
+The table comes from `make trim-sweep` (`TRIM_SWEEP_JOBS=6`), run on 2026-12-26 at commit 53c919a, whose circuits are this release's (the wordline cut at the group enables, the read-done latch and the quarter-scale replica) but for the replica wordline's group enable (a NAND2 there) and the tails-off load (a 5 fF capacitor there), beside the crossings run. It gives the lesser split of the two reads in mV, codes 0 to 3, and the chosen code.
 
 | process | 1.62 V, -40 C | 1.62 V, 85 C | 1.98 V, -40 C | 1.98 V, 85 C | code |
 |---|---|---|---|---|---|
@@ -242,7 +242,7 @@ Every low-power code holds at every extreme: access at most 9.74 ns against 20 n
 
 ## Standby leakage
 
-With the clock stopped low and the macro deselected, the whole macro draws 69.0 uA at ff and 85 C, against the stretch row's 2 uA, which it misses. The leakage bench measures the critical-row netlist and adds the inverters of the 961 cells that it holds only as lumped access devices. Its breakdown puts one copy of each block on its own supply with its inputs at their standby levels and scales it to the macro:
+With the clock stopped low and the macro deselected, the whole macro draws 70.2 uA at ff and 85 C, against the stretch row's 2 uA, which it misses. The leakage bench measures the critical-row netlist and adds the inverters of the 961 cells that it holds only as lumped access devices. Its breakdown puts one copy of each block on its own supply with its inputs at their standby levels and scales it to the macro:
 
 | block | count | standby current at ff, 85 C |
 |---|---|---|
@@ -251,11 +251,11 @@ With the clock stopped low and the macro deselected, the whole macro draws 69.0 
 | write drivers | 32 | 6.1 uA |
 | delay line, sense enable and wordline replica | 1 | 5.5 uA |
 | cells, inverters and bitline side | 1024 | 0.04 uA |
-| control logic and data bits | 1 | 0.03 uA |
+| control logic and data bits | 1 | 0.04 uA |
 | clock tree and column-wide drivers | 1 | 0.01 uA |
 | sum | | 68.6 uA |
 
-The sum is 0.5% under the macro's figure. In the runs before the replica's group enable became a NAND3 it was 2.2% under, and the macro drew 70.2 uA; the 1.2 uA that the change removed was not traced further. The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. The bench averages from 30 to 45 ns of its transient (doc/convergence.md). A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
+The sum is 2.2% under the macro's figure, which depends on the states that the bench's operating point leaves in the write-data latches, which have no reset, and in the cells. In the CI run every bit's write-data latch (din_q) holds 1. The same bench with a 5 fF capacitor in place of sense_enable's xctod1, which only moves the operating point's path there, leaves every din_q at 0 and 41 cells of the critical row and column holding the other value, and the macro then draws 69.0 uA, while the breakdown stays within 0.01 uA (runs of 2026-12-27 at ff). The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. The bench averages from 30 to 45 ns of its transient (doc/convergence.md). A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
 
 ## Control logic
 
