@@ -180,7 +180,7 @@ the trim curves and the butterfly were not redrawn.
 | scripts/*.sh | the longer runs outside CI |
 | trim.toml | trim codes |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| tests/ | tests of the measuring scripts, their cases and the planted faults |
+| tests/ | tests of the measuring scripts, their cases and the planted faults, and a test that every plain capacitor in cells/ is a wire estimate |
 | doc/datasheet.md | the datasheet |
 | doc/design_review.rst | review findings and the runs that cover them |
 | doc/ci_cost.md | CI's cost by bench and corner, the cuts made for its budget and those tried and not kept |

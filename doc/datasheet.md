@@ -255,7 +255,7 @@ With the clock stopped low and the macro deselected, the whole macro draws 70.2 
 | clock tree and column-wide drivers | 1 | 0.01 uA |
 | sum | | 68.6 uA |
 
-The sum is 2.2% under the macro's figure, which depends on the states that the bench's operating point leaves in the write-data latches, which have no reset, and in the cells. In the CI run every bit's write-data latch (din_q) holds 1. The same bench with a 5 fF capacitor in place of sense_enable's xctod1, which only moves the operating point's path there, leaves every din_q at 0 and 41 cells of the critical row and column holding the other value, and the macro then draws 69.0 uA, while the breakdown stays within 0.01 uA (runs of 2026-12-27 at ff). The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. The bench averages from 30 to 45 ns of its transient (doc/convergence.md). A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
+The sum is 2.2% under the macro's figure, which depends on the states that the bench's operating point leaves in the write-data latches, which have no reset, and in the cells. In the CI run every bit's write-data latch (din_q) holds 1. The same bench with a 5 fF capacitor in place of sense_enable's xctod1 leaves every din_q at 0 and 41 cells of the critical row and column holding the other value, and the macro then draws 69.0 uA, while the breakdown stays within 0.01 uA (runs of 2026-12-27 at ff). The periphery sets it: the amplifiers' output stage (a 4 um lvt pull-up held off) and the 32 wordline drivers' 14 um pull-ups, held off, draw most of it, and the timing blocks' share grew from 3.6 uA with the 30 um tail drivers. The bench averages from 30 to 45 ns of its transient (doc/convergence.md). A sleep state with high-threshold headers over that periphery is the planned cut and is not built yet.
 
 ## Control logic
 
