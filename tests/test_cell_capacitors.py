@@ -22,7 +22,7 @@ def capacitors(text):
     found = []
     for number, line in enumerate(lines):
         stripped = line.strip()
-        if not stripped or stripped[0] in "*.+;$" or stripped[0].lower() != "c":
+        if not stripped or stripped[0].lower() != "c":
             continue
         body, _, own_comment = stripped.partition("$")
         fields = body.split()
@@ -39,7 +39,7 @@ def capacitors(text):
             above -= 1
 
         described = [own_comment] + heading
-        wire = "wire" in fields[0].lower() or any(WIRE.search(text) for text in described)
+        wire = "wire" in fields[0].lower() or any(WIRE.search(comment) for comment in described)
         found.append((fields[0], number + 1, wire))
     return found
 
